@@ -1,0 +1,50 @@
+# lizard-balun flow
+
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+PYTHON ?= python3
+GDS := build/gds
+PRIMS := signoff/prims.toml
+
+.PHONY: all setup gds drc lvs pex signoff test pytest pending bench clean
+
+all: setup signoff
+
+# install the apt and Python packages the flow uses
+setup:
+	.ci/setup
+
+gds:
+	$(PYTHON) designs/prims/draw.py $(GDS)
+
+drc lvs pex: gds
+	signoff run $(PRIMS) --only $@
+
+signoff: gds
+	signoff run $(PRIMS)
+
+pytest: gds
+	$(PYTHON) -m pytest -q
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: gds
+	$(PYTHON) -m pytest -q
+	signoff run $(PRIMS)
+	@$(MAKE) --no-print-directory pending
+
+# time the pair command line on one core
+bench:
+	@mkdir -p build/bench
+	@for run in 1 2 3; do \
+	  /usr/bin/time -f "pair command line: %e s, %M kB" taskset -c 0 $(PYTHON) -m lizard.prims pair \
+	    --dev sg13_lv_nmos --w 2 --l 0.13 --nf 8 --pattern ABBA --dummies 2 --name pair_nmos_abba \
+	    --out build/bench > /dev/null; \
+	done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,1 @@
+# Measurements on layouts, netlists and waveforms

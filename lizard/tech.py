@@ -1,0 +1,117 @@
+# SG13G2 layers and rules
+
+KIT = "ihp-sg13g2"
+
+# database unit and drawing grid, nm
+DBU_UM = 0.001
+GRID = 5
+
+# layer/datatype pairs
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "Substrate": (40, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.text": (50, 25),
+    "prBoundary": (189, 4),
+}
+
+# label datatype of each routing metal
+TEXT = {
+    "Metal1": "Metal1.text",
+    "Metal2": "Metal2.text",
+    "Metal3": "Metal3.text",
+    "Metal4": "Metal4.text",
+}
+
+# rule values in nm (areas in nm2), named as in "SG13G2 Layout Rules"
+RULES = {
+    "Act.a": 150,     # Activ width
+    "Act.b": 210,     # Activ space
+    "Act.c": 230,     # Activ drain/source extension past gate
+    "Gat.a1": 130,    # 1.2 V NFET channel length
+    "Gat.a2": 130,    # 1.2 V PFET channel length
+    "Gat.b": 180,     # GatPoly space
+    "Gat.c": 180,     # GatPoly end cap past Activ
+    "Gat.d": 70,      # GatPoly space to Activ
+    "Gat.e": 90_000,  # GatPoly area
+    "Cnt.a": 160,     # Cont size
+    "Cnt.b": 180,     # Cont space
+    "Cnt.c": 70,      # Activ enclosure of Cont
+    "Cnt.d": 70,      # GatPoly enclosure of Cont
+    "Cnt.e": 140,     # Cont on GatPoly to Activ
+    "Cnt.f": 110,     # Cont on Activ to GatPoly
+    "M1.a": 160,      # Metal1 width
+    "M1.b": 180,      # Metal1 space
+    "M1.c1": 50,      # Metal1 end cap over Cont
+    "M1.d": 90_000,   # Metal1 area
+    "M1.e": 220,      # Metal1 space beside a line wider than 300
+    "V1.a": 190,      # Via1 size
+    "V1.b": 220,      # Via1 space
+    "V1.c": 10,       # Metal1 enclosure of Via1
+    "V1.c1": 50,      # Metal1 end cap over Via1
+    "M2.a": 200,      # Metal2 width
+    "M2.b": 210,      # Metal2 space
+    "M2.c": 5,        # Metal2 enclosure of Via1
+    "M2.c1": 50,      # Metal2 end cap over Via1
+    "M2.d": 144_000,  # Metal2 area
+    "M2.e": 240,      # Metal2 space beside a line wider than 390
+    "V2.a": 190,      # Via2 size
+    "V2.b": 220,      # Via2 space
+    "V2.c": 5,        # Metal2 enclosure of Via2
+    "V2.c1": 50,      # Metal2 end cap over Via2
+    "M3.a": 200,      # Metal3 width
+    "M3.b": 210,      # Metal3 space
+    "M3.c": 5,        # Metal3 enclosure of Via2
+    "M3.c1": 50,      # Metal3 end cap over Via2
+    "pSD.c": 180,     # pSD enclosure of P+Activ in NWell
+    "pSD.c1": 30,     # pSD enclosure of P+Activ in PWell
+    "pSD.d": 180,     # pSD space to N+Activ in PWell
+    "pSD.d1": 30,     # pSD space to N+Activ in NWell
+    "pSD.i": 300,     # pSD enclosure of PFET gate
+    "pSD.j": 300,     # pSD space to NFET gate
+    "NW.a": 620,      # NWell width
+    "NW.b": 620,      # NWell space
+    "NW.c": 310,      # NWell enclosure of P+Activ
+    "NW.d": 310,      # NWell space to N+Activ outside
+    "NW.e": 240,      # NWell enclosure of an NWell tie
+    "NW.f": 240,      # NWell space to a substrate tie
+    "LU.d1": 6000,    # substrate tie Activ past its last Cont
+}
+
+# devices the generators draw: minimum finger width and length in nm
+DEVICES = {
+    "sg13_lv_nmos": {"polarity": "n", "wmin": 150, "lmin": RULES["Gat.a1"], "lrule": "Gat.a1"},
+    "sg13_lv_pmos": {"polarity": "p", "wmin": 150, "lmin": RULES["Gat.a2"], "lrule": "Gat.a2"},
+}
+
+
+def snap(value):
+    """Round a length in nm to the drawing grid."""
+    return int(round(value / GRID)) * GRID
+
+
+def up(value):
+    """Round a length in nm up to the drawing grid."""
+    return -(-int(round(value)) // GRID) * GRID
+
+
+def nm(um):
+    """Micrometres to nm, refusing values off the grid."""
+    value = round(um * 1000, 6)
+    if abs(value - round(value / GRID) * GRID) > 1e-6:
+        raise ValueError(f"{um} um is not on the {GRID} nm grid")
+    return int(round(value))
