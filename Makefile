@@ -8,7 +8,7 @@ PYTHON ?= python3
 GDS := build/gds
 PRIMS := signoff/prims.toml
 
-.PHONY: all setup gds drc lvs pex signoff test pytest pending bench clean
+.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench clean
 
 all: setup signoff
 
@@ -25,6 +25,11 @@ drc lvs pex: gds
 signoff: gds
 	signoff run $(PRIMS)
 
+# matching figures of both pairs at the three corners
+characterise: gds
+	signoff sim $(PRIMS) pair
+	signoff sim $(PRIMS) pair_pmos
+
 pytest: gds
 	$(PYTHON) -m pytest -q
 
@@ -32,10 +37,13 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# pytest and sign-off both run; the pending list is printed whatever they give
 test: gds
-	$(PYTHON) -m pytest -q
-	signoff run $(PRIMS)
-	@$(MAKE) --no-print-directory pending
+	@status=0; \
+	$(PYTHON) -m pytest -q || status=1; \
+	signoff run $(PRIMS) || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 # time the pair command line on one core
 bench:

@@ -1,6 +1,6 @@
 # MOS rows, contacts, taps and vias
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as kdb
 
@@ -101,11 +101,6 @@ class Row:
     activ: kdb.Box
     strip_bottom: int
     strip_top: int
-    nets: dict = field(default_factory=dict)
-
-    @property
-    def pitch(self):
-        return self.gate_x[1] - self.gate_x[0] if len(self.gate_x) > 1 else None
 
 
 def inner_diffusion():
@@ -130,6 +125,8 @@ def mos_row(cell, dev, w, l, fingers, x0=0, y0=0):
     every diffusion and a Metal1 strip over each. The gate bottoms stop at the
     Activ edge less Gat.c and the caller joins them. Returns the Row."""
     check_device(dev)
+    if l % 2:
+        raise ValueError("l: the gate length must be an even number of nm")
     inner, outer = inner_diffusion(), outer_diffusion()
     length = 2 * outer + fingers * l + (fingers - 1) * inner
     activ = box(cell, "Activ", x0, y0, x0 + length, y0 + w)
@@ -138,8 +135,6 @@ def mos_row(cell, dev, w, l, fingers, x0=0, y0=0):
     diff_x = [x0 + outer - R["Cnt.f"] - R["Cnt.a"] // 2]
     diff_x += [x + l // 2 + inner // 2 for x in gate_x[:-1]]
     diff_x += [x0 + length - outer + R["Cnt.f"] + R["Cnt.a"] // 2]
-    if l % 2:
-        raise ValueError("l: the gate length must be an even number of nm")
 
     for x in gate_x:
         box(cell, "GatPoly", x - l // 2, y0 - R["Gat.c"], x + l // 2, y0 + w + R["Gat.c"])
@@ -198,16 +193,3 @@ def tap(cell, kind, x0, y0, x1, y1, from_bottom=False):
     elif kind != "ntap":
         raise ValueError(f"kind: {kind!r} is neither 'ptap' nor 'ntap'")
     return metal
-
-
-def implants(cell, dev, activ, gates):
-    """pSD and NWell for a PMOS row; nothing for an NMOS row.
-
-    activ is the transistor Activ box, gates the box spanning all gate fingers
-    over Activ. Returns the NWell box or None."""
-    if check_device(dev)["polarity"] == "n":
-        return None
-    e = max(R["pSD.c"], 0)
-    psd = activ.enlarged(e, e) + gates.enlarged(R["pSD.i"], R["pSD.i"])
-    box(cell, "pSD", psd.left, psd.bottom, psd.right, psd.top)
-    return psd

@@ -79,3 +79,12 @@ def test_net_without_gates_fails(tmp_path):
     path = gates(tmp_path / "abba.gds", a=[(0, W), (1530, W)], b=[(510, W), (1020, W)])
     with pytest.raises(MeasureError, match="no gate on net GC"):
         centroid.measure(path, nets=("GA", "GC"))
+
+
+@pytest.mark.parametrize("offset, passed", [(1.0, True), (1.01, False)])
+def test_default_limit_edges(offset, passed):
+    print(f"centroids {offset} nm apart against the 1 nm limit, both orders")
+    first = centroid.Gates("GA", 1000, 0.0, 0.0, 1, [1000], [130])
+    second = centroid.Gates("GB", 1000, 0.0, offset, 1, [1000], [130])
+    assert centroid.compare(first, second)[0] is passed
+    assert centroid.compare(second, first)[0] is passed

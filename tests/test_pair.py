@@ -1,7 +1,6 @@
 # Drawn pairs: centroid, grid and netlist
 
 import os
-import re
 
 import klayout.db as kdb
 import pytest

@@ -3,7 +3,7 @@
 import klayout.db as kdb
 import pytest
 
-from lizard.device import box, layer
+from lizard.device import box
 from lizard.measure import ring
 from lizard.measure.layout import MeasureError
 from lizard.prims import guard_ring, pair

@@ -55,8 +55,8 @@ def guard_ring(cell, kind="ptap", circuit=None, net=None, space=None, name=None)
     inner = cell.bbox().enlarged(gap, gap)
     outer = inner.enlarged(WIDTH, WIDTH)
     shape = kdb.Region(outer) - kdb.Region(inner)
-    for name_ in ("Activ", "Metal1"):
-        ring.shapes(layer(layout, name_)).insert(shape)
+    for layer_name in ("Activ", "Metal1"):
+        ring.shapes(layer(layout, layer_name)).insert(shape)
     ring_contacts(ring, outer)
     if kind == "ptap":
         e = R["pSD.c1"]

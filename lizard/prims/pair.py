@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from lizard import device
-from lizard.device import STRIP, TRACK, box, label, layer, strip, via1
+from lizard.device import TRACK, box, label, strip, via1
 from lizard.netlist import Mos, Subckt
 from lizard.prims.base import PrimError, check_kit
 from lizard.tech import DEVICES, KIT, RULES, nm
@@ -17,6 +17,9 @@ PORTS = ["DA", "DB", "GA", "GB", "S", "B"]
 # Metal2 track spacing and the clear space between Activ and the first track
 TRACK_SPACE = 250
 TRACK_CLEAR = 300
+
+# end tap column width
+TAP_WIDTH = 440
 
 # narrowest finger that holds a contact with its Activ enclosure
 WMIN_CONTACTED = R["Cnt.a"] + 2 * R["Cnt.c"]
@@ -95,7 +98,7 @@ def _row(cell, spec, letters, extend=0):
     tapkind = "ptap" if polarity == "n" else "ntap"
     fingers = 2 * k + 2 * len(letters)
 
-    tap_width = R["Cnt.a"] + 2 * R["Cnt.c"] + 140
+    tap_width = TAP_WIDTH
     row_x0 = tap_width + R["Act.b"]
     row = device.mos_row(cell, dev, w, l, fingers, x0=row_x0)
 
@@ -142,9 +145,6 @@ def _row(cell, spec, letters, extend=0):
         centre = (x0 + x1) // 2
         half = max((x1 - x0) // 2, R["Cnt.a"] // 2 + R["Cnt.d"])
         _, pad = device.gate_contact(cell, centre, bar_top, half)
-        for x in range(first, last + 1):
-            gx = row.gate_x[x]
-            box(cell, "GatPoly", gx - l // 2, bar_top - 10, gx + l // 2, -R["Gat.c"])
         pads.append((net, centre, pad))
 
     # Metal2 gate tracks below the pads: GA, GB
