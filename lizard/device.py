@@ -47,36 +47,36 @@ def contact_count(span, size=None, space=None):
     return (span + space) // (size + space)
 
 
+def contact_line(cell, across, start, end, vertical):
+    """Contacts centred on `across`, spread evenly inside start..end.
+
+    vertical draws a column (across is x), otherwise a row (across is y).
+    Returns the (low, high) span of each contact along the line."""
+    size, space = R["Cnt.a"], R["Cnt.b"]
+    count = contact_count(end - start)
+    if count == 0:
+        raise ValueError(f"no contact fits in {end - start} nm")
+    used = count * size + (count - 1) * space
+    first = start + ((end - start - used) // 2 // 5) * 5
+    spans = []
+    for index in range(count):
+        low = first + index * (size + space)
+        if vertical:
+            box(cell, "Cont", across - size // 2, low, across + size // 2, low + size)
+        else:
+            box(cell, "Cont", low, across - size // 2, low + size, across + size // 2)
+        spans.append((low, low + size))
+    return spans
+
+
 def contacts_y(cell, x, y0, y1):
     """A column of contacts centred on x inside the conducting span y0..y1."""
-    size, space = R["Cnt.a"], R["Cnt.b"]
-    count = contact_count(y1 - y0)
-    if count == 0:
-        raise ValueError(f"no contact fits in {y1 - y0} nm")
-    used = count * size + (count - 1) * space
-    start = y0 + ((y1 - y0 - used) // 2 // 5) * 5
-    ys = []
-    for index in range(count):
-        bottom = start + index * (size + space)
-        box(cell, "Cont", x - size // 2, bottom, x + size // 2, bottom + size)
-        ys.append((bottom, bottom + size))
-    return ys
+    return contact_line(cell, x, y0, y1, vertical=True)
 
 
 def contacts_x(cell, y, x0, x1):
     """A row of contacts centred on y inside the conducting span x0..x1."""
-    size, space = R["Cnt.a"], R["Cnt.b"]
-    count = contact_count(x1 - x0)
-    if count == 0:
-        raise ValueError(f"no contact fits in {x1 - x0} nm")
-    used = count * size + (count - 1) * space
-    start = x0 + ((x1 - x0 - used) // 2 // 5) * 5
-    xs = []
-    for index in range(count):
-        left = start + index * (size + space)
-        box(cell, "Cont", left, y - size // 2, left + size, y + size // 2)
-        xs.append((left, left + size))
-    return xs
+    return contact_line(cell, y, x0, x1, vertical=False)
 
 
 def via1(cell, x, y):

@@ -11,34 +11,33 @@ from lizard.measure.layout import MeasureError, find_cell, read, region
 RING_LAYERS = ("Activ", "Metal1")
 
 
+def placements(layout, top, target):
+    """Transformations from `target` to `top` for every placement of it."""
+    if top.cell_index() == target.cell_index():
+        return [kdb.ICplxTrans()]
+    iterator = kdb.RecursiveInstanceIterator(layout, top)
+    iterator.targets = [target.cell_index()]
+    return [item.trans() * item.inst_trans() for item in iterator.each()]
+
+
 def placed_ring(layout, top, ring_name):
     """The ring cell's shapes in top-cell coordinates, layer by layer."""
     ring = layout.cell(ring_name)
     if ring is None:
         raise MeasureError(f"no ring cell {ring_name}")
-    paths = []
-    iterator = kdb.RecursiveInstanceIterator(layout, top)
-    iterator.targets = [ring.cell_index()]
-    for item in iterator.each():
-        paths.append(item.trans() * item.inst_trans())
-    if top.cell_index() == ring.cell_index():
-        paths.append(kdb.ICplxTrans())
+    paths = placements(layout, top, ring)
     if len(paths) != 1:
         raise MeasureError(f"ring cell {ring_name} is placed {len(paths)} times under {top.name}, not once")
     return {name: region(layout, ring, name).transformed(paths[0]) for name in RING_LAYERS}
 
 
-def enclosed_gates(layout, top, cell_name, ring_name):
-    """Gates of the enclosed cell, or of everything but the ring, in top coordinates."""
+def enclosed_gates(layout, top, cell_name):
+    """Gates of the enclosed cell, or of the whole top cell, in top coordinates."""
     if cell_name:
         inner = layout.cell(cell_name)
         if inner is None:
             raise MeasureError(f"no enclosed cell {cell_name}")
-        paths = []
-        iterator = kdb.RecursiveInstanceIterator(layout, top)
-        iterator.targets = [inner.cell_index()]
-        for item in iterator.each():
-            paths.append(item.trans() * item.inst_trans())
+        paths = placements(layout, top, inner)
         if not paths:
             raise MeasureError(f"cell {cell_name} is not placed under {top.name}")
         gates = kdb.Region()
@@ -54,7 +53,7 @@ def check(gds, ring_name, cell_name=None, top_name=None):
     layout = read(gds)
     top = find_cell(layout, top_name, gds)
     shapes = placed_ring(layout, top, ring_name)
-    gates = enclosed_gates(layout, top, cell_name, ring_name)
+    gates = enclosed_gates(layout, top, cell_name)
     if gates.is_empty():
         raise MeasureError(f"no device to enclose under {top.name}")
     passed, lines = True, []
@@ -87,7 +86,7 @@ def main(argv=None):
                                      description="Check that a guard ring is one closed loop around every device.")
     parser.add_argument("gds")
     parser.add_argument("--ring", required=True, help="ring cell name")
-    parser.add_argument("--cell", help="enclosed cell name (default: every device but the ring's)")
+    parser.add_argument("--cell", help="enclosed cell name (default: every device in the top cell)")
     parser.add_argument("--top", help="top cell name")
     args = parser.parse_args(argv)
     try:
