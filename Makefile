@@ -1,7 +1,6 @@
 # lizard-balun flow
 
 export PDK := ihp-sg13g2
-export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 PYTHON ?= python3

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the design review of the first release to the test or run that covers it. A finding stays open until the part it guards exists and the named test or run has passed. Rows SR1 to SR3 are the cases of the second review of the plan, which were found by reading the plan and have not been simulated yet.
+This table follows each finding of the design review of the first release to the test or run that covers it. A finding stays open until the part it guards exists and the named test or run has passed. Rows SR1 to SR3 are the cases of a second review, found by reading the architecture and the specification. None of them has been simulated yet, because the parts they concern are not built.
 
 .. list-table::
    :header-rows: 1

@@ -137,7 +137,7 @@ The gate areas of A and B are equal and their area centroids coincide, which ``p
 Guard ring
 ----------
 
-``guard_ring(cell, kind='ptap', circuit=None, net=None, space=None, name=None)`` returns a new cell that holds the given cell and a closed ring of taps around it, with the subcircuit that wraps the given one. The ring is 300 nm of Activ with a line of contacts along its centre and Metal1 over the whole ring. A ``ptap`` ring is p+ in the substrate. An ``ntap`` ring is n+, and its NWell covers the ring and everything inside it, so use it around PMOS devices. The ring's shapes sit in a child cell called ``NAME_ring``, which the ring check reads, and the ports of the enclosed cell are copied to the new top cell.
+``guard_ring(cell, kind='ptap', circuit=None, net=None, space=None, name=None)`` returns a new cell that holds the given cell and a closed ring of taps around it, with the subcircuit that wraps the given one (None when no circuit is given). The ring is 300 nm of Activ with a line of contacts along its centre and Metal1 over the whole ring. A ``ptap`` ring is p+ in the substrate. An ``ntap`` ring is n+, and its NWell covers the ring and everything inside it, so use it around PMOS devices. The ring's shapes sit in a child cell called ``NAME_ring``, which the ring check reads, and the ports of the enclosed cell are copied to the new top cell.
 
 .. list-table:: Options
    :header-rows: 1

@@ -6,7 +6,8 @@ import pytest
 from lizard.device import box
 from lizard.measure import ring
 from lizard.measure.layout import MeasureError
-from lizard.prims import guard_ring, pair
+from lizard.netlist import Subckt
+from lizard.prims import PrimError, guard_ring, pair
 from tests.conftest import write
 from tests.small import remove
 
@@ -135,3 +136,25 @@ def test_missing_ring_cell(drawn):
 def test_command_line(drawn):
     print("ring check from the command line")
     assert ring.main([f"{drawn}/guard_ring_ptap.gds", "--ring", RING, "--cell", "pair_nmos_abba"]) == 0
+
+
+@pytest.mark.parametrize("options, message", [
+    (dict(kind="pwell"), "kind:"),
+    (dict(space=0.395), "space: 0.395 um is under 0.4 um"),
+    (dict(space=0.4001), "space: 0.4001 um is not on the 5 nm grid"),
+])
+def test_guard_ring_bad_options(options, message):
+    print(f"guard ring with {options}")
+    core, circuit = pair(name="pair_nmos_abba")
+    with pytest.raises(PrimError, match=message):
+        guard_ring(core, circuit=circuit, **options)
+
+
+def test_guard_ring_net_defaults():
+    print("ring net: B of the enclosed circuit, else VSS or VDD")
+    core, circuit = pair(name="pair_nmos_abba")
+    assert guard_ring(core, "ptap", circuit, name="one")[1].ports[-1] == "B"
+    assert guard_ring(core, "ntap", name="two")[1] is None
+    bare = Subckt("bare", ["X"])
+    assert guard_ring(core, "ptap", bare, name="three")[1].ports == ["X", "VSS"]
+    assert guard_ring(core, "ntap", bare, name="four")[1].ports == ["X", "VDD"]

@@ -5,7 +5,7 @@ import tempfile
 
 import klayout.db as kdb
 
-from lizard.tech import KIT
+from lizard.tech import KIT, nm
 
 
 class PrimError(ValueError):
@@ -15,11 +15,20 @@ class PrimError(ValueError):
 def check_kit(kit):
     if kit == KIT:
         return
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    where = os.path.join(root, kit)
-    if not os.path.isdir(where):
-        raise PrimError(f"kit: {kit!r} is not on this machine (no {where}); the generators draw {KIT}")
+    root = os.environ.get("PDK_ROOT")
+    where = os.path.join(root, kit) if root else None
+    if where is None or not os.path.isdir(where):
+        place = f"no {where}" if where else "PDK_ROOT is not set"
+        raise PrimError(f"kit: {kit!r} is not on this machine ({place}); the generators draw {KIT}")
     raise PrimError(f"kit: {kit!r} is not supported; the generators draw {KIT}")
+
+
+def length_nm(argument, value):
+    """A length in um as nm on the grid, or a PrimError naming the argument."""
+    try:
+        return nm(float(value))
+    except (TypeError, ValueError) as error:
+        raise PrimError(f"{argument}: {error}") from None
 
 
 def check_out(folder):

@@ -5,8 +5,8 @@ import klayout.db as kdb
 from lizard import device
 from lizard.device import box, label, layer
 from lizard.netlist import Instance, Subckt
-from lizard.prims.base import PrimError
-from lizard.tech import RULES, TEXT, nm
+from lizard.prims.base import PrimError, length_nm
+from lizard.tech import RULES, TEXT
 
 R = RULES
 
@@ -30,6 +30,8 @@ def ring_contacts(cell, outer):
 def guard_ring(cell, kind="ptap", circuit=None, net=None, space=None, name=None):
     """Enclose `cell` in a closed ring of taps; return (new cell, subckt).
 
+    The subckt wraps `circuit`, and is None when no circuit is given.
+
     kind 'ptap' draws a p+ substrate ring, 'ntap' an n+ ring in an NWell that
     also covers the enclosed cell. The ring's net is `net`, by default the
     enclosed circuit's port B, else VSS (ptap) or VDD (ntap). The ring shapes
@@ -40,7 +42,7 @@ def guard_ring(cell, kind="ptap", circuit=None, net=None, space=None, name=None)
     ports = list(circuit.ports) if circuit else []
     if net is None:
         net = "B" if "B" in ports else ("VSS" if kind == "ptap" else "VDD")
-    gap = SPACE if space is None else nm(space)
+    gap = SPACE if space is None else length_nm("space", space)
     if gap < SPACE:
         raise PrimError(f"space: {gap / 1000:g} um is under {SPACE / 1000:g} um, the clearance that keeps "
                         "the ring's Activ, implant and Metal1 clear of the enclosed cell (Act.b, pSD.j, M1.b)")
@@ -76,7 +78,7 @@ def guard_ring(cell, kind="ptap", circuit=None, net=None, space=None, name=None)
     label(top, "Metal1", net, centre, outer.bottom + WIDTH // 2)
 
     if circuit is None:
-        circuit = Subckt(cell.name, ports)
+        return top, None
     new_ports = ports + ([net] if net not in ports else [])
     wrapped = Subckt(name, new_ports, title=f"{name}: {cell.name} in a {kind} ring on {net}")
     wrapped.add(Instance("core", list(circuit.ports), circuit))

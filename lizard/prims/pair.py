@@ -7,8 +7,8 @@ import klayout.db as kdb
 from lizard import device
 from lizard.device import TRACK, box, label, strip, via1
 from lizard.netlist import Mos, Subckt
-from lizard.prims.base import PrimError, check_kit
-from lizard.tech import DEVICES, KIT, RULES, nm
+from lizard.prims.base import PrimError, check_kit, length_nm
+from lizard.tech import DEVICES, KIT, RULES
 
 R = RULES
 
@@ -38,13 +38,6 @@ class PairSpec:
     @property
     def letters(self):
         return "".join(self.rows)
-
-
-def length_nm(argument, value):
-    try:
-        return nm(float(value))
-    except (TypeError, ValueError) as error:
-        raise PrimError(f"{argument}: {error}") from None
 
 
 def check_pair(dev, w, l, nf, pattern, dummies, kit=KIT):
