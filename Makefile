@@ -6,8 +6,9 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 PYTHON ?= python3
 GDS := build/gds
 PRIMS := signoff/prims.toml
+RX := signoff/rx_frontend.toml
 
-.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench clean
+.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps quick-ac clean
 
 all: setup signoff
 
@@ -21,15 +22,18 @@ gds:
 drc lvs pex: gds
 	signoff run $(PRIMS) --only $@
 
-signoff: gds
-	signoff run $(PRIMS)
+signoff: gds netlists
+	@status=0; \
+	signoff run $(PRIMS) || status=1; \
+	signoff run $(RX) || status=1; \
+	exit $$status
 
 # matching figures of both pairs at the three corners
 characterise: gds
 	signoff sim $(PRIMS) pair
 	signoff sim $(PRIMS) pair_pmos
 
-pytest: gds
+pytest: gds netlists
 	$(PYTHON) -m pytest -q
 
 pending:
@@ -37,10 +41,11 @@ pending:
 	@cat signoff/pending
 
 # pytest and sign-off both run; the pending list is printed whatever they give
-test: gds
+test: gds netlists
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	signoff run $(PRIMS) || status=1; \
+	signoff run $(RX) || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -52,6 +57,36 @@ bench:
 	    --dev sg13_lv_nmos --w 2 --l 0.13 --nf 8 --pattern ABBA --dummies 2 --name pair_nmos_abba \
 	    --out build/bench > /dev/null; \
 	done
+
+# xschem netlists of the front end and its testbenches
+netlists:
+	@mkdir -p $(HOME)/.xschem
+	sh designs/rx_frontend/netlist.sh cell designs/rx_frontend/rx_frontend.sch build/netlists/rx_frontend.spice
+	@for bench in dc wake ac_quick; do \
+	  sh designs/rx_frontend/netlist.sh bench benches/$$bench.sch build/benches/$$bench.spice || exit 1; \
+	done
+
+# bias over every corner, temperature and supply, into build/sweep
+sweep: netlists
+	$(PYTHON) benches/bias_sweep.py
+
+# the sweep again with two ideal references in place of the drawn one
+reference-study: netlists
+	$(PYTHON) benches/reference_study.py
+
+# LNA equations against the schematic's operating point
+lna-check: netlists
+	$(PYTHON) benches/lna_op.py
+	$(PYTHON) benches/lna_op.py --corner ss,wcs,85,1.08
+	$(PYTHON) benches/lna_op.py --corner ff,bcs,85,1.2
+
+# capacitance at RFIN and the LNA outputs, into build/caps
+caps: netlists
+	$(PYTHON) benches/node_caps.py
+
+# gain and S11 at tt from the quick .ac, for design work only
+quick-ac: netlists
+	signoff sim $(RX) ac_quick --corner tt --schematic
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,154 @@
+# Capacitance budgets at RFIN and the LNA outputs
+
+import argparse
+import math
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lizard.spice import SpiceError, corner, figures, header, prepare, simulate  # noqa: E402
+
+FREQUENCY = 4e9
+AIM_RFIN_FF = 350
+MAX_RFIN_FF = 440
+OUTPUT_BUDGET_FF = 100
+
+# rppd end capacitance, from the kit's model card (ca per area, cp per length)
+RPPD_CA = 90e-18 / 1e-12  # F/m2
+RPPD_CP = 25e-18 / 1e-6   # F/m
+RPPD_HEAD = 0.86e-6
+
+BENCH = """
+Vvdd vdd 0 {{vdd}}
+Vpd pd 0 0
+Vlo lo 0 0
+Rport rfin 0 1e9
+X1 rfin lo lo lo lo ifip ifin ifqp ifqn lnap lnan pd vdd 0 rx_frontend
+Cip ifip 0 50f
+Cin ifin 0 50f
+Cqp ifqp 0 50f
+Cqn ifqn 0 50f
+Iprobe 0 {node} dc 0 ac 1
+"""
+
+
+class BudgetError(RuntimeError):
+    """A netlist that does not hold the element a budget line removes."""
+
+
+def shrink(netlist, subckt, instance):
+    """The netlist with one MIM capacitor of a subcircuit cut to 1 um by 1 um."""
+    block = re.search(rf"^\.subckt {subckt} .*?^\.ends", netlist, re.M | re.S | re.I)
+    if block is None:
+        raise BudgetError(f"no subcircuit {subckt}")
+    text = block.group(0)
+    line = re.search(rf"^{instance} .*cap_cmim.*$", text, re.M | re.I)
+    if line is None:
+        raise BudgetError(f"{subckt} has no MIM capacitor {instance}")
+    changed = re.sub(r"\bw=\S+", "w=1u", line.group(0))
+    changed = re.sub(r"\bl=\S+", "l=1u", changed)
+    text = text[:line.start()] + changed + text[line.end():]
+    return netlist[:block.start()] + text + netlist[block.end():]
+
+
+def rppd_size(netlist, subckt, instance):
+    """Width and length of one rppd resistor, in metres."""
+    block = re.search(rf"^\.subckt {subckt} .*?^\.ends", netlist, re.M | re.S | re.I)
+    line = block and re.search(rf"^{instance} .*rppd.*$", block.group(0), re.M | re.I)
+    if not line:
+        raise BudgetError(f"{subckt} has no rppd resistor {instance}")
+    sizes = dict(re.findall(r"\b([wl])=([0-9.eE+-]+)u", line.group(0)))
+    return float(sizes["w"]) * 1e-6, float(sizes["l"]) * 1e-6
+
+
+def rppd_end_ff(width, length):
+    """Capacitance to substrate at one end of an rppd resistor, from the model's area and perimeter terms."""
+    area = 0.5 * (length + RPPD_HEAD) * width
+    perimeter = length + RPPD_HEAD + width
+    return (RPPD_CA * area + RPPD_CP * perimeter) * 1e15
+
+
+def node_ff(folder, name, netlist, point, node):
+    """Capacitance at a port of rx_frontend, from the imaginary part of its admittance."""
+    prepare(folder, netlist)
+    lines = [header(f"capacitance at {node}", *point), ".include rx_frontend.spice", BENCH.format(node=node),
+             ".control", "op", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+             f"let c_ff = imag(1 / v({node})) / (2 * pi * {FREQUENCY:g}) * 1e15", "echo c_ff = $&c_ff",
+             ".endc", ".end"]
+    return figures(simulate(folder, name, "\n".join(lines) + "\n"), ["c_ff"])["c_ff"]
+
+
+def budgets(netlist, base, point, route_ff, plate_ff):
+    rows = {}
+
+    # RFIN: the total, then the M2 branch by cutting its coupling capacitor
+    total = node_ff(os.path.join(base, "rfin"), "total.sp", netlist, point, "rfin")
+    without = node_ff(os.path.join(base, "rfin_no_cc"), "no_cc.sp", shrink(netlist, "balun_lna", "XCC"), point, "rfin")
+    width, length = rppd_size(netlist, "balun_lna", "XRS")
+    resistor = rppd_end_ff(width, length)
+    rows["rfin"] = [
+        ("M2 branch (coupling MIM, M2 gate with its Miller part, bias resistor)", total - without),
+        ("R_S (one end, from the rppd model)", resistor),
+        ("M1 source and the rest of the simulated node", without - resistor),
+        ("simulated total", total),
+        ("coupling MIM bottom plate, allowance", plate_ff),
+        ("route, allowance", route_ff),
+        ("budget total", total + plate_ff + route_ff),
+    ]
+
+    # Each LNA output: the mixer by cutting its coupling capacitor
+    for node, cap in (("lnap", "XCRFP"), ("lnan", "XCRFN")):
+        total = node_ff(os.path.join(base, node), "total.sp", netlist, point, node)
+        without = node_ff(os.path.join(base, f"{node}_no_crf"), "no_crf.sp",
+                          shrink(netlist, "passive_mixer", cap), point, node)
+        rows[node] = [
+            ("mixer through Crf (switches, RF bias resistors, Crf top plate)", total - without),
+            ("Crf bottom plate, allowance", plate_ff),
+            ("route, allowance", route_ff),
+            ("beyond the LNA's own devices", total - without + plate_ff + route_ff),
+            ("LNA's own devices (not in the budget)", without),
+        ]
+    return rows
+
+
+def report(rows, point, route_ff, plate_ff):
+    lines = [f"Capacitance at {FREQUENCY / 1e9:g} GHz, {', '.join(str(part) for part in point)}, "
+             f"written by benches/node_caps.py", "",
+             f"RFIN (aim {AIM_RFIN_FF} fF, at most {MAX_RFIN_FF} fF)", ""]
+    lines += [f"  {name}: {value:.1f} fF" for name, value in rows["rfin"]]
+    for node in ("lnap", "lnan"):
+        lines += ["", f"{node.upper()} (budget {OUTPUT_BUDGET_FF} fF beyond the LNA's own devices)", ""]
+        lines += [f"  {name}: {value:.1f} fF" for name, value in rows[node]]
+    lines += ["", f"rfin_budget_ff = {rows['rfin'][-1][1]:.2f}",
+              f"lnap_budget_ff = {rows['lnap'][3][1]:.2f}", f"lnan_budget_ff = {rows['lnan'][3][1]:.2f}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Capacitance at RFIN and the LNA outputs, contribution by contribution.")
+    parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "netlists", "rx_frontend.spice"))
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "caps"))
+    parser.add_argument("--corner", default="tt,typ,27,1.2", help="process,passives,temperature,supply")
+    parser.add_argument("--route-ff", type=float, default=30.0, help="route allowance on each node")
+    parser.add_argument("--plate-ff", type=float, default=20.0, help="MIM bottom-plate allowance")
+    args = parser.parse_args(argv)
+    try:
+        point = corner(args.corner)
+        with open(args.netlist) as handle:
+            netlist = handle.read()
+        rows = budgets(netlist, args.out, point, args.route_ff, args.plate_ff)
+    except (OSError, SpiceError, BudgetError) as error:
+        print(f"node caps: {error}", file=sys.stderr)
+        return 1
+    text = report(rows, point, args.route_ff, args.plate_ff)
+    with open(os.path.join(args.out, "node_caps.txt"), "w") as handle:
+        handle.write(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

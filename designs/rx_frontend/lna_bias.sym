@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -80 60 -80 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -80 -60 80 {}
+L 4 60 -80 60 80 {}
+L 4 -80 0 -60 0 {}
+L 4 60 -30 80 -30 {}
+L 4 60 -10 80 -10 {}
+L 4 60 10 80 10 {}
+L 4 60 30 80 30 {}
+L 4 40 -100 40 -80 {}
+L 4 40 80 40 100 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=PD dir=in}
+B 5 77.5 -32.5 82.5 -27.5 {name=VB1 dir=out}
+B 5 77.5 -12.5 82.5 -7.5 {name=VBCS dir=out}
+B 5 77.5 7.5 82.5 12.5 {name=VB2 dir=out}
+B 5 77.5 27.5 82.5 32.5 {name=VB dir=out}
+B 5 37.5 -102.5 42.5 -97.5 {name=VDD dir=inout}
+B 5 37.5 97.5 42.5 102.5 {name=VSS dir=inout}
+T {PD} -55 -4 0 0 0.2 0.2 {}
+T {VB1} 55 -34 0 1 0.2 0.2 {}
+T {VBCS} 55 -14 0 1 0.2 0.2 {}
+T {VB2} 55 6 0 1 0.2 0.2 {}
+T {VB} 55 26 0 1 0.2 0.2 {}
+T {VDD} 40 -76 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 40 60 0 0 0.2 0.2 {hcenter=true}
+T {@name} -60 -105 0 0 0.3 0.3 {}
+T {@symname} -60 85 0 0 0.3 0.3 {}

@@ -1,0 +1,1 @@
+# Sizing equations for the front end

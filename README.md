@@ -2,7 +2,7 @@
 
 lizard-balun is a library of analog and RF layout primitives for the IHP SG13G2 process, drawn in Python with `klayout.db` (never with the kit's PCells), and the receiver front end that proves them: an inductorless noise-cancelling balun LNA and a 25% passive mixer for 3.1 to 5 GHz at 1.2 V. Every primitive is written as a GDS cell together with the SPICE subcircuit that LVS compares it with.
 
-The first primitives are the common-centroid MOS pair and the guard ring. The user guide is in `doc/prims.rst`, and the review table that tracks the design review's findings is in `doc/design_review.rst`.
+The first primitives are the common-centroid MOS pair and the guard ring. The receiver front end exists as an xschem schematic with its bias, its DC benches and a first-cut mixer. The user guides are `doc/prims.rst`, `doc/rx_frontend.rst`, `doc/bias.rst` and `doc/lna.rst`, and the review table that tracks the design review's findings is in `doc/design_review.rst`.
 
 ## Sign-off
 
@@ -10,7 +10,7 @@ The project is signed off by `signoff`, a command that must be on the machine (`
 
 ## Quick start
 
-The flow needs `$PDK_ROOT` with `ihp-sg13g2`, `signoff`, ngspice, Magic, Netgen and KLayout on the path, and root for the apt packages. On a fresh machine, this installs what is needed, draws every layout and signs it off:
+The flow needs `$PDK_ROOT` with `ihp-sg13g2`, `signoff`, ngspice, xschem, Magic, Netgen and KLayout on the path, and root for the apt packages. On a fresh machine, this installs what is needed, draws every layout and signs it off:
 
 ```sh
 make setup signoff
@@ -30,10 +30,16 @@ The Makefile sets `PDK=ihp-sg13g2` whatever the shell has.
 | --- | --- |
 | `make setup` | installs the apt and Python packages (`.ci/setup`) |
 | `make gds` | draws every signed-off primitive instance into `build/gds/` |
+| `make netlists` | writes the xschem netlists of `rx_frontend` and its testbenches into `build/` |
 | `make drc`, `make lvs`, `make pex` | `signoff run signoff/prims.toml --only drc` (and `lvs`, `pex`) |
-| `make signoff` | `signoff run signoff/prims.toml` |
-| `make test` | pytest, then `signoff run`, then prints `signoff/pending` |
+| `make signoff` | `signoff run` on `signoff/prims.toml` and `signoff/rx_frontend.toml` |
+| `make test` | pytest, then `signoff run` on both configurations, then prints `signoff/pending` |
 | `make characterise` | `signoff sim` of the pair benches at tt, ss and ff |
+| `make sweep` | the bias sweep over 135 corner, temperature and supply points (`doc/bias.rst`) |
+| `make reference-study` | the same sweep with two ideal references in place of the drawn one |
+| `make lna-check` | the LNA equations against the schematic's operating point at three corners |
+| `make caps` | the capacitance budgets at `RFIN` and the LNA outputs |
+| `make quick-ac` | gain and S11 at tt from a quick `.ac`, for design work |
 | `make bench` | times the pair command line on one core |
 
 ## Layout
@@ -44,9 +50,12 @@ The Makefile sets `PDK=ihp-sg13g2` whatever the shell has.
 | `lizard/device.py` | MOS rows, contacts, vias and taps |
 | `lizard/netlist.py` | SPICE subcircuits of drawn cells |
 | `lizard/prims/` | `pair`, `guard_ring` and the command line `python -m lizard.prims` |
-| `lizard/measure/` | the gate centroid measurement and the guard ring check |
+| `lizard/measure/` | the gate centroid measurement, the guard ring check, the `wake` post-processing, loop gain and OTA output range |
+| `lizard/sizing/` | the LNA's small-signal equations from the thesis |
+| `lizard/spice.py` | ngspice runs at one corner for the project's own scripts |
 | `designs/prims/draw.py` | the signed-off primitive instances |
-| `benches/` | ngspice decks that `signoff` runs on the extracted cells |
+| `designs/rx_frontend/` | xschem schematics and symbols of the front end, its xschemrc and the netlisting script |
+| `benches/` | ngspice decks and xschem testbenches that `signoff` runs, and the sweep and budget scripts |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes |
 
