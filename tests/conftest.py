@@ -1,5 +1,6 @@
 # Shared test fixtures
 
+import importlib.util
 import os
 import sys
 
@@ -35,3 +36,11 @@ def ringed(folder, **options):
     core, circuit = pair(name="pair_nmos_abba", **options)
     cell, wrapped = guard_ring(core, "ptap", circuit, name="guard_ring_ptap")
     return cell, wrapped
+
+
+def load_bench(name):
+    """A script of benches/ as a module."""
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -1,7 +1,6 @@
 # Receiver front end schematic: start-up, power down, bias sweep and LNA equations
 
 import csv
-import importlib.util
 import os
 import re
 
@@ -9,19 +8,12 @@ import pytest
 
 from lizard.measure import wake
 from lizard.spice import figures, header, prepare, simulate
-from tests.conftest import ROOT
+from tests.conftest import ROOT, load_bench
 
 NETLIST = os.path.join(ROOT, "build", "netlists", "rx_frontend.spice")
 BENCHES = os.path.join(ROOT, "build", "benches")
 SLOWEST = ("ss", "wcs", 0, 1.08)
 FASTEST = ("ff", "bcs", 85, 1.32)
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def bench_text(name):
@@ -83,7 +75,7 @@ def test_ungated_startup_breaks_power_down(tmp_path):
 def test_lna_equations_against_operating_point(tmp_path, corner):
     print(f"Z_in and A_LNA from the equations against the schematic at {corner}")
     assert os.path.isfile(NETLIST), "run make netlists"
-    status = load("lna_op").main(["--netlist", NETLIST, "--out", str(tmp_path), "--corner", corner])
+    status = load_bench("lna_op").main(["--netlist", NETLIST, "--out", str(tmp_path), "--corner", corner])
     assert status == 0
 
 
@@ -91,7 +83,7 @@ def test_lna_equations_against_operating_point(tmp_path, corner):
 def sweep_rows(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sweep")
     assert os.path.isfile(NETLIST), "run make netlists"
-    assert load("bias_sweep").main(["--netlist", NETLIST, "--out", str(folder)]) == 0
+    assert load_bench("bias_sweep").main(["--netlist", NETLIST, "--out", str(folder)]) == 0
     with open(folder / "bias_sweep.csv") as handle:
         rows = list(csv.DictReader(handle))
     assert len(rows) == 5 * 3 * 3 * 3

@@ -1,22 +1,13 @@
 # Bias sweep and capacitance budget scripts
 
-import importlib.util
-import os
 
 import pytest
 
-from tests.conftest import ROOT
+from tests.conftest import load_bench
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-sweep = load("bias_sweep")
-caps = load("node_caps")
+sweep = load_bench("bias_sweep")
+caps = load_bench("node_caps")
 
 NETLIST = """* small
 .subckt lna_bias PD VB1 VBCS VB2 VB VDD VSS
@@ -119,7 +110,7 @@ def test_node_capacitance_against_known_capacitor(tmp_path, node, expected):
     assert value == pytest.approx(expected, rel=1e-3)
 
 
-study = load("reference_study")
+study = load_bench("reference_study")
 
 
 def test_study_variant_replaces_the_k_device_once():

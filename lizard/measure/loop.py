@@ -1,9 +1,10 @@
 # Loop gain and amplifier output range
 
 import math
-import os
 
 import numpy as np
+
+from lizard.measure import wrdata
 
 
 class LoopError(RuntimeError):
@@ -11,27 +12,10 @@ class LoopError(RuntimeError):
 
 
 def read_columns(path, columns):
-    """Rows of a wrdata file, each exactly `columns` finite numbers."""
-    if not os.path.isfile(path):
-        raise LoopError(f"{path}: no such file")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != columns:
-                raise LoopError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise LoopError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-            if not all(math.isfinite(value) for value in values):
-                raise LoopError(f"{path}:{number}: value not finite")
-            rows.append(values)
+    rows = wrdata.read_rows(path, columns, LoopError)
     if len(rows) < 2:
         raise LoopError(f"{path}: {len(rows)} rows, need at least 2")
-    return np.array(rows)
+    return rows
 
 
 def phase_margin(frequency, gain):

@@ -1,17 +1,16 @@
 # Wake-up time after power-down
 
-import math
 import os
-import re
 import sys
 
 import numpy as np
+
+from lizard.measure import wrdata
 
 BAND = 0.02             # settled: within 2% of the .op current
 DEAD_RATIO = 10         # .op current must exceed ten times the powered-down current
 PD_HIGH_V = 0.5         # the lowest supply is 1.08 V
 NEVER_NS = 1e6          # above any limit
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 USAGE = "usage: python3 -m lizard.measure.wake [FOLDER] (default: $SIGNOFF_DIR)"
 
 
@@ -20,25 +19,7 @@ class WakeError(RuntimeError):
 
 
 def read_rows(path, columns):
-    """The rows of a wrdata file, each exactly `columns` finite numbers."""
-    if not os.path.isfile(path):
-        raise WakeError(f"{path}: no such file")
-    with open(path) as handle:
-        text = handle.read()
-    if not text.strip():
-        raise WakeError(f"{path}: empty file")
-    rows = []
-    for number, line in enumerate(text.rstrip().split("\n"), 1):
-        fields = line.split()
-        if len(fields) != columns:
-            raise WakeError(f"{path}:{number}: {len(fields)} fields, expected {columns}: {line.strip()!r}")
-        for field in fields:
-            if field.lstrip("+-").lower() in ("nan", "inf", "infinity"):
-                raise WakeError(f"{path}:{number}: value {field} is not finite")
-            if not NUMBER.fullmatch(field):
-                raise WakeError(f"{path}:{number}: {field!r} is not a number")
-        rows.append([float(field) for field in fields])
-    return np.array(rows)
+    return wrdata.read_rows(path, columns, WakeError)
 
 
 def read_op(path):
