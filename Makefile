@@ -8,7 +8,7 @@ GDS := build/gds
 PRIMS := signoff/prims.toml
 RX := signoff/rx_frontend.toml
 
-.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps quick-ac clean
+.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps attempts noise-shares mixer-study clean
 
 all: setup signoff
 
@@ -62,9 +62,10 @@ bench:
 netlists:
 	@mkdir -p $(HOME)/.xschem
 	sh designs/rx_frontend/netlist.sh cell designs/rx_frontend/rx_frontend.sch build/netlists/rx_frontend.spice
-	@for bench in dc wake ac_quick; do \
+	@for bench in dc wake ac noise; do \
 	  sh designs/rx_frontend/netlist.sh bench benches/$$bench.sch build/benches/$$bench.spice || exit 1; \
 	done
+	$(PYTHON) -m lizard.sizing.termination build/netlists/rx_frontend.spice build/netlists/mixer_load.spice
 
 # bias over every corner, temperature and supply, into build/sweep
 sweep: netlists
@@ -84,9 +85,17 @@ lna-check: netlists
 caps: netlists
 	$(PYTHON) benches/node_caps.py
 
-# gain and S11 at tt from the quick .ac, for design work only
-quick-ac: netlists
-	signoff sim $(RX) ac_quick --corner tt --schematic
+# LNA sizing attempts at every corner, into build/attempts
+attempts: netlists
+	$(PYTHON) benches/lna_attempts.py
+
+# each device's share of the output noise at the worst NF corner, 5 GHz
+noise-shares: netlists
+	$(PYTHON) benches/noise_shares.py --corner ss,wcs,85,1.08
+
+# the drawn mixer switching against its LTI model
+mixer-study: netlists
+	$(PYTHON) benches/mixer_study.py
 
 clean:
 	rm -rf build spec

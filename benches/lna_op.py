@@ -34,6 +34,7 @@ SIMULATED = {
     "sim_zin_ohm": "mag(v(rfin) / (-i(vsrc)))",
     "sim_gain": "mag((v(lnap) - v(lnan)) / v(rfin))",
     "m2_coupling": "mag(v(x1.xlna.g2) / v(rfin))",
+    "m1_gate": "real(v(x1.xlna.g1) / v(rfin))",
 }
 
 

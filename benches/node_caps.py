@@ -54,6 +54,17 @@ def shrink(netlist, subckt, instance):
     return netlist[:block.start()] + text + netlist[block.end():]
 
 
+def boost_open(netlist):
+    """The netlist with M1's gate coupled to VSS instead of LNAN, which leaves its devices' capacitance alone."""
+    block = re.search(r"^\.subckt balun_lna .*?^\.ends", netlist, re.M | re.S | re.I)
+    if block is None:
+        raise BudgetError("no subcircuit balun_lna")
+    text, count = re.subn(r"^(XCB) LNAN (\S+) cap_cmim", r"\1 VSS \2 cap_cmim", block.group(0), flags=re.M | re.I)
+    if count != 1:
+        raise BudgetError("balun_lna has no boost capacitor XCB from LNAN")
+    return netlist[:block.start()] + text + netlist[block.end():]
+
+
 def rppd_size(netlist, subckt, instance):
     """Width and length of one rppd resistor, in metres."""
     block = re.search(rf"^\.subckt {subckt} .*?^\.ends", netlist, re.M | re.S | re.I)
@@ -84,9 +95,13 @@ def node_ff(folder, name, netlist, point, node):
 def budgets(netlist, base, point, route_ff, plate_ff):
     rows = {}
 
+    # RFIN with the boost open, since through it M1 adds a susceptance of its own
+    effective = node_ff(os.path.join(base, "rfin_boost"), "boost.sp", netlist, point, "rfin")
+    opened = boost_open(netlist)
+
     # RFIN: the total, then the M2 branch by cutting its coupling capacitor
-    total = node_ff(os.path.join(base, "rfin"), "total.sp", netlist, point, "rfin")
-    without = node_ff(os.path.join(base, "rfin_no_cc"), "no_cc.sp", shrink(netlist, "balun_lna", "XCC"), point, "rfin")
+    total = node_ff(os.path.join(base, "rfin"), "total.sp", opened, point, "rfin")
+    without = node_ff(os.path.join(base, "rfin_no_cc"), "no_cc.sp", shrink(opened, "balun_lna", "XCC"), point, "rfin")
     width, length = rppd_size(netlist, "balun_lna", "XRS")
     resistor = rppd_end_ff(width, length)
     rows["rfin"] = [
@@ -97,6 +112,7 @@ def budgets(netlist, base, point, route_ff, plate_ff):
         ("coupling MIM bottom plate, allowance", plate_ff),
         ("route, allowance", route_ff),
         ("budget total", total + plate_ff + route_ff),
+        ("effective, with the boost closed (not in the budget)", effective),
     ]
 
     # Each LNA output: the mixer by cutting its coupling capacitor
@@ -117,12 +133,12 @@ def budgets(netlist, base, point, route_ff, plate_ff):
 def report(rows, point, route_ff, plate_ff):
     lines = [f"Capacitance at {FREQUENCY / 1e9:g} GHz, {', '.join(str(part) for part in point)}, "
              f"written by benches/node_caps.py", "",
-             f"RFIN (aim {AIM_RFIN_FF} fF, at most {MAX_RFIN_FF} fF)", ""]
+             f"RFIN with M1's gate coupled to VSS (aim {AIM_RFIN_FF} fF, at most {MAX_RFIN_FF} fF)", ""]
     lines += [f"  {name}: {value:.1f} fF" for name, value in rows["rfin"]]
     for node in ("lnap", "lnan"):
         lines += ["", f"{node.upper()} (budget {OUTPUT_BUDGET_FF} fF beyond the LNA's own devices)", ""]
         lines += [f"  {name}: {value:.1f} fF" for name, value in rows[node]]
-    lines += ["", f"rfin_budget_ff = {rows['rfin'][-1][1]:.2f}",
+    lines += ["", f"rfin_budget_ff = {rows['rfin'][-2][1]:.2f}",
               f"lnap_budget_ff = {rows['lnap'][3][1]:.2f}", f"lnan_budget_ff = {rows['lnan'][3][1]:.2f}"]
     return "\n".join(lines) + "\n"
 

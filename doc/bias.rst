@@ -10,8 +10,8 @@ Every current in ``rx_frontend`` comes from one constant-gm reference, a beta mu
      - set by
      - drives
    * - ``VB1``
-     - a one-finger replica of M1 (1/32 of its width) standing on 32 times R_S and fed with 48 uA
-     - M1's gate, decoupled by 7.4 pF
+     - a one-finger replica of M1 (1/16 of its width) standing on 16 times R_S and fed with 48 uA
+     - M1's gate through a 21 kOhm rppd resistor, decoupled by 7.4 pF; the gate's signal comes from ``LNAN`` (gm boost)
    * - ``VBCS``
      - a diode-connected replica of M2, 2.8 um wide
      - M2's gate through a 20 kOhm rppd resistor
@@ -22,12 +22,12 @@ Every current in ``rx_frontend`` comes from one constant-gm reference, a beta mu
      - an rppd divider of 200 squares to 50 squares
      - the IF outputs and the RF side of the switches, about 0.3 V
 
-M1 is driven by a voltage, so a change of its width changes its current and its transconductance together. The replica's source resistor is 32 times R_S, so M1's source, which is ``RFIN``, sits at the replica's source level (0.27 V at tt).
+M1 is driven by a voltage, so a change of its width changes its current and its transconductance together. The replica's source resistor is 16 times R_S, so M1's source, which is ``RFIN``, sits at the replica's source level (0.27 V at tt).
 
 Replica loop
 ------------
 
-The loop holds the DC resistance of a copy of the load, not its drop. The copy is one finger of M3 in series with an rppd of 32 times R3, and an NMOS mirror sinks 48 uA through it. A second branch sinks the same current through R_L, an rppd of 1.22 times the copy's resistor. The OTA compares the two branches and drives ``VB2`` until the copy's drop equals the drop across R_L, so the PMOS in the copy carries the difference, about a fifth of the load. Both branches pass through an equal rppd (``XRXC``, ``XRXR``) below their comparison nodes. This lowers the OTA's input level by about 0.15 V so that its PMOS input pair keeps its tail in saturation at 1.08 V.
+The loop holds the DC resistance of a copy of the load, not its drop. The copy is one finger of M3 (1/16 of it) in series with an rppd of 16 times R3, and an NMOS mirror sinks 48 uA through it. A second branch sinks the same current through R_L, an rppd of 1.27 times the copy's resistor. The OTA compares the two branches and drives ``VB2`` until the copy's drop equals the drop across R_L, so the PMOS in the copy carries the difference, about a fifth of the load. Both branches pass through an equal rppd (``XRXC``, ``XRXR``) below their comparison nodes. This lowers the OTA's input level by about 0.15 V so that its PMOS input pair keeps its tail in saturation at 1.08 V.
 
 The OTA is a five-transistor stage with a PMOS input pair (16 um / 1 um) and an NMOS mirror (8 um / 2 um). Its output floor and ceiling are taken as the lowest and highest output at which its DC gain is at least half its peak. They are measured with the OTA alone at the tail bias and input level that it sees in the loop at each point. The loop is broken at the OTA's positive input by a 1 MH inductor, and a 1 F capacitor drives that input from the AC source, which leaves the DC point unchanged.
 
@@ -36,7 +36,7 @@ The OTA is a five-transistor stage with a PMOS input pair (16 um / 1 um) and an 
 Sweep
 -----
 
-You run the sweep with ``make sweep``, which calls ``python3 benches/bias_sweep.py`` on ``build/netlists/rx_frontend.spice``. It simulates 135 points: the five MOS corners, the typ, bcs and wcs corners of rppd and MIM together, 0, 27 and 85 °C and 1.08, 1.2 and 1.32 V. Every point has the real loads, R_S and the first-cut mixer. It writes ``build/sweep/bias_sweep.csv`` and ``bias_sweep.md``, and takes about 30 s on two cores. The figures below come from the run of 2026-12-22 on the schematic as committed with this document.
+You run the sweep with ``make sweep``, which calls ``python3 benches/bias_sweep.py`` on ``build/netlists/rx_frontend.spice``. It simulates 135 points: the five MOS corners, the typ, bcs and wcs corners of rppd and MIM together, 0, 27 and 85 °C and 1.08, 1.2 and 1.32 V. Every point has the real loads, R_S and the mixer with its switches off. It writes ``build/sweep/bias_sweep.csv`` and ``bias_sweep.md``, and takes about 30 s on two cores. The figures below come from the run of 2026-12-22 on the schematic as committed with this document.
 
 .. list-table:: Supply current at 1.2 V, mA
    :header-rows: 1
@@ -48,46 +48,46 @@ You run the sweep with ``make sweep``, which calls ``python3 benches/bias_sweep.
      - 85 °C
    * - tt
      - typ
-     - 3.388
-     - 3.680
-     - 4.307
+     - 3.365
+     - 3.634
+     - 4.211
    * - tt
      - bcs
-     - 3.841
-     - 4.170
-     - 4.848
+     - 3.817
+     - 4.120
+     - 4.757
    * - tt
      - wcs
-     - 3.027
-     - 3.289
-     - 3.862
+     - 3.006
+     - 3.246
+     - 3.769
    * - ss
      - wcs
-     - 2.876
-     - 3.134
-     - 3.689
+     - 2.875
+     - 3.115
+     - 3.630
    * - ff
      - typ
-     - 3.543
-     - 3.842
-     - 4.493
+     - 3.504
+     - 3.777
+     - 4.367
    * - ff
      - bcs
-     - 4.011
-     - 4.349
-     - 5.064
+     - 3.968
+     - 4.277
+     - 4.932
    * - sf
      - typ
-     - 3.378
-     - 3.670
-     - 4.283
+     - 3.364
+     - 3.634
+     - 4.206
    * - fs
      - typ
-     - 3.395
-     - 3.688
-     - 4.326
+     - 3.367
+     - 3.636
+     - 4.219
 
-The worst-to-typical ratio is 5.064 / 3.680 = 1.376, at ff, bcs, 85 °C. The tt budget is therefore 6 / 1.376 = 4.36 mA, and the drawn block uses 3.68 mA of it. The highest current anywhere is 5.49 mA at ff, bcs, 85 °C and 1.32 V.
+The worst-to-typical ratio is 4.932 / 3.634 = 1.357, at ff, bcs, 85 °C. The tt budget is therefore 6 / 1.357 = 4.42 mA, and the drawn block uses 3.63 mA of it. The highest current anywhere is 5.34 mA at ff, bcs, 85 °C and 1.32 V.
 
 .. list-table:: Named points
    :header-rows: 1
@@ -108,116 +108,116 @@ The worst-to-typical ratio is 5.064 / 3.680 = 1.376, at ff, bcs, 85 °C. The tt 
      - PM deg
    * - tt, typ, 27 °C, 1.2 V
      - 23.93
-     - 1.339
-     - 2.067
-     - 16.12
-     - 0.266
-     - 0.205
-     - 407.9, 424.1
-     - 0.186
-     - 1.26
-     - 0.428
-     - 0.268
-     - 0.369
-     - 91.5
+     - 0.702
+     - 2.657
+     - 8.28
+     - 0.267
+     - 0.275
+     - 678.4, 713.5
+     - 0.226
+     - 1.28
+     - 0.427
+     - 0.267
+     - 0.422
+     - 89.9
    * - ff, bcs, 85 °C, 1.2 V
      - 34.85
-     - 1.819
-     - 2.859
-     - 17.69
-     - 0.331
-     - -0.027
-     - 369.3, 384.7
-     - 0.180
-     - 1.28
-     - 0.481
+     - 0.965
+     - 3.579
+     - 9.52
+     - 0.335
+     - 0.051
+     - 614.1, 649.9
+     - 0.225
+     - 1.32
+     - 0.483
      - 0.281
-     - 0.095
-     - 94.3
+     - 0.152
+     - 91.1
    * - ss, wcs, 85 °C, 1.08 V
      - 23.64
-     - 1.167
-     - 1.859
-     - 13.92
-     - 0.255
-     - 0.110
-     - 452.2, 471.7
-     - 0.198
-     - 1.26
-     - 0.277
-     - 0.095
-     - 0.386
-     - 91.9
+     - 0.610
+     - 2.393
+     - 7.15
+     - 0.256
+     - 0.176
+     - 756.1, 797.1
+     - 0.237
+     - 1.28
+     - 0.274
+     - 0.092
+     - 0.440
+     - 90.3
    * - ss, typ, 0 °C, 1.08 V
      - 19.48
-     - 1.065
-     - 1.617
-     - 14.47
-     - 0.212
-     - 0.270
-     - 413.5, 429.6
-     - 0.198
-     - 1.23
-     - 0.253
-     - 0.122
-     - 0.593
-     - 90.7
+     - 0.557
+     - 2.131
+     - 7.43
+     - 0.211
+     - 0.327
+     - 687.7, 721.2
+     - 0.237
+     - 1.24
+     - 0.250
+     - 0.124
+     - 0.635
+     - 91.0
    * - ss, typ, 85 °C, 1.08 V
      - 26.90
-     - 1.271
-     - 2.084
-     - 14.71
-     - 0.254
-     - 0.107
-     - 415.0, 431.4
-     - 0.196
-     - 1.24
-     - 0.253
-     - 0.065
-     - 0.397
-     - 92.7
+     - 0.666
+     - 2.680
+     - 7.58
+     - 0.255
+     - 0.173
+     - 691.8, 726.1
+     - 0.235
+     - 1.25
+     - 0.250
+     - 0.062
+     - 0.452
+     - 90.9
    * - fs, typ, 0 °C, 1.08 V
      - 20.08
-     - 1.124
-     - 1.732
-     - 14.79
+     - 0.589
+     - 2.241
+     - 7.60
      - 0.223
-     - 0.226
-     - 410.8, 426.4
-     - 0.192
-     - 1.24
-     - 0.283
-     - 0.147
-     - 0.524
-     - 90.8
+     - 0.286
+     - 682.8, 715.9
+     - 0.231
+     - 1.25
+     - 0.281
+     - 0.149
+     - 0.568
+     - 90.3
    * - fs, typ, 85 °C, 1.08 V
      - 27.52
-     - 1.394
-     - 2.204
-     - 15.32
-     - 0.279
-     - 0.018
-     - 413.0, 430.4
-     - 0.195
-     - 1.26
-     - 0.285
-     - 0.098
-     - 0.326
-     - 93.5
+     - 0.734
+     - 2.786
+     - 8.02
+     - 0.281
+     - 0.088
+     - 688.6, 726.1
+     - 0.235
+     - 1.28
+     - 0.283
+     - 0.095
+     - 0.380
+     - 91.3
    * - sf, typ, 0 °C, 1.32 V
      - 23.03
-     - 1.323
-     - 2.073
-     - 16.42
+     - 0.693
+     - 2.690
+     - 8.43
      - 0.263
-     - 0.355
-     - 404.1, 419.2
-     - 0.178
-     - 1.25
+     - 0.425
+     - 670.6, 703.7
+     - 0.218
+     - 1.28
      - 0.576
      - 0.426
-     - 0.336
-     - 90.8
+     - 0.389
+     - 89.4
 
 The PMOS share is the PMOS's small-signal resistance over the whole load's, and "PMOS ss / V/I" is its small-signal resistance over its own DC V/I. Over all 135 points the sweep gives:
 
@@ -228,44 +228,49 @@ The PMOS share is the PMOS's small-signal resistance over the whole load's, and 
      - value
      - at
    * - highest PMOS share, loads 3 and 4
-     - 0.200, 0.207
+     - 0.239, 0.156
      - ss, wcs, 27 °C, 1.08 V and ss, bcs, 85 °C, 1.08 V
    * - highest PMOS small-signal over V/I, loads 3 and 4
-     - 1.32, 1.36
-     - sf, wcs, 85 °C, 1.32 V
+     - 1.37, 1.32
+     - ff, wcs, 85 °C, 1.32 V
    * - highest VSD of M3 and M4 at ss, 85 °C, 1.08 V
-     - 0.087 V, 0.102 V
-     - wcs and bcs passives
+     - 0.091 V, 0.095 V
+     - bcs passives
    * - lowest VB2 above the OTA floor
-     - 0.032 V
-     - ss, bcs, 85 °C, 1.08 V (floor 0.195 V)
+     - 0.027 V
+     - ss, bcs, 85 °C, 1.08 V (floor 0.194 V)
    * - lowest VB2 below the OTA ceiling
-     - 0.030 V
+     - 0.092 V
      - ff, wcs, 85 °C, 1.32 V
    * - top of VB2's range, sf, 0 °C, 1.32 V
-     - 0.551 to 0.597 V, 0.33 to 0.35 V below the ceiling
+     - 0.551 to 0.597 V, 0.38 to 0.40 V below the ceiling
      - all three passive corners
    * - lowest loop phase margin
-     - 89.8°
-     - ss, wcs, 0 °C, 1.2 V, at 3.2 MHz
+     - 88.8°
+     - ss, wcs, 0 °C, 1.32 V, at 3.5 MHz
    * - loop gain at 10 Hz
-     - 6.5 to 14.0
-     - 
+     - 7.6 to 15.8
+     -
    * - gm1 + gmb1
-     - 13.42 to 19.0 mS
+     - 6.88 to 10.08 mS
      - ss, wcs, 0 °C, 1.08 V and ff, bcs, 85 °C, 1.32 V
    * - input level
-     - 0.207 to 0.360 V
-     - 
+     - 0.207 to 0.364 V
+     -
    * - VB
      - 0.276 to 0.339 V
-     - 
+     -
+   * - lowest M1 and M2 VDS - VDSAT
+     - 0.044 V, 0.075 V
+     - ff, bcs, 85 °C, 1.08 V
 
-At ss, 85 °C and 1.08 V, M1 stays in saturation with 0.107 to 0.110 V to spare, the loads stay deep in triode (VSD at most 0.102 V, small-signal resistance at most 1.26 times the V/I) and VB2 stays 32 to 95 mV above the OTA's floor of 0.18 to 0.20 V. At ss and fs at 0 °C the margin above the floor is at least 93 mV. At the top of its range (sf, 0 °C, 1.32 V), VB2 reaches 0.60 V with 0.33 V left below the ceiling.
+gm1 + gmb1 is M1's own. The gm boost multiplies it by 1 - V(G1)/V(RFIN) at the input, so the match is set by the product (see the LNA notes).
 
-The loop gain is low, 6.5 at worst, because the triode PMOS is a weak actuator: a change of VB2 moves the copy's drop only by VSD over the overdrive. The copy's drop is about 0.5 V, so the OTA's systematic offset of a few millivolts moves the held load resistance by about 1 %.
+At ss, 85 °C and 1.08 V, M1 stays in saturation with 0.173 to 0.176 V to spare, the loads stay deep in triode (VSD at most 0.095 V, small-signal resistance at most 1.28 times the V/I) and VB2 stays 27 to 92 mV above the OTA's floor of 0.18 to 0.19 V. At ss and fs at 0 °C the margin above the floor is at least 95 mV. At the top of its range (sf, 0 °C, 1.32 V), VB2 reaches 0.60 V with 0.38 V left below the ceiling.
 
-M1 leaves saturation at five points, all at ff and 85 °C: by 27 mV at ff, bcs, 85 °C and 1.2 V, by 26 mV at 1.08 V, and by 2 to 18 mV with the typ and wcs passives. There the constant-gm reference raises I1 to 1.6 to 1.8 mA, and I1·(R_S + R_load) leaves 0.20 V for VDS1 against a saturation voltage of 0.23 V. This is a listed miss of ``tests/test_rx_frontend.py::test_m1_saturated_everywhere``, which is marked as an expected failure, and the ``lna_gain`` and ``s11`` rows must show whether it costs gain at ff, 85 °C.
+The loop gain is low, 7.6 at worst, because the triode PMOS is a weak actuator: a change of VB2 moves the copy's drop only by VSD over the overdrive. The copy's drop is about 0.5 V, so the OTA's systematic offset of a few millivolts moves the held load resistance by about 1 %.
+
+M1 stays in saturation at every point. The least margin is 44 mV at ff, bcs, 85 °C and 1.08 V, where the constant-gm reference raises I1 to 0.85 mA. In the plain CG stage of the previous issue M1 carried twice the current through a load of half the resistance, and it left saturation by up to 27 mV at ff and 85 °C. The boosted stage drops the same voltage across its load at half the current, and R_S doubles with M1's input level held, so the margin comes from the load's lower share of the headroom. ``tests/test_rx_frontend.py::test_m1_saturated_everywhere`` now passes.
 
 Choice of reference
 -------------------
@@ -281,31 +286,33 @@ Choice of reference
      - ratio
      - lowest M1 VDS - VDSAT V
      - gm1 + gmb1 mS
-     - lowest CG gain
-     - Z_in Ohm at low frequency
+     - lowest CG gain, M1 alone
+     - Z_in Ohm at low frequency, M1 alone
    * - constant-gm, drawn
-     - 3.680
-     - 5.064
-     - 1.376
-     - -0.027
-     - 13.42 to 19.00
-     - 3.61
-     - 51.8 to 76.0
+     - 3.634
+     - 4.932
+     - 1.357
+     - 0.044
+     - 6.88 to 10.08
+     - 3.91
+     - 96.1 to 130.5
    * - fixed current, ideal
-     - 3.696
-     - 3.912
-     - 1.058
-     - 0.020
-     - 13.95 to 17.11
-     - 4.20
-     - 52.6 to 73.4
+     - 3.649
+     - 3.850
+     - 1.055
+     - 0.089
+     - 7.17 to 8.81
+     - 3.89
+     - 98.3 to 130.1
    * - voltage over rppd, ideal voltage
-     - 3.730
-     - 4.228
-     - 1.133
-     - 0.073
-     - 13.60 to 18.42
-     - 4.23
-     - 51.3 to 71.2
+     - 3.681
+     - 4.148
+     - 1.127
+     - 0.140
+     - 6.97 to 9.49
+     - 3.98
+     - 95.4 to 130.7
 
-The constant-gm reference is kept for this release. It is the only one of the three that is drawn from real devices, it meets ``active_current`` with 0.94 mA to spare, and it holds gm1 + gmb1 against temperature at typical process (15.57, 16.12 and 16.47 mS at 0, 27 and 85 °C and 1.2 V, while I1 rises from 1.23 to 1.56 mA). The study shows its cost: it raises the current 1.38 times at ff, bcs, 85 °C, which pushes M1 out of saturation there and lowers the low-frequency CG gain to 3.61 against 4.2 for either ideal bound. A reference that holds I·R instead, such as a bandgap voltage over an rppd, would keep M1 saturated at every point, but it needs a bandgap core that starts at 1.08 V and 0 °C, where the VBE of an HBT and a PMOS drop take about 1.0 V. That core was not designed. If the ``lna_gain`` row misses at ff, 85 °C, that reference is the next step.
+The CG gain and Z_in columns are those of M1 alone, from its gm, gds, load and R_S, without the gm boost, which multiplies gm1 by about 4 at low frequency. They compare the references with each other, not with 50 Ohm.
+
+The constant-gm reference is kept for this release. It is the only one of the three that is drawn from real devices, it meets ``active_current`` with 1.07 mA to spare, and it holds gm1 + gmb1 against temperature at typical process (8.00, 8.28 and 8.59 mS at 0, 27 and 85 °C and 1.2 V, while I1 rises from 0.64 to 0.82 mA). The study shows its cost: it raises the current 1.36 times at ff, bcs, 85 °C, where M1 keeps 44 mV of saturation margin against 89 and 140 mV for the ideal bounds. A reference that holds I·R instead, such as a bandgap voltage over an rppd, needs a bandgap core that starts at 1.08 V and 0 °C, where the VBE of an HBT and a PMOS drop take about 1.0 V. That core was not designed, and the rows do not need it.

@@ -17,37 +17,37 @@ This table follows each finding of the design review of the first release to the
      - A MOS sink of 96 to 210 um at ``RFIN`` adds 60 to 130 fF there, taking S11 at 5 GHz to -8.2 to -9.6 dB, and its noise takes NF to 5.5 to 5.9 dB.
      - blocks s11, lna_nf
      - M1 returns through an rppd R_S; the input level is 0.3 to 0.45 V; the ``RFIN`` capacitance is budgeted at 350 fF, 440 fF at most
-     - ``s11`` and ``lna_nf`` rows at every corner with the real R_S, which need the ``ac`` and ``noise`` benches, and the ``RFIN`` capacitance table in ``doc/lna.rst``: 449.5 fF on the schematic at tt (``make caps``), above the 440 fF limit before layout allowances
-     - open: ``RFIN`` capacitance over budget
+     - ``s11`` (worst -12.55 dB, ff, 0 °C, 1.32 V) and ``lna_nf`` (worst 4.20 dB, ss, 85 °C, 1.08 V) met at every corner with the real R_S (``signoff run signoff/rx_frontend.toml``); the ``RFIN`` capacitance table in ``doc/lna.rst``: 386.1 fF on the schematic with M1's boost opened, 436.1 fF with the 50 fF of allowances, against 440 fF (``make caps``); with 50 fF more on ``RFIN`` and each output, S11 stays at -12.92 dB and NF at 4.23 dB (``make attempts``, attempt 9+)
+     - schematic
    * - DR2
      - A constant-gm reference raises the current 1.2 to 1.4 times from 27 °C to 85 °C and 1.2 times more at the bcs rppd corner, so a 5.2 mA tt budget reaches 7.4 to 8.2 mA at ff, bcs, 85 °C.
      - blocks active_current
      - the current is budgeted at its worst point after a bias-only sweep; about 4.2 mA at tt with a constant-gm reference
-     - ``active_current`` met on the schematic at every corner, 0 and 85 °C (worst 5.06 mA at ff, bcs, 85 °C, ``signoff run signoff/rx_frontend.toml``), and the bias sweep in ``doc/bias.rst`` (ratio 1.376, tt budget 4.36 mA, drawn 3.68 mA)
+     - ``active_current`` met on the schematic at every corner, 0 and 85 °C (worst 4.93 mA at ff, bcs, 85 °C, ``signoff run signoff/rx_frontend.toml``), and the bias sweep in ``doc/bias.rst`` (ratio 1.357, tt budget 4.42 mA, drawn 3.63 mA)
      - schematic
    * - DR3
      - A replica loop that holds a fixed drop across the PMOS loads lets the load saturate at ss, wcs, 0 °C (S11 -5.4 to -9.4 dB) and loses 2 to 3 dB of gain at 85 °C.
      - blocks lna_gain, s11, conversion_gain
      - the loop forces the replica's VSD to I_rep·R_L with an rppd R_L
-     - the replica loop holds the copy's V/I against the rppd R_L; the bias sweep gives its phase margin, at least 89.8° over 135 points, and ``tests/test_rx_frontend.py`` holds 60°; the ``lna_gain`` and ``s11`` rows need the ``ac`` bench
-     - partly covered: loop built and stable; gain and S11 rows open
+     - the replica loop holds the copy's V/I against the rppd R_L; the bias sweep gives its phase margin, at least 88.8° over 135 points, and ``tests/test_rx_frontend.py`` holds 60°; ``lna_gain`` (worst 15.61 dB at ss, wcs, 0 °C, 1.08 V) and ``s11`` met at every corner on the schematic; ``conversion_gain`` needs the ``tran`` bench
+     - schematic for gain and S11; conversion gain open
    * - DR4
      - A noise bench that leaves the 50 Ohm port at 85 °C prints about 0.6 dB less than the NF referred to 290 K.
      - misleads lna_nf
      - the port resistor's noise stays at 290 K
-     - a test of the noise bench on a resistive attenuator at 85 °C against its hand-calculated NF
-     - open
+     - the ``noise`` bench's port carries ``noisy=0`` and ``lizard/measure/band.py`` adds its noise at 290 K; ``tests/test_noise_bench.py`` runs the bench with a resistive attenuator at 85 °C and 27 °C and matches the hand NF within 0.02 dB, and the planted ``tests/faults/noise_port_hot.patch``, which leaves the port noisy at the simulation temperature, misses it by 2.3 dB
+     - covered
    * - DR5
      - With gm1 set against rppd, the wcs corner lowers gm1 by 10 %, and with about 380 fF at ``RFIN`` S11 at 5 GHz reaches -9.8 to -9.9 dB at ss, wcs, 85 °C.
      - blocks s11
      - the input conductance is centred near 22 mS
-     - ``s11`` row at ss, wcs, 85 °C
-     - open
+     - ``s11`` at ss, wcs, 85 °C: -22.4 dB at 1.08 V and -15.97 dB at worst over the ss corner; at tt the match is centred with S11 of -14.5 dB or better over the band (``signoff run signoff/rx_frontend.toml``); with the gm boost the centring is set by gm1·(1 - V(G1)/V(RFIN)), checked against the op point by ``make lna-check``
+     - schematic
    * - DR6
      - The M1 fault patched only the schematic while the layout drew M1 itself, so LVS failed; with a forced current, half W1 keeps 0.75 of gm1 and is caught by at most 0.4 dB.
      - breaks the faults check
      - sizes live only in the schematic and the layout script reads the netlist; M1 is voltage-biased from a replica
-     - M1 is voltage-biased from a one-finger replica on 32·R_S, with sizes in ``balun_lna.sch`` and ``lna_bias.sch`` only; the ``m1_half_width`` ``[[fault]]`` needs the ``s11`` row and the layout
+     - M1 is voltage-biased from a one-finger replica on 16·R_S, with sizes in ``balun_lna.sch`` and ``lna_bias.sch`` only; the ``m1_half_width`` ``[[fault]]`` needs the layout
      - partly covered: replica bias built; fault open
    * - DR7
      - Under the IF-short fault, a deck that probes inner nets is void, and the shorted IF gives log10(0), a crash rather than a catch.
@@ -65,7 +65,7 @@ This table follows each finding of the design review of the first release to the
      - ``PD`` clamps the reference into its zero-current state, and an ungated 1 um / 1 um start-up injector then draws about 120 uA against 2 uA.
      - blocks powerdown_current
      - the start-up branch is gated by ``PD``; the ``wake`` bench and the ``startup`` row
-     - ``powerdown_current`` (worst 0.83 uA at ff, 85 °C, 1.32 V) and ``startup`` (worst 577 ns at ss, 0 °C, 1.08 V) met on the schematic at every corner, temperature and supply; ``tests/test_rx_frontend.py`` shows that an ungated start-up draws more than 2 uA
+     - ``powerdown_current`` (worst 0.79 uA at ff, 85 °C, 1.32 V) and ``startup`` (worst 679 ns at ss, 0 °C, 1.08 V) met on the schematic at every corner, temperature and supply; ``tests/test_rx_frontend.py`` shows that an ungated start-up draws more than 2 uA
      - schematic
    * - DR10
      - At 60 s a tran run, the tran rows and the IF-short fault need about 50 core-minutes, which does not fit CI.
@@ -83,31 +83,31 @@ This table follows each finding of the design review of the first release to the
      - A triode load at VSD = 0.63 V with 0.68 V of overdrive has a small-signal resistance about seven times its DC V/I (β(Vov - V) against β(Vov - V/2)), so a loop that fixes V/I does not set the gain, and 70 uA of current error moves the drain by about 0.2 V.
      - blocks lna_gain, s11
      - the loads stay deep in triode (VSD at most about 0.25 V at the worst corner) with a series rppd carrying the rest of the drop; the bias sweep uses the real loads and reports small-signal resistance beside V/I, their ratio held within 1.5
-     - the bias sweep in ``doc/bias.rst``: VSD of M3 and M4 at most 0.102 V at ss, 85 °C, 1.08 V, small-signal over V/I at most 1.36 and the PMOS at most 0.21 of each load at any of 135 points; ``tests/test_rx_frontend.py`` holds 0.12 V, 1.5 and 0.25
+     - the bias sweep in ``doc/bias.rst``: VSD of M3 and M4 at most 0.095 V at ss, 85 °C, 1.08 V, small-signal over V/I at most 1.37 and the PMOS at most 0.24 of each load at any of 135 points; ``tests/test_rx_frontend.py`` holds 0.12 V, 1.5 and 0.25
      - schematic
    * - SR3
      - The test that lets ``ac``'s gain read 0.5 dB above the switching gain, at 4.5 GHz only, passes an LNA at 12.5 dB at 5 GHz while the 13 dB row reads 13.0 dB.
      - blocks lna_gain
      - ``ac``'s gain may not exceed the switching gain at all, compared at 3.1, 4.5 and 5 GHz at the worst gain corner; where it reads higher, its termination is made heavier
-     - the ``ac`` and ``tran`` comparison test, under ``unbuilt:bench:ac`` and ``unbuilt:bench:tran``
+     - the ``ac`` and ``tran`` comparison test, under ``unbuilt:bench:tran``; ``ac`` prints ``gain_3g1_db``, ``gain_4g5_db`` and ``gain_5g_db`` for it
      - open
    * - LR1
      - The VSD at which the triode load's small-signal to DC ratio stays at 1.5 falls to 0.12 V with the gate at 0.3 V (ss, 85 °C, 1.08 V), and a single-stage OTA stops near 0.33 V, so a load sized for a gate at 0 V leaves the loop at its rail and a 20 um load carries 0.49 mA of 1.31 mA.
      - blocks lna_gain, s11, lna_nf
      - the PMOS is sized against the OTA's tested output floor plus margin and drops about 0.1 V, and a series rppd carries the rest
-     - the bias sweep in ``doc/bias.rst``: VB2 at least 32 mV above the OTA's floor (0.18 to 0.20 V at 85 °C) at ss and fs, 1.08 V, and 0.33 V below its ceiling at sf, 0 °C, 1.32 V; the ``lna_gain``, ``s11`` and ``lna_nf`` rows need the ``ac`` and ``noise`` benches
-     - schematic for the bias; rows open
+     - the bias sweep in ``doc/bias.rst``: VB2 at least 27 mV above the OTA's floor (0.18 to 0.19 V at 85 °C) at ss and fs, 1.08 V, and 0.38 V below its ceiling at sf, 0 °C, 1.32 V; ``lna_gain``, ``s11`` and ``lna_nf`` met at every corner on the schematic
+     - schematic
    * - LR2
      - A switch pair held on is no bound on the switching mixer's load: ``ac`` read 0.6 dB above the switching gain at 3.1 GHz and 2.0 to 2.2 dB under it at 4.5 and 5 GHz.
      - blocks lna_gain
      - ``ac`` holds every switch off and terminates ``LNAP``, ``LNAN`` with a passive network fitted to the mixer's LTI input impedance; a test holds ``ac`` at or below the switching gain and within 0.5 dB of it at 3.1, 4.5 and 5 GHz
-     - the comparison test between ``ac`` and ``tran``, under ``unbuilt:bench:ac`` and ``unbuilt:bench:tran``
-     - open
+     - ``ac`` and ``noise`` hold the switches off and terminate each output with ``mixer_load``, fitted to eq. 3.46 within 1.2 % and 0.8° (``doc/mixer.rst``); ``benches/mixer_study.py`` finds that termination 1.2 to 1.9 dB heavier than the drawn mixer switching, so the comparison test with ``tran`` (under ``unbuilt:bench:tran``) will find ``ac`` low and need a lighter network
+     - partly covered: termination built; comparison open
    * - LR3
      - The kit's PMOS has fnto = 1.85, and its drain noise is 1.85 to 3.3 times the thermal noise of its small-signal resistance, so PMOS-only loads took NF from 4.4-4.6 dB to 5.9-6.7 dB at ss, 85 °C, 1.08 V.
      - blocks lna_nf
      - the series rppd carries at least three quarters of each load's small-signal resistance
-     - the bias sweep (PMOS share at most 0.21 at any point) and the ``lna_nf`` row, which needs the ``noise`` bench
-     - schematic for the share; row open
+     - the bias sweep (PMOS share at most 0.24 at any point); ``lna_nf`` met at every corner (worst 4.20 dB); at that point, 5 GHz, the PMOS loads give 6.0 % of the output noise power and their rppd resistors 10.0 % (``make noise-shares``, table in ``doc/lna.rst``)
+     - schematic
 
 The primitives' matching rows were not a finding of the review. They are met on the extracted ``pair_nmos_abba`` at tt, ss and ff, as ``doc/prims.rst`` records.

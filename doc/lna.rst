@@ -1,44 +1,214 @@
 Balun LNA
 =========
 
-The LNA is the noise-cancelling balun of "Contribution to the design of CSS-UWB receiver for medical applications in the WBAN network" (chapter 2, section 4.3), redrawn for 1.2 V. M1 is the common-gate stage, with its source at ``RFIN`` and its DC current returned to VSS through the rppd resistor R_S. M2 is the common-source stage, AC-coupled from ``RFIN`` through a MIM capacitor and biased through a 20 kOhm rppd resistor. M2 is scaled n = 1.5 times M1, and its load is scaled to match. Each load is an rppd resistor in series with a triode PMOS whose gate is ``VB2``.
+The LNA is the noise-cancelling balun of "Contribution to the design of CSS-UWB receiver for medical applications in the WBAN network" (chapter 2, section 4.3), redrawn for 1.2 V with a gm-boosted common-gate stage. M1 is the common-gate stage, with its source at ``RFIN`` and its DC current returned to VSS through the rppd resistor R_S. M2 is the common-source stage, AC-coupled from ``RFIN`` through a MIM capacitor and biased from ``VBCS`` through a 21 kOhm rppd resistor. Each load is an rppd resistor in series with a triode PMOS whose gate is ``VB2``.
+
+M1's gate is driven from ``LNAN``, the CS stage's inverted and amplified copy of the input, through the MIM capacitor CB, and takes its DC level from ``VB1`` through the rppd resistor RB1. The gate then moves by V(G1)/V(RFIN), about -3.4 at 100 MHz, so M1's source sees gm1·(1 - V(G1)/V(RFIN)) and the match needs half of M1's former width and current. The spare current and headroom go to the loads and to M2, and the reactive part of the boost cancels most of the susceptance at ``RFIN`` (see the budgets below).
 
 .. list-table:: Devices of ``balun_lna.sch``
    :header-rows: 1
 
    * - device
      - size
+     - value at tt, 27 °C, 1.2 V
      - role
    * - M1
-     - sg13_lv_nmos, 80 um / 0.13 um, 32 fingers
+     - sg13_lv_nmos, 40 um / 0.13 um, 16 fingers
+     - 0.70 mA, gm1 + gmb1 8.3 mS
      - common gate
    * - M2
      - sg13_lv_nmos, 120 um / 0.13 um, 48 fingers
+     - 2.66 mA
      - common source
    * - R_S (``XRS``)
-     - rppd 4 um by 2.8 um, 199 Ohm at tt
-     - return of M1's current, sets the input level
+     - rppd 4 um by 5.6 um
+     - 380 Ohm, input level 0.267 V
+     - return of M1's current
    * - R3, R4
-     - rppd 2 um by 2.4 um and 3 um by 2.4 um, 345 and 230 Ohm at tt
+     - rppd 2 um by 4 um and 3 um by 2.4 um
+     - 552 and 231 Ohm
      - resistive part of each load
    * - M3, M4
-     - sg13_lv_pmos, 80 um and 120 um / 0.13 um
+     - sg13_lv_pmos, 40 um and 160 um / 0.13 um
+     - 162 and 39 Ohm
      - triode part of each load, gate at ``VB2``
    * - ``XCC``
      - cap_cmim 45 um by 45 um, about 3 pF
+     -
      - coupling to M2's gate
    * - ``XRG``
      - rppd 0.5 um by 40 um, about 21 kOhm
+     -
      - M2's gate bias from ``VBCS``
+   * - ``XCB``
+     - cap_cmim 20 um by 20 um, about 0.6 pF
+     -
+     - boost, ``LNAN`` to M1's gate
+   * - ``XRB1``
+     - rppd 0.5 um by 40 um, about 21 kOhm
+     -
+     - M1's gate bias from ``VB1``
+
+The replica that sets ``VB1`` is 2.5 um wide and stands on 32 times the first R_S. M1 is 16 times the replica and R_S is twice the first, so the replica still runs at M1's current density. The load copy of the replica loop is scaled to the new load by the same 16 (see the bias notes).
+
+The values come from ``make sweep`` and the loads from the same run. The rows on the schematic (``signoff run signoff/rx_frontend.toml``, 2026-12-22), worst of the four temperature and supply points at each corner:
+
+.. list-table:: AC rows on the schematic
+   :header-rows: 1
+
+   * - corner
+     - gain min, dB (at least 13)
+     - S11 max, dB (at most -10)
+     - NF max, dB (at most 5.5)
+   * - tt
+     - 16.07 (85 °C, 1.08 V)
+     - -14.54 (0 °C, 1.32 V)
+     - 4.13 (85 °C, 1.08 V)
+   * - ss, wcs
+     - 15.61 (0 °C, 1.08 V)
+     - -15.97 (0 °C, 1.32 V)
+     - 4.20 (85 °C, 1.08 V)
+   * - ff, bcs
+     - 16.35 (85 °C, 1.08 V)
+     - -12.55 (0 °C, 1.32 V)
+     - 4.09 (85 °C, 1.08 V)
+   * - sf
+     - 16.13 (85 °C, 1.08 V)
+     - -14.10 (0 °C, 1.32 V)
+     - 4.13 (85 °C, 1.08 V)
+   * - fs
+     - 16.11 (85 °C, 1.08 V)
+     - -14.51 (0 °C, 1.32 V)
+     - 4.12 (85 °C, 1.08 V)
+
+The supply current is 4.93 mA at ff, bcs, 85 °C, 1.2 V and 3.63 mA at tt. The gain is judged with the fitted termination of the mixer notes, which loads the LNA 1.2 to 1.9 dB more than the switching mixer, so the gain with the mixer switching will read higher.
+
+Sizing attempts
+---------------
+
+``make attempts`` runs ``benches/lna_attempts.py``. It applies each attempt's sizes to the drawn netlist, fits the termination again for it, and runs the ``ac``, ``noise`` and ``dc`` testbenches at the five corners, both temperatures and both supplies, and the current at ff, bcs, 85 °C, 1.2 V. The run of 2026-12-22 gave:
+
+.. list-table:: Attempts, worst figure of each row and its point
+   :header-rows: 1
+
+   * - attempt
+     - sizes
+     - gain min, dB
+     - S11 max, dB
+     - NF max, dB
+     - mA, ff/bcs/85/1.2
+     - mA, tt
+   * - 1
+     - first cut of the previous issue: n = 1.5, R3 2 x 2.4 um, R4 3 x 2.4 um, switches 16 um, C_IF 10 x 10 um, R_IF 0.5 x 20 um
+     - 11.25 (ss/wcs/0/1.08)
+     - -10.64 (ff/bcs/85/1.32)
+     - 4.83 (ss/wcs/85/1.08)
+     - 5.06
+     - 3.68
+   * - 2
+     - 1 with C_IF 5 x 5 um
+     - 12.36 (ss/wcs/0/1.08)
+     - -10.47 (ff/bcs/85/1.32)
+     - 4.80 (ss/wcs/85/1.08)
+     - 5.06
+     - 3.68
+   * - 2a
+     - 2 with the reference's PMOS mirror twice as wide
+     - 12.53 (ff/bcs/85/1.08)
+     - -9.78 (ff/bcs/85/1.08)
+     - 4.76 (ff/bcs/85/1.08)
+     - 5.25
+     - 3.80
+   * - 3
+     - 2 with switches 10 um and R_IF 0.5 x 40 um
+     - 13.28 (ss/wcs/0/1.08)
+     - -10.26 (ff/bcs/85/1.32)
+     - 4.77 (ss/wcs/85/1.08)
+     - 5.06
+     - 3.68
+   * - 4
+     - 3 with n = 1.25 (M2 and M4 100 um, R4 3 x 3.2 um) at M2's current
+     - 13.54 (ss/wcs/85/1.08)
+     - -10.86 (ff/bcs/85/1.32)
+     - 4.87 (ff/bcs/85/1.08)
+     - 4.86
+     - 3.58
+   * - 5
+     - 4 with R3 2 x 2.2 um
+     - 13.46 (ss/wcs/0/1.08)
+     - -11.12 (ff/bcs/85/1.32)
+     - 4.91 (ss/wcs/85/1.08)
+     - 4.88
+     - 3.59
+   * - 5a
+     - 5 with M2's current raised 20 %
+     - 13.10 (ff/bcs/85/1.08)
+     - -11.02 (ff/bcs/85/1.32)
+     - 4.91 (ff/bcs/85/1.08)
+     - 5.19
+     - 3.88
+   * - 6
+     - 5 with M2 and M4 90 um (n = 1.125)
+     - 13.48 (ss/wcs/85/1.08)
+     - -11.50 (ff/bcs/85/1.32)
+     - 5.00 (ff/bcs/85/1.08)
+     - 4.88
+     - 3.59
+   * - 7
+     - 6 with M4 back at 120 um and the coupling MIM 40 x 40 um
+     - 13.35 (ss/wcs/0/1.08)
+     - -11.60 (ff/bcs/85/1.32)
+     - 4.94 (ff/bcs/85/1.08)
+     - 4.93
+     - 3.63
+   * - 7+
+     - 7 with 50 fF more on ``RFIN``, ``LNAP`` and ``LNAN``
+     - 12.12 (ss/wcs/0/1.08)
+     - -10.64 (ff/bcs/85/1.32)
+     - 5.03 (ff/bcs/85/1.08)
+     - 4.93
+     - 3.63
+   * - 8
+     - gm-boosted CG: M1 40 um driven from ``LNAN``, R_S 4 x 5.6 um, M3 40 um, R3 2 x 3.6 um, M2 120 um, M4 160 um, R4 3 x 2.4 um, load copy unchanged
+     - 15.41 (ss/wcs/0/1.08)
+     - -12.74 (ff/bcs/0/1.32)
+     - 4.28 (ss/wcs/85/1.08)
+     - 4.94
+     - 3.64
+   * - 9
+     - 8 with R3 2 x 4 um, the load copy scaled to it and the coupling MIM 45 x 45 um (drawn)
+     - 15.61 (ss/wcs/0/1.08)
+     - -12.55 (ff/bcs/0/1.32)
+     - 4.20 (ss/wcs/85/1.08)
+     - 4.93
+     - 3.63
+   * - 9+
+     - 9 with 50 fF more on ``RFIN``, ``LNAP`` and ``LNAN``
+     - 13.45 (ss/wcs/0/1.08)
+     - -12.92 (ff/bcs/0/1.32)
+     - 4.23 (ss/wcs/85/1.08)
+     - 4.93
+     - 3.63
+   * - 9m
+     - 9 with the first-cut mixer of 1
+     - 12.45 (ss/wcs/0/1.08)
+     - -12.43 (ff/bcs/0/1.32)
+     - 4.19 (ss/wcs/85/1.08)
+     - 4.93
+     - 3.63
+
+The plain CG stage met the three rows on the schematic from attempt 4 on, but only just, and attempt 7+ shows that 50 fF of layout on each node (the bottom-plate and route allowances below) took its gain to 12.12 dB. The gain is set at 5 GHz by the load resistance against the output capacitance, and the match holds gm1 near 20 mS, so the plain stage had no more to give. Attempt 2a widened the reference's PMOS mirror to give the low supply more current, and moved the worst gain and S11 to ff, 85 °C, 1.08 V, where S11 failed. Attempt 5a gave M2 more current and lost gain at the same point. The gm boost halves M1, so the current and headroom it frees go into R3 and M2, and it keeps the rows with the allowances in place (9+). The mixer's first-cut sizes cost 3.2 dB of gain (9m).
+
+The boost closes a loop from ``RFIN`` through M2, ``LNAN`` and CB to M1's source. A test drives ``RFIN`` with a 10 mV step at ff, bcs, 0 °C, 1.32 V and ss, wcs, 85 °C, 1.08 V. After 6 ns, with the slow drift of the coupling capacitors taken out, the differential output moves by less than 0.1 % of the step (about 0.01 % in the run), so the loop does not ring.
 
 Equations
 ---------
 
 ``lizard/sizing/lna.py`` holds the thesis's forms: A_CG of equation 2.18 (2.22 without gmb and capacitance), A_CS of 2.23, A_LNA of 2.24 and Z_inCG of 2.32 and 2.34. The converted text of 2.30 to 2.33 drops a factor 1/r_o1 on the middle term, and the code keeps it, because 2.34 follows only with it. The text before 2.19 also prints r_o3 where 2.23 has r_o4.
 
-For the drawn circuit the module generalises them. The load resistance r_o3 becomes R3 + 1/gds3, and r_o4 becomes R4 + 1/gds4. Z_in is Z_inCG in parallel with R_S. M2 may be n times M1 with its load n times smaller, so the cancellation condition is gm2·R4 = gm1·R3 and the gain is A_CG + |A_CS|. With n = 1, R_S open and no coupling loss, the generalised forms reproduce 2.18, 2.23 and 2.34 exactly, which a test checks. M2's gate sees ``RFIN`` through the coupling capacitor, which forms a divider with M2's gate and Miller capacitance. The CS term is multiplied by that divider's ratio, V(G2)/V(RFIN), which the bench reads from the same run.
+For the drawn circuit the module generalises them. The load resistance r_o3 becomes R3 + 1/gds3, and r_o4 becomes R4 + 1/gds4. Z_in is Z_inCG in parallel with R_S. M2 may be n times M1 with its load n times smaller, so the gain is A_CG + |A_CS|. M2's gate sees ``RFIN`` through the coupling capacitor, so the CS term is multiplied by V(G2)/V(RFIN). M1's gate moves by V(G1)/V(RFIN), so gm1 becomes gm1·(1 - V(G1)/V(RFIN)) in Z_inCG and A_CG. With n = 1, R_S open, no coupling loss and no boost, the generalised forms reproduce 2.18, 2.23 and 2.34 exactly, which a test checks.
 
-``make lna-check`` runs ``benches/lna_op.py`` at three corners. It reads gm, gmb and gds of M1 to M4 and the resistances of R3, R4 and R_S from a schematic ``.op``. It then compares the equations with the simulated input impedance and differential gain at 100 MHz, where every capacitance except the coupling one is negligible. Agreement within 15 % passes. The run of 2026-12-22 gave:
+``make lna-check`` runs ``benches/lna_op.py`` at three corners. It reads gm, gmb and gds of M1 to M4 and the resistances of R3, R4 and R_S from a schematic ``.op``, and both gate ratios from an AC run at 100 MHz. It then compares the equations with the simulated input impedance and differential gain at 100 MHz, with the LNA outputs unloaded. Agreement within 15 % passes. The run of 2026-12-22 gave:
 
 .. list-table:: Equations against the schematic
    :header-rows: 1
@@ -49,31 +219,66 @@ For the drawn circuit the module generalises them. The load resistance r_o3 beco
      - gain simulated, calculated
      - error
      - V(G2)/V(RFIN)
+     - V(G1)/V(RFIN)
    * - tt, typ, 27 °C, 1.2 V
-     - 60.37, 59.70 Ohm
-     - 1.12 %
-     - 8.924, 9.158
-     - 2.62 %
-     - 0.89
+     - 34.13, 34.50 Ohm
+     - 1.08 %
+     - 20.09, 20.46
+     - 1.85 %
+     - 0.885
+     - -3.41
    * - ss, wcs, 85 °C, 1.08 V
-     - 70.48, 70.02 Ohm
-     - 0.66 %
-     - 8.408, 8.600
-     - 2.28 %
-     - 0.89
+     - 41.33, 41.77 Ohm
+     - 1.06 %
+     - 18.51, 18.86
+     - 1.89 %
+     - 0.902
+     - -3.31
    * - ff, bcs, 85 °C, 1.2 V
-     - 66.47, 66.10 Ohm
-     - 0.57 %
-     - 7.582, 7.739
-     - 2.07 %
-     - 0.89
+     - 36.08, 36.60 Ohm
+     - 1.44 %
+     - 17.23, 17.49
+     - 1.48 %
+     - 0.875
+     - -2.94
 
-Without the coupling ratio the equations read about 8 % above the simulated gain at tt. The first schematic decoupled ``VB1`` with 2 pF, and M1's gate then followed ``RFIN`` by 10 % above 30 MHz, which cost a tenth of gm1. ``VB1`` is now decoupled with 7.4 pF.
+At 100 MHz with the outputs unloaded, A_CS and with it the boost are larger than in the band, so Z_in sits below 50 Ohm there. In the band, with the mixer's load, S11 reads -14.5 dB or better at tt.
+
+Noise
+-----
+
+``make noise-shares`` runs ``benches/noise_shares.py`` on the ``noise`` testbench at one frequency and lists each device's share of the output noise power, the 50 Ohm source at 290 K included. Its figure agrees with ``nf_max_db`` of the same point. At the worst NF point, ss, wcs, 85 °C, 1.08 V, at 5 GHz (run of 2026-12-22, NF 4.20 dB):
+
+.. list-table:: Shares of the output noise power
+   :header-rows: 1
+
+   * - device
+     - share
+   * - source, 50 Ohm at 290 K
+     - 38.0 %
+   * - M2
+     - 35.0 %
+   * - R_S
+     - 5.6 %
+   * - R4
+     - 5.2 %
+   * - M1
+     - 4.8 %
+   * - R3
+     - 4.8 %
+   * - M3
+     - 3.7 %
+   * - M4
+     - 2.3 %
+   * - 64 other devices
+     - 0.5 %
+
+The PMOS loads give 6.0 % between them and their rppd resistors 10.0 %, so the rppd's three quarters of each load keep the PMOS's excess drain noise small. M2's noise is not cancelled and is the largest device term. M1's noise, which the CS path cancels, is left at 4.8 %.
 
 Capacitance budgets
 -------------------
 
-``make caps`` runs ``benches/node_caps.py``. It reads the capacitance at a node of the schematic at 4 GHz from the imaginary part of its admittance, with an AC current source on the node, at tt, 27 °C and 1.2 V. A contribution is the drop when its coupling MIM is cut to 1 um by 1 um. R_S's own capacitance comes from the rppd model's area and perimeter terms. The MIM bottom plate and the route are allowances, 20 fF and 30 fF, until the layout is extracted. The run of 2026-12-22 gave:
+``make caps`` runs ``benches/node_caps.py``. It reads the capacitance at a node of the schematic at 4 GHz from the imaginary part of its admittance, with an AC current source on the node, at tt, 27 °C and 1.2 V. At ``RFIN`` it couples M1's gate to VSS in place of ``LNAN`` first, because through the boost M1 adds a susceptance of its own and the budget is for the devices' capacitance. A contribution is the drop when its coupling MIM is cut to 1 um by 1 um. R_S's own capacitance comes from the rppd model's area and perimeter terms. The MIM bottom plate and the route are allowances, 20 fF and 30 fF, until the layout is extracted. The run of 2026-12-22 gave:
 
 .. list-table:: Capacitance at ``RFIN``, aimed at 350 fF and at most 440 fF
    :header-rows: 1
@@ -81,19 +286,21 @@ Capacitance budgets
    * - contribution
      - fF
    * - M2 branch: coupling MIM, M2's gate with its Miller part, bias resistor
-     - 276.4
+     - 308.8
    * - M1's source and the rest of the simulated node
-     - 172.3
+     - 75.8
    * - R_S, one end
-     - 0.9
+     - 1.4
    * - simulated total
-     - 449.5
+     - 386.1
    * - coupling MIM bottom plate, allowance
      - 20
    * - route, allowance
      - 30
    * - total
-     - 499.5
+     - 436.1
+   * - effective value with the boost in place, not in the budget
+     - 7.5
 
 .. list-table:: Capacitance on each LNA output beyond the LNA's own devices, budget 100 fF
    :header-rows: 1
@@ -102,8 +309,8 @@ Capacitance budgets
      - ``LNAP`` fF
      - ``LNAN`` fF
    * - mixer through Crf, switches off
-     - 41.1
-     - 41.1
+     - 26.3
+     - 26.3
    * - Crf bottom plate, allowance
      - 20
      - 20
@@ -111,10 +318,10 @@ Capacitance budgets
      - 30
      - 30
    * - total
-     - 91.1
-     - 91.1
+     - 76.3
+     - 76.3
    * - the LNA's own devices, outside the budget
-     - 63.7
-     - 120.8
+     - 37.4
+     - 41.8
 
-The ``RFIN`` budget is not met. The schematic alone holds 449.5 fF, above the 440 fF limit before any layout, and with the allowances the node reaches 499.5 fF. M2's gate with its Miller part is the largest term, so the next step is a smaller n or a gm-boosted CG stage, which needs about half of M1's width for the same match. The quick ``.ac`` at tt already reads S11 of -10.4 dB at 5 GHz. The output budgets hold with the switches off, and the switching mixer's load is the subject of the ``ac`` bench.
+Both budgets hold with their allowances. The ``RFIN`` total is 436.1 fF against 440 fF, so the layout must keep the route at ``RFIN`` within its 30 fF. The value on ``LNAN`` for the LNA's own devices is an effective one, because CB ties the node to M1's gate. With the boost in place the node's susceptance nearly cancels at 4 GHz, which is why S11 gained about 1 dB over the plain stage at the worst corner (attempts 7 and 9).

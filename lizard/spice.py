@@ -103,6 +103,11 @@ def port_bench(source="0", block="100p"):
     ]) + "\n"
 
 
+def without_cells(deck):
+    """A testbench deck with its own copies of the cells removed, so that a netlist can be included instead."""
+    return re.sub(r"^\.subckt .*?^\.ends\s*$", "", deck, flags=re.M | re.S | re.I)
+
+
 def corner(text):
     """A point given as process,passives,temperature,supply."""
     fields = text.split(",")

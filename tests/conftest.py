@@ -2,6 +2,8 @@
 
 import importlib.util
 import os
+import re
+import subprocess
 import sys
 
 import pytest
@@ -44,3 +46,19 @@ def load_bench(name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def run_module(module, *arguments, signoff_dir=None):
+    """A post-processing module run as signoff runs it, with SIGNOFF_DIR only when given."""
+    env = dict(os.environ, PYTHONPATH=ROOT)
+    env.pop("SIGNOFF_DIR", None)
+    if signoff_dir is not None:
+        env["SIGNOFF_DIR"] = str(signoff_dir)
+    command = [sys.executable, "-m", module] + [str(argument) for argument in arguments]
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env, timeout=60)
+
+
+def printed(result):
+    """The name = value lines of a run that must have succeeded, values as printed."""
+    assert result.returncode == 0, result.stderr
+    return dict(re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", result.stdout, re.M))

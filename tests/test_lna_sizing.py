@@ -92,6 +92,15 @@ def test_coupling_scales_common_source_only():
     assert z_in(point) == pytest.approx(140 / 3, rel=EXACT)
 
 
+def test_boosted_gate_scales_common_gate_only():
+    print("M1's gate driven at -1 times RFIN doubles gm1 in Z_in and A_CG, and leaves A_CS alone")
+    point = hand_point(m1_gate=-1.0)
+    # Z_inCG = (1 + 1m * 400) / (1m + 20m * 2 + 2m) = 1400/43 ohm, || 200 ohm = 28 ohm
+    assert z_in(point) == pytest.approx(28.0, rel=EXACT)
+    # A_CG = (40m + 2m + 1m) / (1m + 2.5m) = 86/7, A_CS = 4.8 as before
+    assert a_lna(point) == pytest.approx(86 / 7 + 4.8, rel=EXACT)
+
+
 def test_input_impedance_with_source_resistor():
     print("Z_in with R_S in parallel against a hand value")
     # Z_inCG = (1k + 400) / 21 = 66.667 ohm, || 100 ohm = 6666.7 / 166.67 = 40 ohm
@@ -237,6 +246,7 @@ BAD = [
     ("negative gmb", "m1_gmb = 2e-3", "m1_gmb = -2e-3", None, "m1_gmb = -2e-3 is negative"),
     ("zero simulated gain", "sim_gain = 11.0", "sim_gain = 0", None, "must be greater than zero"),
     ("zero coupling", None, None, "m2_coupling = 0", "m2_coupling = 0 must be greater than zero"),
+    ("gate following the source", None, None, "m1_gate = 1", "m1_gate = 1 leaves M1 no gate-source signal"),
 ]
 
 
@@ -251,6 +261,11 @@ def test_read_missing_file(tmp_path):
     print("point file that does not exist")
     with pytest.raises(SizingError, match="cannot be read"):
         read_point(str(tmp_path / "absent.txt"))
+
+
+def test_negative_gate_ratio_read(tmp_path):
+    print("m1_gate = -3.4 (boosted) is read as given")
+    assert read_point(edited(tmp_path, None, None, "m1_gate = -3.4")).m1_gate == -3.4
 
 
 def test_zero_body_transconductance_allowed(tmp_path):

@@ -4,10 +4,11 @@ import csv
 import os
 import re
 
+import numpy as np
 import pytest
 
-from lizard.measure import wake
-from lizard.spice import figures, header, prepare, simulate
+from lizard.measure import wake, wrdata
+from lizard.spice import figures, header, port_bench, prepare, simulate
 from tests.conftest import ROOT, load_bench
 
 NETLIST = os.path.join(ROOT, "build", "netlists", "rx_frontend.spice")
@@ -128,8 +129,35 @@ def test_supply_current_at_1v2(sweep_rows):
     assert value <= 6
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: M1 leaves saturation at ff, bcs, 85 C (doc/bias.rst)")
 def test_m1_saturated_everywhere(sweep_rows):
     value, where = extreme(sweep_rows, "m1_margin_v", min)
     print(f"lowest M1 VDS - VDSAT over the sweep: {value:.4g} V at {where}")
     assert value >= 0
+
+
+KICK = port_bench("pulse(0 10m 1n 10p 10p 1n 100n)", "10n") + """
+.control
+tran 1p 12n 0 1p
+linearize v(lnap) v(lnan)
+let output = v(lnap) - v(lnan)
+wrdata kick.txt output
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("point", [("ff", "bcs", 0, 1.32), ("ss", "wcs", 85, 1.08)], ids=["fast", "slow"])
+def test_boost_loop_settles(tmp_path, point):
+    print(f"a 10 mV step at RFIN leaves no ringing through the gm-boost loop at {point}")
+    with open(NETLIST) as handle:
+        prepare(str(tmp_path), handle.read())
+    simulate(str(tmp_path), "kick.sp", "\n".join([header("boost loop kick", *point), ".include rx_frontend.spice", KICK]))
+    time, output = wrdata.read_rows(str(tmp_path / "kick.txt"), 2).T
+    step = np.ptp(output[(time >= 1e-9) & (time < 2e-9)])
+
+    # Judge what is left after the slow drift of the coupling capacitors is taken out
+    late = (time >= 6e-9) & (time < 12e-9)
+    residual = output[late] - np.polyval(np.polyfit(time[late], output[late], 1), time[late])
+    print(f"step {step * 1e3:.2f} mV, late residual {np.ptp(residual) * 1e6:.2f} uV")
+    assert step > 0.05
+    assert np.ptp(residual) < 1e-3 * step

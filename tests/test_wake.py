@@ -5,11 +5,10 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
 
-from tests.conftest import ROOT
+from tests.conftest import ROOT, printed, run_module
 
 CASES = os.path.join(ROOT, "tests", "cases", "wake")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -36,21 +35,11 @@ wrdata wake_tran.txt idd v(pd)
 
 
 def run(*arguments, signoff_dir=None):
-    env = dict(os.environ, PYTHONPATH=ROOT)
-    env.pop("SIGNOFF_DIR", None)
-    if signoff_dir is not None:
-        env["SIGNOFF_DIR"] = str(signoff_dir)
-    command = [sys.executable, "-m", "lizard.measure.wake"] + [str(argument) for argument in arguments]
-    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env, timeout=60)
+    return run_module("lizard.measure.wake", *arguments, signoff_dir=signoff_dir)
 
 
 def figures(result):
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
+    found = {name: float(value) for name, value in printed(result).items()}
     assert set(found) == NAMES, result.stdout
     return found
 

@@ -7,6 +7,7 @@ E {}
 T {balun_lna} 180 -720 0 0 0.6 0.6 {}
 T {common gate} 280 -680 0 0 0.4 0.4 {layer=4}
 T {common source} 680 -680 0 0 0.4 0.4 {layer=4}
+T {gm boost: LNAN drives the CG gate} 420 -600 0 0 0.3 0.3 {layer=4}
 N 200 -640 320 -640 {lab=VDD}
 N 320 -640 360 -640 {lab=VDD}
 N 360 -640 720 -640 {lab=VDD}
@@ -32,7 +33,7 @@ N 320 -350 320 -300 {lab=RFIN}
 N 320 -300 320 -280 {lab=RFIN}
 N 200 -300 320 -300 {lab=RFIN}
 N 320 -300 420 -300 {lab=RFIN}
-N 200 -380 280 -380 {lab=VB1}
+N 230 -380 280 -380 {lab=G1}
 N 200 -570 280 -570 {lab=VB2}
 N 720 -540 720 -510 {lab=A4}
 N 720 -450 720 -430 {lab=LNAN}
@@ -48,15 +49,15 @@ N 320 -380 370 -380 {lab=VSS}
 N 660 -570 680 -570 {lab=VB2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -570 0 0 {name=M3
 l=0.13u
-w=80u
-ng=32
+w=40u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 320 -480 2 0 {name=R3
 w=2u
-l=2.4u
+l=4u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -65,15 +66,15 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -380 0 0 {name=M1
 l=0.13u
-w=80u
-ng=32
+w=40u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 320 -250 0 0 {name=RS
 w=4u
-l=2.8u
+l=5.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -82,8 +83,8 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -570 0 0 {name=M4
 l=0.13u
-w=120u
-ng=48
+w=160u
+ng=64
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -134,3 +135,24 @@ C {lab_pin.sym} 560 -340 0 0 {name=p10 lab=G2}
 C {ipin.sym} 460 -200 0 0 {name=p11 lab=VBCS}
 C {lab_pin.sym} 370 -380 0 1 {name=p12 lab=VSS}
 C {lab_pin.sym} 660 -570 0 0 {name=p13 lab=VB2}
+C {sg13g2_pr/rppd.sym} 120 -450 0 0 {name=RB1
+w=0.5u
+l=40u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/cap_cmim.sym} 520 -500 0 0 {name=CB
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 230 -380 0 0 {name=p14 lab=G1}
+C {lab_pin.sym} 120 -480 0 0 {name=p15 lab=VB1}
+C {lab_pin.sym} 120 -420 0 0 {name=p16 lab=G1}
+C {lab_pin.sym} 520 -530 0 0 {name=p17 lab=LNAN}
+C {lab_pin.sym} 520 -470 0 0 {name=p18 lab=G1}

@@ -351,7 +351,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -500 0 0 {name=M2R
 l=0.13u
-w=2.8u
+w=2.1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -367,7 +367,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 900 -580 0 0 {name=R3C
 w=0.5u
-l=19.2u
+l=16u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -393,7 +393,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1200 -580 0 0 {name=RL
 w=0.5u
-l=23.5u
+l=20.3u
 model=rppd
 body=VSS
 spiceprefix=X

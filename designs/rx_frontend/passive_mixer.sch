@@ -115,78 +115,78 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 -480 0 0 {name=SI1
 l=0.13u
-w=16u
-ng=8
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -480 0 0 {name=SI2
 l=0.13u
-w=16u
-ng=8
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -480 0 0 {name=SI3
 l=0.13u
-w=16u
-ng=8
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -480 0 0 {name=SI4
 l=0.13u
-w=16u
-ng=8
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -480 0 0 {name=SQ1
 l=0.13u
-w=16u
-ng=8
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -480 0 0 {name=SQ2
 l=0.13u
-w=16u
-ng=8
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 -480 0 0 {name=SQ3
 l=0.13u
-w=16u
-ng=8
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -480 0 0 {name=SQ4
 l=0.13u
-w=16u
-ng=8
+w=10u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 2200 -340 0 0 {name=CI1
 model=cap_cmim
-w=10u
-l=10u
+w=5u
+l=5u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2340 -340 0 0 {name=RI1
 w=0.5u
-l=20u
+l=40u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -195,14 +195,14 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 2480 -340 0 0 {name=CI2
 model=cap_cmim
-w=10u
-l=10u
+w=5u
+l=5u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2620 -340 0 0 {name=RI2
 w=0.5u
-l=20u
+l=40u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -211,14 +211,14 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 2760 -340 0 0 {name=CQ1
 model=cap_cmim
-w=10u
-l=10u
+w=5u
+l=5u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2900 -340 0 0 {name=RQ1
 w=0.5u
-l=20u
+l=40u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -227,14 +227,14 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 3040 -340 0 0 {name=CQ2
 model=cap_cmim
-w=10u
-l=10u
+w=5u
+l=5u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 3180 -340 0 0 {name=RQ2
 w=0.5u
-l=20u
+l=40u
 model=rppd
 body=VSS
 spiceprefix=X

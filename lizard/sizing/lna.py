@@ -10,7 +10,7 @@ TOLERANCE = 0.15
 
 POSITIVE_KEYS = ("m1_gm", "m1_gds", "m2_gm", "m2_gds", "m3_gds", "m4_gds", "r3", "r4", "rs")
 SIMULATED_KEYS = ("sim_zin_ohm", "sim_gain")
-OPTIONAL_KEYS = ("m2_coupling",)
+OPTIONAL_KEYS = ("m2_coupling", "m1_gate")
 
 Row = namedtuple("Row", "name simulated calculated error passed")
 
@@ -71,6 +71,7 @@ class OperatingPoint:
     sim_zin_ohm: float | None = None
     sim_gain: float | None = None
     m2_coupling: float = 1.0  # V(gate of M2) / V(RFIN) through the coupling capacitor
+    m1_gate: float = 0.0      # V(gate of M1) / V(RFIN), negative when LNAN boosts the CG stage
 
     @property
     def load3(self):
@@ -87,10 +88,15 @@ def scaled(point, n):
                    sim_zin_ohm=None, sim_gain=None)
 
 
+def boosted_gm1(point):
+    """gm1 as the source sees it: the gate moves by m1_gate times the source, so vgs = (m1_gate - 1) v_in."""
+    return point.gm1 * (1 - point.m1_gate)
+
+
 def z_in(point):
     """Input impedance at RFIN at low frequency, Z_inCG || R_S."""
     # Written in conductances so that gds1 = 0 (ideal M1) is allowed
-    gain = point.gm1 + point.gmb1
+    gain = boosted_gm1(point) + point.gmb1
     common_gate = (1 + point.gds1 * point.load3) / (point.gds1 + gain)
     if math.isinf(point.rs):
         return common_gate
@@ -99,7 +105,7 @@ def z_in(point):
 
 def a_lna(point):
     """Differential gain (V(LNAP) - V(LNAN)) / V(RFIN) at low frequency."""
-    common_gate = (point.gm1 + point.gmb1 + point.gds1) / (point.gds1 + 1 / point.load3)
+    common_gate = (boosted_gm1(point) + point.gmb1 + point.gds1) / (point.gds1 + 1 / point.load3)
     common_source = -point.m2_coupling * point.gm2 / (point.gds2 + 1 / point.load4)
     return common_gate - common_source
 
@@ -118,7 +124,10 @@ def parse_value(key, text, where):
         raise SizingError(f"{where}: {key} = {text!r} is not a number") from None
     if not math.isfinite(value):
         raise SizingError(f"{where}: {key} = {text} is not finite")
-    if key == "m1_gmb":
+    if key == "m1_gate":
+        if value >= 1:
+            raise SizingError(f"{where}: m1_gate = {text} leaves M1 no gate-source signal")
+    elif key == "m1_gmb":
         if value < 0:
             raise SizingError(f"{where}: m1_gmb = {text} is negative")
     elif value <= 0:
@@ -159,7 +168,7 @@ def read_point(path):
                           gm2=values["m2_gm"], gds2=values["m2_gds"], gds3=values["m3_gds"],
                           gds4=values["m4_gds"], r3=values["r3"], r4=values["r4"], rs=values["rs"],
                           sim_zin_ohm=values.get("sim_zin_ohm"), sim_gain=values.get("sim_gain"),
-                          m2_coupling=values.get("m2_coupling", 1.0))
+                          m2_coupling=values.get("m2_coupling", 1.0), m1_gate=values.get("m1_gate", 0.0))
 
 
 # Compare simulation with the equations

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {ac_quick} 100 -900 0 0 0.6 0.6 {}
-T {LNA gain and input match from a 50 Ohm port} 100 -850 0 0 0.4 0.4 {layer=4}
+T {noise} 100 -900 0 0 0.6 0.6 {}
+T {SUBnoise} 100 -850 0 0 0.4 0.4 {layer=4}
 N 200 -760 200 -730 {lab=VDD}
 N 200 -760 640 -760 {lab=VDD}
 N 640 -760 640 -620 {lab=VDD}
@@ -32,9 +32,9 @@ N 680 -450 700 -450 {lab=LNAN}
 C {rx_frontend.sym} 600 -500 0 0 {name=X1}
 C {vsource.sym} 200 -700 0 0 {name=Vvdd value="\{vdd\}" savecurrent=false}
 C {vsource.sym} 300 -420 0 0 {name=Vpd value="dc 0" savecurrent=false}
-C {capa.sym} 440 -550 3 0 {name=Crf m=1 value=100p}
+C {capa.sym} 440 -550 3 0 {name=Cblk m=1 value=10n}
 C {vsource.sym} 100 -520 0 0 {name=Vsrc value="dc 0 ac 1" savecurrent=false}
-C {res.sym} 230 -550 3 0 {name=Rsrc value=50 m=1}
+C {res.sym} 230 -550 3 0 {name=Rsrc value="50 noisy=0" m=1}
 C {vsource.sym} 200 -260 0 0 {name=Vlo value=0 savecurrent=false}
 C {capa.sym} 940 -390 0 0 {name=Clip m=1 value=50f}
 C {capa.sym} 880 -390 0 0 {name=Clin m=1 value=50f}
@@ -65,13 +65,19 @@ C {gnd.sym} 940 -360 0 0 {name=l6 lab=GND}
 C {gnd.sym} 880 -360 0 0 {name=l7 lab=GND}
 C {gnd.sym} 820 -360 0 0 {name=l8 lab=GND}
 C {gnd.sym} 760 -360 0 0 {name=l9 lab=GND}
-C {code_shown.sym} 1100 -760 0 0 {name=CONTROL only_toplevel=true
+C {capa.sym} 1000 -400 0 0 {name=Cdp m=1 value=10n}
+C {lab_pin.sym} 1000 -430 0 0 {name=p17 lab=LNAP}
+C {lab_pin.sym} 1000 -370 0 0 {name=p18 lab=TP}
+C {mixer_load.sym} 1000 -300 0 0 {name=XTP}
+C {lab_pin.sym} 1000 -330 0 0 {name=p19 lab=TP}
+C {capa.sym} 1100 -400 0 0 {name=Cdn m=1 value=10n}
+C {lab_pin.sym} 1100 -430 0 0 {name=p20 lab=LNAN}
+C {lab_pin.sym} 1100 -370 0 0 {name=p21 lab=TN}
+C {mixer_load.sym} 1100 -300 0 0 {name=XTN}
+C {lab_pin.sym} 1100 -330 0 0 {name=p22 lab=TN}
+C {code_shown.sym} 1300 -760 0 0 {name=CONTROL only_toplevel=true
 value=".control
-op
-ac lin 20 3.1e9 5e9
-let g = db(abs((v(lnap) - v(lnan)) / v(rfin)))
-let s11 = db(abs(2 * v(pin) - 1))
-meas ac quick_gain_min_db min g
-meas ac quick_gain_5g_db find g at=5e9
-meas ac quick_s11_max_db max s11
+noise v(lnap, lnan) vsrc lin 39 3.1e9 5e9
+setplot noise1
+wrdata noise.txt inoise_spectrum
 .endc"}
