@@ -141,3 +141,36 @@ def test_folded_form_cannot_be_followed():
     magnitude, phase = termination.errors(termination.response(fitting, frequency), model.z_in(mixer, frequency))
     print(f"folded fit: {100 * magnitude:.1f} % and {phase:.1f} deg")
     assert magnitude > 0.02 or phase > 2
+
+
+class ScaledFit:
+    """A stand-in for a scikit-rf fit whose impedance is the model's times a factor and turned by an angle."""
+
+    def __init__(self, mixer, factor, degrees):
+        self.mixer, self.factor, self.degrees = mixer, factor, degrees
+
+    def get_model_response(self, row, column, frequency):
+        impedance = model.z_in(self.mixer, frequency, signed=True) * self.factor * np.exp(1j * np.radians(self.degrees))
+        return (impedance - termination.Z0) / (impedance + termination.Z0)
+
+    def write_spice_subcircuit_s(self, path, fitted_model_name):
+        with open(path, "w") as handle:
+            handle.write(f".SUBCKT {fitted_model_name} p1\nR1 p1 0 100\n.ENDS\n")
+
+
+@pytest.mark.parametrize("factor, degrees, passes", [
+    (1.019, 0.0, True), (1.021, 0.0, False), (0.979, 0.0, False),
+    (1.0, 1.9, True), (1.0, 2.1, False), (1.0, -2.1, False),
+])
+def test_fit_error_limits(tmp_path, factor, degrees, passes):
+    print(f"a fit {100 * (factor - 1):+.1f} % and {degrees:+.1f} deg off the model {'is written' if passes else 'is refused'}")
+    mixer = model.Mixer(r_on=129.5, c_rf=1.95e-12, r_if=20.5e3, c_if=88e-15, r_lna=340.0)
+    values = {"r_on": 129.5, "c_rf": 1.95e-12, "r_if": 20.5e3}
+    path = tmp_path / "mixer_load.spice"
+    if passes:
+        termination.write(ScaledFit(mixer, factor, degrees), mixer, values, str(path))
+        assert "R1 p1 0 100 noisy=0" in path.read_text()
+    else:
+        with pytest.raises(termination.FitError, match="exceeds"):
+            termination.write(ScaledFit(mixer, factor, degrees), mixer, values, str(path))
+        assert not path.exists()
