@@ -3,7 +3,7 @@ Balun LNA
 
 The LNA is the noise-cancelling balun of "Contribution to the design of CSS-UWB receiver for medical applications in the WBAN network" (chapter 2, section 4.3), redrawn for 1.2 V with a gm-boosted common-gate stage. M1 is the common-gate stage, with its source at ``RFIN`` and its DC current returned to VSS through the rppd resistor R_S. M2 is the common-source stage, AC-coupled from ``RFIN`` through a MIM capacitor and biased from ``VBCS`` through a 21 kOhm rppd resistor. Each load is an rppd resistor in series with a triode PMOS whose gate is ``VB2``.
 
-M1's gate is driven from ``LNAN``, the CS stage's inverted and amplified copy of the input, through the MIM capacitor CB, and takes its DC level from ``VB1`` through the rppd resistor RB1. The gate then moves by V(G1)/V(RFIN), about -3.4 at 100 MHz, so M1's source sees gm1·(1 - V(G1)/V(RFIN)) and the match needs half of M1's former width and current. The spare current and headroom go to the loads and to M2, and the reactive part of the boost cancels most of the susceptance at ``RFIN`` (see the budgets below). M2 is three times as wide as M1 and carries 3.8 times its current, and the resistors carry 77 % or more of each load's small-signal resistance.
+M1's gate is driven from ``LNAN``, the CS stage's inverted and amplified copy of the input, through the MIM capacitor CB, and takes its DC level from ``VB1`` through the rppd resistor RB1. The gate then moves by V(G1)/V(RFIN), about -3.4 at 100 MHz, so M1's source sees gm1·(1 - V(G1)/V(RFIN)) and the match needs half of M1's former width and current. The spare current and headroom go to the loads and to M2, and the reactive part of the boost cancels most of the susceptance at ``RFIN`` (see the budgets below). M2 is three times as wide as M1 and carries 3.8 times its current, and the resistors carry 76 % or more of each load's small-signal resistance.
 
 .. list-table:: Devices of ``balun_lna.sch``
    :header-rows: 1
