@@ -8,7 +8,7 @@ GDS := build/gds
 PRIMS := signoff/prims.toml
 RX := signoff/rx_frontend.toml
 
-.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps attempts noise-shares mixer-study clean
+.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps attempts noise-shares mixer-study calibrate ac-bound clean
 
 all: setup signoff
 
@@ -62,7 +62,7 @@ bench:
 netlists:
 	@mkdir -p $(HOME)/.xschem
 	sh designs/rx_frontend/netlist.sh cell designs/rx_frontend/rx_frontend.sch build/netlists/rx_frontend.spice
-	@for bench in dc wake ac noise; do \
+	@for bench in dc wake ac noise tran compress; do \
 	  sh designs/rx_frontend/netlist.sh bench benches/$$bench.sch build/benches/$$bench.spice || exit 1; \
 	done
 	$(PYTHON) -m lizard.sizing.termination build/netlists/rx_frontend.spice build/netlists/mixer_load.spice
@@ -96,6 +96,14 @@ noise-shares: netlists
 # the drawn mixer switching against its LTI model
 mixer-study: netlists
 	$(PYTHON) benches/mixer_study.py
+
+# fit the termination's coefficients to the switching mixer, into designs/rx_frontend/termination.toml
+calibrate: netlists
+	$(PYTHON) benches/calibrate_termination.py
+
+# ac's gain against the receiver with the mixer switching, at the worst gain point
+ac-bound: netlists
+	$(PYTHON) benches/ac_bound.py
 
 clean:
 	rm -rf build spec

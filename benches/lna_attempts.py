@@ -11,7 +11,7 @@ sys.path.insert(0, ROOT)
 
 from lizard.measure import band  # noqa: E402
 from lizard.sizing import termination  # noqa: E402
-from lizard.spice import SpiceError, figures, header, prepare, simulate, without_cells  # noqa: E402
+from lizard.spice import SpiceError, bench_deck, figures, header, prepare, simulate  # noqa: E402
 
 CORNERS = (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"), ("sf", "typ"), ("fs", "typ"))
 POINTS = [(process, passive, temperature, supply) for process, passive in CORNERS
@@ -102,12 +102,7 @@ def modify(netlist, changes):
 
 
 def bench_body(name):
-    """A testbench deck without its own copies of the cells."""
-    path = os.path.join(ROOT, "build", "benches", f"{name}.spice")
-    if not os.path.isfile(path):
-        raise AttemptError(f"{path} is missing: run make netlists")
-    with open(path) as handle:
-        return without_cells(handle.read())
+    return bench_deck(ROOT, name)
 
 
 def run(folder, netlist, load, extra, bench, point):

@@ -17,7 +17,7 @@ This table follows each finding of the design review of the first release to the
      - A MOS sink of 96 to 210 um at ``RFIN`` adds 60 to 130 fF there, taking S11 at 5 GHz to -8.2 to -9.6 dB, and its noise takes NF to 5.5 to 5.9 dB.
      - blocks s11, lna_nf
      - M1 returns through an rppd R_S; the input level is 0.3 to 0.45 V; the ``RFIN`` capacitance is budgeted at 350 fF, 440 fF at most
-     - ``s11`` (worst -12.55 dB, ff, 0 °C, 1.32 V) and ``lna_nf`` (worst 4.20 dB, ss, 85 °C, 1.08 V) met at every corner with the real R_S (``signoff run signoff/rx_frontend.toml``); the ``RFIN`` capacitance table in ``doc/lna.rst``: 386.1 fF on the schematic with M1's boost opened, 436.1 fF with the 50 fF of allowances, against 440 fF (``make caps``); with 50 fF more on ``RFIN`` and each output, S11 stays at -12.92 dB and NF at 4.23 dB (``make attempts``, attempt 9+)
+     - ``s11`` (worst -12.04 dB, ff, 0 °C, 1.32 V) and ``lna_nf`` (worst 4.18 dB, ss, 85 °C, 1.08 V) met at every corner with the real R_S (``signoff run signoff/rx_frontend.toml``); the ``RFIN`` capacitance table in ``doc/lna.rst``: 386.1 fF on the schematic with M1's boost opened, 436.1 fF with the 50 fF of allowances, against 440 fF (``make caps``); with 50 fF more on ``RFIN`` and each output, S11 stays at -12.92 dB and NF at 4.23 dB with the thesis's termination (``make attempts``, attempt 9+)
      - schematic
    * - DR2
      - A constant-gm reference raises the current 1.2 to 1.4 times from 27 °C to 85 °C and 1.2 times more at the bcs rppd corner, so a 5.2 mA tt budget reaches 7.4 to 8.2 mA at ff, bcs, 85 °C.
@@ -29,8 +29,8 @@ This table follows each finding of the design review of the first release to the
      - A replica loop that holds a fixed drop across the PMOS loads lets the load saturate at ss, wcs, 0 °C (S11 -5.4 to -9.4 dB) and loses 2 to 3 dB of gain at 85 °C.
      - blocks lna_gain, s11, conversion_gain
      - the loop forces the replica's VSD to I_rep·R_L with an rppd R_L
-     - the replica loop holds the copy's V/I against the rppd R_L; the bias sweep gives its phase margin, at least 88.8° over 135 points, and ``tests/test_rx_frontend.py`` holds 60°; ``lna_gain`` (worst 15.61 dB at ss, wcs, 0 °C, 1.08 V) and ``s11`` met at every corner on the schematic; ``conversion_gain`` needs the ``tran`` bench
-     - schematic for gain and S11; conversion gain open
+     - the replica loop holds the copy's V/I against the rppd R_L; the bias sweep gives its phase margin, at least 88.8° over 135 points, and ``tests/test_rx_frontend.py`` holds 60°; ``lna_gain`` (worst 15.83 dB at ss, wcs, 0 °C, 1.08 V), ``s11`` and ``conversion_gain`` (worst 17.13 dB at ss, with the mixer switching) met at every corner on the schematic
+     - schematic
    * - DR4
      - A noise bench that leaves the 50 Ohm port at 85 °C prints about 0.6 dB less than the NF referred to 290 K.
      - misleads lna_nf
@@ -53,8 +53,8 @@ This table follows each finding of the design review of the first release to the
      - Under the IF-short fault, a deck that probes inner nets is void, and the shorted IF gives log10(0), a crash rather than a catch.
      - breaks the faults check
      - ``LNAP`` and ``LNAN`` are ports; gating decks probe ports only; the FFT floors amplitudes at 1 nV
-     - a unit test of the FFT script on an all-zero record, and the ``if_short`` ``[[fault]]`` entry
-     - open
+     - ``lizard/measure/fft.py`` floors every amplitude at 1 nV; ``tests/test_fft.py`` feeds it an all-zero IF record and gets a finite ``cg_db`` at or below 20 log10(1 nV / V(RFIN)); the ``tran`` bench probes ports and its own source nodes only; the ``if_short`` ``[[fault]]`` needs the layout
+     - partly covered: FFT floor and port-only deck; fault open
    * - DR8
      - A wildcard ``rx_frontend:*`` in the locked pending list hides a met S11 that regresses while NF still fails.
      - breaks the once-met rule
@@ -71,8 +71,8 @@ This table follows each finding of the design review of the first release to the
      - At 60 s a tran run, the tran rows and the IF-short fault need about 50 core-minutes, which does not fit CI.
      - breaks CI's time limit
      - one coherent 20 ns two-tone record of at most 25 s; a time budget for each CI step
-     - the timing of the first extracted tran run, recorded in ``doc/flow.rst``
-     - open
+     - one ``tran`` run (30 ns at 4 ps, one 20 ns record) takes 8.9 to 9.2 s at tt on one core on the schematic; ``doc/flow.rst`` estimates 50 to 80 s on the extracted netlist and gives every CI step's budget, measured on two cores where it can be; the extracted run is not timed yet
+     - partly covered: schematic timed; extracted run estimated, over its 25 s
    * - SR1
      - The ``wake`` figure measures settling to the transient's own last value. A bias that never starts stays at leakage, settles at once and passes the 1000 ns row.
      - blocks startup
@@ -89,8 +89,8 @@ This table follows each finding of the design review of the first release to the
      - The test that lets ``ac``'s gain read 0.5 dB above the switching gain, at 4.5 GHz only, passes an LNA at 12.5 dB at 5 GHz while the 13 dB row reads 13.0 dB.
      - blocks lna_gain
      - ``ac``'s gain may not exceed the switching gain at all, compared at 3.1, 4.5 and 5 GHz at the worst gain corner; where it reads higher, its termination is made heavier
-     - the ``ac`` and ``tran`` comparison test, under ``unbuilt:bench:tran``; ``ac`` prints ``gain_3g1_db``, ``gain_4g5_db`` and ``gain_5g_db`` for it
-     - open
+     - ``benches/ac_bound.py`` and ``tests/test_tran.py::test_ac_is_a_tight_lower_bound``: at the worst gain point (ss, wcs, 0 °C, 1.08 V) ``ac`` reads 0.02, 0.34 and 0.41 dB under the switching gain at 3.1, 4.5 and 5 GHz (``make ac-bound``); ``lizard/measure/bound.py`` fails 0.01 dB over and 0.51 dB under, in either order of the points (``tests/test_bound.py``)
+     - schematic
    * - LR1
      - The VSD at which the triode load's small-signal to DC ratio stays at 1.5 falls to 0.12 V with the gate at 0.3 V (ss, 85 °C, 1.08 V), and a single-stage OTA stops near 0.33 V, so a load sized for a gate at 0 V leaves the loop at its rail and a 20 um load carries 0.49 mA of 1.31 mA.
      - blocks lna_gain, s11, lna_nf
@@ -101,13 +101,13 @@ This table follows each finding of the design review of the first release to the
      - A switch pair held on is no bound on the switching mixer's load: ``ac`` read 0.6 dB above the switching gain at 3.1 GHz and 2.0 to 2.2 dB under it at 4.5 and 5 GHz.
      - blocks lna_gain
      - ``ac`` holds every switch off and terminates ``LNAP``, ``LNAN`` with a passive network fitted to the mixer's LTI input impedance; a test holds ``ac`` at or below the switching gain and within 0.5 dB of it at 3.1, 4.5 and 5 GHz
-     - ``ac`` and ``noise`` hold the switches off and terminate each output with ``mixer_load``, fitted to eq. 3.46 within 1.2 % and 0.8° (``doc/mixer.rst``); ``benches/mixer_study.py`` finds that termination 1.2 to 1.9 dB heavier than the drawn mixer switching, so the comparison test with ``tran`` (under ``unbuilt:bench:tran``) will find ``ac`` low and need a lighter network
-     - partly covered: termination built; comparison open
+     - ``ac`` and ``noise`` hold the switches off and terminate each output with ``mixer_load``, fitted to eq. 3.46 with Z/Z_RF and α fitted to the drawn mixer switching and its impedance scaled until ``ac`` reads under the switching gain (``make calibrate``, ``doc/mixer.rst``); with the thesis's coefficients ``ac`` read 0.66 to 2.41 dB low; the comparison is the one of SR3
+     - schematic
    * - LR3
      - The kit's PMOS has fnto = 1.85, and its drain noise is 1.85 to 3.3 times the thermal noise of its small-signal resistance, so PMOS-only loads took NF from 4.4-4.6 dB to 5.9-6.7 dB at ss, 85 °C, 1.08 V.
      - blocks lna_nf
      - the series rppd carries at least three quarters of each load's small-signal resistance
-     - the bias sweep (PMOS share at most 0.24 at any point); ``lna_nf`` met at every corner (worst 4.20 dB); at that point, 5 GHz, the PMOS loads give 6.0 % of the output noise power and their rppd resistors 10.0 % (``make noise-shares``, table in ``doc/lna.rst``)
+     - the bias sweep (PMOS share at most 0.24 at any point); ``lna_nf`` met at every corner (worst 4.18 dB); at that point, 5 GHz, the PMOS loads give 6.2 % of the output noise power and their rppd resistors 10.1 % (``make noise-shares``, table in ``doc/lna.rst``)
      - schematic
 
 The primitives' matching rows were not a finding of the review. They are met on the extracted ``pair_nmos_abba`` at tt, ss and ff, as ``doc/prims.rst`` records.

@@ -61,32 +61,32 @@ The values come from ``make sweep`` and the loads from the same run. The rows on
      - S11 max, dB (at most -10)
      - NF max, dB (at most 5.5)
    * - tt
-     - 16.07 (85 °C, 1.08 V)
-     - -14.54 (0 °C, 1.32 V)
-     - 4.13 (85 °C, 1.08 V)
+     - 16.39 (85 °C, 1.08 V)
+     - -13.69 (0 °C, 1.32 V)
+     - 4.11 (85 °C, 1.08 V)
    * - ss, wcs
-     - 15.61 (0 °C, 1.08 V)
-     - -15.97 (0 °C, 1.32 V)
-     - 4.20 (85 °C, 1.08 V)
+     - 15.83 (0 °C, 1.08 V)
+     - -14.66 (0 °C, 1.32 V)
+     - 4.18 (85 °C, 1.08 V)
    * - ff, bcs
-     - 16.35 (85 °C, 1.08 V)
-     - -12.55 (0 °C, 1.32 V)
-     - 4.09 (85 °C, 1.08 V)
+     - 16.73 (85 °C, 1.08 V)
+     - -12.04 (0 °C, 1.32 V)
+     - 4.06 (85 °C, 1.08 V)
    * - sf
-     - 16.13 (85 °C, 1.08 V)
-     - -14.10 (0 °C, 1.32 V)
-     - 4.13 (85 °C, 1.08 V)
+     - 16.44 (85 °C, 1.08 V)
+     - -13.25 (0 °C, 1.32 V)
+     - 4.11 (85 °C, 1.08 V)
    * - fs
-     - 16.11 (85 °C, 1.08 V)
-     - -14.51 (0 °C, 1.32 V)
-     - 4.12 (85 °C, 1.08 V)
+     - 16.43 (0 °C, 1.08 V)
+     - -13.67 (0 °C, 1.32 V)
+     - 4.09 (85 °C, 1.08 V)
 
-The supply current is 4.93 mA at ff, bcs, 85 °C, 1.2 V and 3.63 mA at tt. The gain is judged with the fitted termination of the mixer notes, which loads the LNA 1.2 to 1.9 dB more than the switching mixer, so the gain with the mixer switching will read higher.
+The supply current is 4.93 mA at ff, bcs, 85 °C, 1.2 V and 3.63 mA at tt. The gain is judged with the calibrated termination of the mixer notes, which reads 0.02 to 0.41 dB under the gain with the mixer switching at the worst gain point.
 
 Sizing attempts
 ---------------
 
-``make attempts`` runs ``benches/lna_attempts.py``. It applies each attempt's sizes to the drawn netlist, fits the termination again for it, and runs the ``ac``, ``noise`` and ``dc`` testbenches at the five corners, both temperatures and both supplies, and the current at ff, bcs, 85 °C, 1.2 V. The run of 2026-12-22 gave:
+``make attempts`` runs ``benches/lna_attempts.py``. It applies each attempt's sizes to the drawn netlist, fits the termination again for it with the thesis's coefficients, as the sizing was done before the calibration of the mixer notes, and runs the ``ac``, ``noise`` and ``dc`` testbenches at the five corners, both temperatures and both supplies, and the current at ff, bcs, 85 °C, 1.2 V. The run of 2026-12-22 gave:
 
 .. list-table:: Attempts, worst figure of each row and its point
    :header-rows: 1
@@ -247,7 +247,7 @@ At 100 MHz with the outputs unloaded, A_CS and with it the boost are larger than
 Noise
 -----
 
-``make noise-shares`` runs ``benches/noise_shares.py`` on the ``noise`` testbench at one frequency and lists each device's share of the output noise power, the 50 Ohm source at 290 K included. Its figure agrees with ``nf_max_db`` of the same point. At the worst NF point, ss, wcs, 85 °C, 1.08 V, at 5 GHz (run of 2026-12-22, NF 4.20 dB):
+``make noise-shares`` runs ``benches/noise_shares.py`` on the ``noise`` testbench at one frequency and lists each device's share of the output noise power, the 50 Ohm source at 290 K included. Its figure agrees with ``nf_max_db`` of the same point. At the worst NF point, ss, wcs, 85 °C, 1.08 V, at 5 GHz (run of 2026-12-22, NF 4.18 dB):
 
 .. list-table:: Shares of the output noise power
    :header-rows: 1
@@ -255,25 +255,25 @@ Noise
    * - device
      - share
    * - source, 50 Ohm at 290 K
-     - 38.0 %
+     - 38.2 %
    * - M2
-     - 35.0 %
+     - 34.3 %
    * - R_S
      - 5.6 %
-   * - R4
-     - 5.2 %
    * - M1
-     - 4.8 %
+     - 5.1 %
+   * - R4
+     - 5.1 %
    * - R3
-     - 4.8 %
+     - 5.0 %
    * - M3
-     - 3.7 %
+     - 3.9 %
    * - M4
      - 2.3 %
    * - 64 other devices
      - 0.5 %
 
-The PMOS loads give 6.0 % between them and their rppd resistors 10.0 %, so the rppd's three quarters of each load keep the PMOS's excess drain noise small. M2's noise is not cancelled and is the largest device term. M1's noise, which the CS path cancels, is left at 4.8 %.
+The PMOS loads give 6.2 % between them and their rppd resistors 10.1 %, so the rppd's three quarters of each load keep the PMOS's excess drain noise small. M2's noise is not cancelled and is the largest device term. M1's noise, which the CS path cancels, is left at 5.1 %.
 
 Capacitance budgets
 -------------------

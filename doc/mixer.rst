@@ -77,7 +77,7 @@ The thesis prints UP = 0.3686, 1.11 and α = 0.33205, which come from π = 3.14.
 
 Z_in is the impedance of one side to the differential ground, since every term of Z_RF (R_LNA, R_on, Crf) belongs to one side. The IF of an RF frequency is |f - 4 GHz|, so Z_IF passes through R_IF at 4 GHz. With the values above the model gives, at tt:
 
-.. list-table:: Model at tt (``python3 -m lizard.sizing.termination``, 2026-12-22)
+.. list-table:: Model at tt, from ``lizard/sizing/mixer.py`` with the values above and the thesis's coefficients
    :header-rows: 1
 
    * - RF, GHz
@@ -107,53 +107,97 @@ Fitted termination
 The ``ac`` and ``noise`` benches hold every switch off and terminate ``LNAP`` and ``LNAN`` each with the subcircuit ``mixer_load`` through an ideal 10 nF DC block. ``make netlists`` writes it into ``build/netlists/mixer_load.spice`` with ``python3 -m lizard.sizing.termination``, which does three things:
 
 1. It measures the values above on the netlisted mixer at tt, 27 °C and 1.2 V. R_LNA is the mean of the two LNA outputs' real output impedance at 200 MHz (581 and 100 Ohm at tt, so 340.7 Ohm), because the model has one R_LNA and the harmonics it sends back flow through both sides.
-2. It fits Z_in over 3.1 to 5 GHz (191 points) with scikit-rf's vector fitting, two complex pole pairs, and checks that the fit is passive.
+2. It fits s·Z_in over 3.1 to 5 GHz (191 points) with scikit-rf's vector fitting and keeps the first passive fit within 2 % and 2°. Z_in is eq. 3.46 with the baseband impedance at f - f_LO, and with the shunt factor Z/Z_RF, α and the scale s read from ``designs/rx_frontend/termination.toml``.
 3. It writes the scikit-rf subcircuit, whose resistors carry ``noisy=0``.
 
-The fit follows Z_in with the baseband impedance taken at f - f_LO, not at \|f - f_LO\|. The folded form has a kink at 4 GHz. Its real part peaks there while its reactance stays capacitive on both sides, which no causal network follows. The same fit of it does not come out passive, which a test shows. The translated form is a causal impedance. It equals the folded form above 4 GHz, where ``gain_min_db`` is taken, and below 4 GHz its reactance turns inductive, as the switching mixer's does (see below). At 3.1 GHz it loads the LNA more heavily than the folded form, by 0.15 dB in the division below.
+With the calibration below, the fit is 1.71 % and 1.07° at worst from its target over the band (``make netlists``, 2026-12-22), and the subcircuit's header states both.
 
-.. list-table:: Fit error over 3.1 to 5 GHz (``make netlists``, 2026-12-22)
-   :header-rows: 1
-
-   * - against
-     - magnitude
-     - phase
-   * - Z_in with the IF at f - f_LO, the fitted impedance
-     - 1.18 %
-     - 0.79°
-   * - Z_in with the IF at \|f - f_LO\|
-     - 1.36 %
-     - 54.5°, below 4 GHz only
+The fit follows the baseband impedance at f - f_LO, not at \|f - f_LO\|. The folded form has a kink at 4 GHz. Its real part peaks there while its reactance stays capacitive on both sides, which no causal network follows, and a test shows that no passive fit of it comes within the limits. The translated form equals the folded one above 4 GHz, and below 4 GHz its reactance turns inductive, as the switching mixer's does.
 
 The termination is noiseless, because its noise is the mixer's and not the LNA's, and ``lna_nf`` is the LNA's noise figure. It stands for the mixer at tt only; the real off-state mixer that the benches keep in place moves with the corner.
 
-Against the switching mixer
----------------------------
+Calibration against the switching mixer
+---------------------------------------
 
-``python3 benches/mixer_study.py`` (``make mixer-study``) drives the drawn mixer alone from two sources of opposite sign through R_LNA, with ideal 25% LO pulses at 4 GHz (10 ps edges), 0.3 V at ``VB`` and 50 fF on each IF output. It takes the fundamental at ``LNAP`` from a 20 ns record after 20 ns of settling and compares the impedance with the model. The division is |Z/(Z + R_LNA)| of one side.
+With the thesis's coefficients the termination loaded the LNA far more than the mixer it stands for, and ``ac`` read 2.41, 1.21 and 0.66 dB under the switching gain at 3.1, 4.5 and 5 GHz at the worst gain point (``python3 benches/ac_bound.py`` with the thesis's coefficients and the ``tran`` bench at 2 ps steps, 2026-12-22). ``make calibrate`` (``python3 benches/calibrate_termination.py``) therefore fits the model to the drawn mixer and writes ``designs/rx_frontend/termination.toml``:
 
-.. list-table:: Switching mixer against the model at tt (``make mixer-study``, 2026-12-22)
+1. It drives the mixer alone from two sources of opposite sign through R_LNA, with ideal 25 % LO pulses at 4 GHz (10 ps edges), 0.3 V at ``VB`` and 50 fF on each IF output, at twenty frequencies from 3.1 to 5 GHz. It takes the fundamental at ``LNAP`` from a 20 ns record after 20 ns of settling (``lizard/sizing/switching.py``).
+2. It adds the admittance of the mixer with its switches off, which the benches keep in place, to the model, and fits Z/Z_RF and α by least squares on the logarithm of the impedance ratio.
+3. It finds the worst gain point of ``ac`` and runs the receiver there with the mixer switching and one small tone at 3.1, 4.5 and 5 GHz.
+4. It halves the range of s until ``ac`` reads at least 0.02 dB under the switching gain at all three frequencies.
+
+.. list-table:: Calibration (``make calibrate``, 2026-12-22)
+   :header-rows: 1
+
+   * - coefficient
+     - thesis
+     - fitted
+   * - Z/Z_RF
+     - 1.087 (eq. 3.40 at 45°)
+     - 3.506
+   * - α
+     - 0.3316 (eq. 3.39)
+     - 0.416
+   * - s
+     -
+     - 0.7552
+
+The fitted α is close to 4/π² (0.405), the baseband weight of a double-balanced mixer in which each IF node is connected for half of the LO period. With the fitted Z/Z_RF and α, the model and the off-state mixer follow the switching mixer within 0.236 in the logarithm of the impedance, against 0.774 with the thesis's values. Unscaled, the fitted termination read up to 0.60 dB above the switching gain, because the LNA's outputs are unequal (581 and 100 Ohm) where the model takes their mean, so s = 0.7552 makes it heavier.
+
+.. list-table:: One side of the mixer alone, driven through R_LNA at tt, with the off-state mixer added to the model
    :header-rows: 1
 
    * - RF, GHz
      - switching Z, Ohm
-     - switching division, dB
-     - model division with the IF at f - f_LO, dB
-     - model with the IF at \|f - f_LO\|, dB
+     - thesis model, Ohm
+     - fitted model, Ohm
+     - division: switching, thesis, fitted, dB
    * - 3.1
-     - 789.0 + j179.7
-     - -3.01
-     - -4.36
-     - -4.21
+     - 788.6 + j179.5
+     - 519.8 + j64.1
+     - 924.6 + j440.2
+     - -3.01, -4.34, -2.33
    * - 4.5
-     - 176.8 - j590.2
-     - -2.10
-     - -3.98
-     - -3.98
+     - 177.0 - j589.9
+     - 351.0 - j285.2
+     - 307.0 - j565.3
+     - -2.11, -4.37, -2.52
    * - 5.0
-     - 105.6 - j423.8
-     - -2.98
-     - -4.33
-     - -4.33
+     - 105.6 - j423.7
+     - 255.0 - j273.7
+     - 185.2 - j426.3
+     - -2.98, -4.87, -3.27
 
-The model loads the LNA 1.2 to 1.9 dB more than the switching mixer at every point, in either form. Its shunt term Z (about 1.09 Z_RF at 45°) is too small for this double-balanced mixer. The ``ac`` gain therefore reads below the gain with the mixer switching. The test planned with the ``tran`` bench holds ``ac`` at or below the switching gain and within 0.5 dB of it at 3.1, 4.5 and 5 GHz. With this termination it will fail on the low side, and the termination will have to be made lighter, which the plan's rule (make it heavier where ``ac`` reads higher) does not cover.
+The division is |Z/(Z + R_LNA)| of one side. ``make calibrate`` prints the table at all twenty frequencies.
+
+``ac`` against the switching receiver
+-------------------------------------
+
+``make ac-bound`` (``python3 benches/ac_bound.py``) runs ``ac`` at the five corners, both temperatures and both supplies, takes the point of lowest ``gain_min_db``, and runs the ``tran`` bench there with one tone of 5 mV at 3.1, 4.5 and 5 GHz. It compares ``ac``'s gain with the switching LNA gain, V(``LNAP``, ``LNAN``) over V(``RFIN``) at the tone, and passes only if ``ac`` reads at or below it and no more than 0.5 dB under it at every frequency. A test runs it in CI.
+
+.. list-table:: At the worst gain point, ss, wcs, 0 °C, 1.08 V (``make ac-bound``, 2026-12-22)
+   :header-rows: 1
+
+   * - RF, GHz
+     - ``ac``, dB
+     - switching, dB
+     - ``ac`` - switching, dB
+   * - 3.1
+     - 21.652
+     - 21.677
+     - -0.025
+   * - 4.5
+     - 17.717
+     - 18.061
+     - -0.344
+   * - 5.0
+     - 15.833
+     - 16.246
+     - -0.412
+
+``ac`` is a lower bound within 0.5 dB at all three frequencies. The spread of the three differences, 0.39 dB, leaves little of the window, so a change of the LNA or the mixer needs ``make calibrate`` again before CI holds.
+
+Predictions against the switching receiver
+------------------------------------------
+
+At tt the thesis's model predicts the mixer's input impedance 1.3 to 2.3 dB heavier in the division above than the switching mixer. The fitted model is within 0.7 dB, lighter at 3.1 GHz and heavier at 4.5 and 5 GHz. Its conversion gain, eq. 3.19 with Z_IF, is -2.28 dB at 4.5 GHz from the LNA's open-circuit differential voltage, which with the model's own Z_in is +1.70 dB from the loaded LNA output. The ``tran`` bench at tt gives ``cg_db`` - ``lna_gain_db`` = 18.72 - 19.27 = -0.55 dB from the loaded LNA output, so the thesis's conversion gain reads 2.25 dB high there. A test repeats the ``tran`` run with ideal switches of the same on-resistance in place of the NMOS switches, and the mixer's conversion agrees within 0.5 dB (-0.55 against -0.30 dB, ``tests/test_tran.py`` of 2026-12-22). That test uses ideal switches rather than an ideal multiplier, because a multiplier followed by the IF load is a current-mode mixer and reads about 6 dB under a voltage-mode one that holds its IF between samples, which would hide a factor of 2.

@@ -59,7 +59,7 @@ The schematics are in ``designs/rx_frontend/`` and use the kit's symbols only. D
 Testbenches
 -----------
 
-The testbenches are xschem schematics in ``benches/``. Each feeds the block from ``{vdd}``, holds every LO phase at VSS, puts 50 fF on each IF output and reaches ``RFIN`` through an ideal DC block (100 pF in ``dc`` and ``wake``, 10 nF in ``ac`` and ``noise``), and each probes ports of ``rx_frontend`` only. ``ac`` and ``noise`` also terminate ``LNAP`` and ``LNAN`` each with ``mixer_load`` through an ideal 10 nF block. ``mixer_load`` is the passive network fitted to the switching mixer's LTI input impedance, which ``make netlists`` writes and ``signoff/rx_frontend.toml`` includes (``doc/mixer.rst``).
+The testbenches are xschem schematics in ``benches/``. Each feeds the block from ``{vdd}``, holds every LO phase at VSS, puts 50 fF on each IF output and reaches ``RFIN`` through an ideal DC block (100 pF in ``dc`` and ``wake``, 10 nF in ``ac`` and ``noise``), and each probes ports of ``rx_frontend`` and its own source nodes only. ``ac`` and ``noise`` also terminate ``LNAP`` and ``LNAN`` each with ``mixer_load`` through an ideal 10 nF block. ``mixer_load`` is the passive network fitted to the switching mixer's LTI input impedance, which ``make netlists`` writes and ``signoff/rx_frontend.toml`` includes (``doc/mixer.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -79,15 +79,23 @@ The testbenches are xschem schematics in ``benches/``. Each feeds the block from
    * - ``noise``
      - ``.noise`` 3.1 to 5 GHz in 50 MHz steps, output ``V(LNAP, LNAN)``
      - ``nf_max_db``, from ``python3 -m lizard.measure.band noise``
+   * - ``tran``
+     - ``.tran`` of 30 ns at 4 ps with the mixer switching: ideal 25 % LO pulses at 4 GHz (0 to VDD, 10 ps edges, 62.5 ps wide at half swing, I+, Q+, I-, Q-), two tones of 20 mV EMF (-30 dBm each) at 4.50 and 4.55 GHz, one 20 ns record after 10 ns
+     - ``cg_db``, ``lna_gain_db``, ``iip3_dbm``, ``iip2_dbm``, ``lo_rf_db``, ``rf_if_db``, ``pin_dbm``, from ``python3 -m lizard.measure.fft tran``
+   * - ``compress``
+     - the ``tran`` bench with one tone at 4.5 GHz, ten runs from -40 to -5 dBm
+     - ``p1db_dbm``, ``gain_small_db``, from ``python3 -m lizard.measure.fft compress``
 
 ``wake_ns`` is the time from ``PD`` crossing half its starting level until the supply current stays within 2 % of the current that ``.op`` finds at the same corner, temperature and supply. A record that ends outside that band prints 1e6, and so does a run whose ``.op`` current is not ten times the powered-down current, because such an ``.op`` found the dead state.
 
 The gain is the thesis's A_LNA, V(``LNAP``, ``LNAN``) over V(``RFIN``), and S11 is 2·V(port side of the block)/V(source) - 1. The port resistor of ``noise`` carries ``noisy=0``, and ``band.py`` adds its noise at 290 K: NF = 10 log10(1 + S_in / (4 k 290 K 50 Ohm)), where S_in is the input-referred density. The port's noise therefore stays at 290 K whatever the simulation temperature (DR4). A test runs the bench with a resistive attenuator in place of the block at 85 °C and 27 °C and matches the hand-calculated NF within 0.02 dB, and the same test with the port left noisy at the simulation temperature (a planted patch) misses it by 2.3 dB. Only ``s11_max_db`` is listed in ``as_printed``, because it meets its lone maximum by being negative.
 
+``fft.py`` takes each tone from the exact bin of a rectangular-window DFT of a record that holds a whole number of periods of every tone (all are multiples of 50 MHz, so 20 ns suffices), and floors every amplitude at 1 nV. ``cg_db`` is the differential I-channel IF at 0.5 GHz over V(``RFIN``) at 4.5 GHz. IIP3 takes the larger of the IF products at 0.45 and 0.6 GHz, IIP2 the IF product at 50 MHz, and both are referred to the available power of one tone. ``lo_rf_db`` is the 4 GHz component at ``RFIN`` over that of the ``LOIP`` drive. A record that is not coherent, short, missing or garbled is an error, never a figure.
+
 Results on the schematic
 ------------------------
 
-These rows come from ``signoff run signoff/rx_frontend.toml`` of 2026-12-22 on the schematic as committed with this document. The ff corner uses the bcs resistor and MIM corner and ss the wcs one. Each row holds at 0 and 85 °C and at both supplies at every corner.
+These rows come from ``signoff run signoff/rx_frontend.toml`` of 2026-12-22 on the schematic as committed with this document. The ff corner uses the bcs resistor and MIM corner and ss the wcs one. The ``ac``, ``noise``, ``dc`` and ``wake`` rows hold at 0 and 85 °C and at both supplies at every corner; the ``tran`` rows are judged at the five corners as the limits file pairs them (ss at 85 °C and 1.08 V, ff at 0 °C and 1.32 V).
 
 .. list-table::
    :header-rows: 1
@@ -98,16 +106,20 @@ These rows come from ``signoff run signoff/rx_frontend.toml`` of 2026-12-22 on t
      - where
    * - ``lna_gain``
      - 13 dB min
-     - 15.61 dB
+     - 15.83 dB
      - ss, 0 °C, 1.08 V
    * - ``s11``
      - -10 dB max
-     - -12.55 dB
+     - -12.04 dB
      - ff, 0 °C, 1.32 V
    * - ``lna_nf``
      - 5.5 dB max
-     - 4.20 dB
+     - 4.18 dB
      - ss, 85 °C, 1.08 V
+   * - ``conversion_gain``
+     - 10 dB min
+     - 17.13 dB
+     - ss
    * - ``active_current``
      - 6 mA
      - 4.93 mA
@@ -120,5 +132,17 @@ These rows come from ``signoff run signoff/rx_frontend.toml`` of 2026-12-22 on t
      - 1000 ns
      - 679 ns
      - ss, 0 °C, 1.08 V
+   * - ``iip3`` (stretch)
+     - -10 dBm min
+     - -7.88 dBm
+     - ss
+   * - ``iip2_mc`` (stretch)
+     - 20 dBm min, 40 samples
+     - 32.09 dBm
+     - tt, sample 7
+   * - ``lo_rf_feedthrough`` (stretch)
+     - -50 dB max
+     - -88.12 dB
+     - ff
 
-At tt, 27 °C and 1.2 V the block draws 3.63 mA. The gain at 3.1, 4.5 and 5 GHz is printed for the comparison with the switching mixer, which comes with the ``tran`` bench. The fitted termination loads the LNA 1.2 to 1.9 dB more than the switching mixer (``doc/mixer.rst``), so that comparison will read ``ac`` low.
+``conversion_gain`` reads 18.72, 17.13, 20.07, 17.58 and 17.59 dB at tt, ss, ff, sf and fs, and IIP3 -5.09, -7.88, -3.26, -7.42 and -6.95 dBm. At tt, 27 °C and 1.2 V the block draws 3.63 mA, and ``signoff sim signoff/rx_frontend.toml compress --corner tt --schematic`` gives P-1dB of -17.04 dBm at the input with 18.86 dB of small-signal conversion gain. ``ac``'s gain is held against the switching LNA gain in ``doc/mixer.rst``.

@@ -5,7 +5,7 @@ import re
 import shutil
 import subprocess
 
-TIMEOUT = 120
+TIMEOUT = 600
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
@@ -101,6 +101,15 @@ def port_bench(source="0", block="100p"):
         "Cqp ifqp 0 50f",
         "Cqn ifqn 0 50f",
     ]) + "\n"
+
+
+def bench_deck(root, name):
+    """A netlisted testbench of build/benches without its own copies of the cells."""
+    path = os.path.join(root, "build", "benches", f"{name}.spice")
+    if not os.path.isfile(path):
+        raise SpiceError(f"{path} is missing: run make netlists")
+    with open(path) as handle:
+        return without_cells(handle.read())
 
 
 def without_cells(deck):

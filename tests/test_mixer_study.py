@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from lizard.spice import SpiceError
+from lizard.sizing import switching
 from tests.conftest import load_bench
 
 study = load_bench("mixer_study")
@@ -22,13 +23,13 @@ def grid(span, start=START, step=STEP):
 
 def test_common_period_and_record():
     print("common periods of each RF tone with the 4 GHz LO, and a 20 ns record for all three")
-    assert study.common_period((3.1e9, 4e9)) == pytest.approx(10e-9)
-    assert study.common_period((4.5e9, 4e9)) == pytest.approx(2e-9)
-    assert study.common_period((5e9, 4e9)) == pytest.approx(1e-9)
-    assert study.record_length((3.1e9, 4.5e9, 5e9, 4e9), 20e-9) == pytest.approx(20e-9)
-    assert study.record_length((4.5e9, 4e9), 3e-9) == pytest.approx(4e-9)
-    with pytest.raises(study.StudyError):
-        study.common_period((4.5e9 + 0.3, 4e9))
+    assert switching.common_period((3.1e9, 4e9)) == pytest.approx(10e-9)
+    assert switching.common_period((4.5e9, 4e9)) == pytest.approx(2e-9)
+    assert switching.common_period((5e9, 4e9)) == pytest.approx(1e-9)
+    assert switching.record_length((3.1e9, 4.5e9, 5e9, 4e9), 20e-9) == pytest.approx(20e-9)
+    assert switching.record_length((4.5e9, 4e9), 3e-9) == pytest.approx(4e-9)
+    with pytest.raises(switching.StudyError):
+        switching.common_period((4.5e9 + 0.3, 4e9))
 
 
 def test_phasor_of_known_tone():
@@ -37,7 +38,7 @@ def test_phasor_of_known_tone():
     amplitude, phase = 3e-3, 0.7
     values = (amplitude * np.cos(2 * math.pi * 4.5e9 * time + phase)
               + 0.02 * np.sin(2 * math.pi * 4e9 * time) + 0.3)
-    found = study.phasor(time, values, 4.5e9, (4e9,))
+    found = switching.phasor(time, values, 4.5e9, (4e9,))
     print(f"found {abs(found):.9g} V at {cmath.phase(found):.9g} rad")
     assert abs(found) == pytest.approx(amplitude, rel=1e-9)
     assert cmath.phase(found) == pytest.approx(phase, abs=1e-9)
@@ -54,16 +55,16 @@ def test_phasor_refuses_partial_periods(span, frequency, other, closing):
     time = grid(span)
     if closing:
         time = np.append(time, time[-1] + STEP)
-    with pytest.raises(study.StudyError, match="holds"):
-        study.phasor(time, np.cos(2 * math.pi * frequency * time), frequency, other)
+    with pytest.raises(switching.StudyError, match="holds"):
+        switching.phasor(time, np.cos(2 * math.pi * frequency * time), frequency, other)
 
 
 def test_phasor_refuses_uneven_steps():
     print("a record with one sample out of place is refused")
     time = grid(2e-9)
     time[100] += 0.2 * STEP
-    with pytest.raises(study.StudyError, match="not uniform"):
-        study.phasor(time, np.cos(2 * math.pi * 4.5e9 * time), 4.5e9)
+    with pytest.raises(switching.StudyError, match="not uniform"):
+        switching.phasor(time, np.cos(2 * math.pi * 4.5e9 * time), 4.5e9)
 
 
 def write_record(path, text):
@@ -75,7 +76,7 @@ def test_wrdata_reads_columns(tmp_path):
     print("a wrdata file with its header gives named columns")
     path = write_record(tmp_path / "record.txt", " time v(a) v(b)\n" + "".join(
         f" {index * 1e-12:.8e} {index:.8e} {-index:.8e}\n" for index in range(5)))
-    columns = study.read_wrdata(path, ("v(a)", "v(b)"))
+    columns = switching.read_wrdata(path, ("v(a)", "v(b)"))
     assert list(columns) == ["time", "v(a)", "v(b)"]
     assert columns["v(b)"].tolist() == [0, -1, -2, -3, -4]
 
@@ -93,8 +94,8 @@ def test_wrdata_refuses_bad_files(tmp_path, text, case):
     path = str(tmp_path / "record.txt")
     if text is not None:
         path = write_record(tmp_path / "record.txt", text)
-    with pytest.raises(study.StudyError):
-        study.read_wrdata(path, ("v(a)", "v(b)"))
+    with pytest.raises(switching.StudyError):
+        switching.read_wrdata(path, ("v(a)", "v(b)"))
 
 
 @pytest.mark.parametrize("capacitance", [0, 100e-15])
@@ -105,7 +106,7 @@ def test_impedance_of_known_load(tmp_path, capacitance):
     load = f"Rp lnap 0 {resistance}\nRn lnan 0 {resistance}\n"
     if capacitance:
         load += f"Cp lnap 0 {capacitance}\nCn lnan 0 {capacitance}\n"
-    positive, negative, drift = study.impedance(str(tmp_path), "* no cells\n", frequency, r_lna, load,
+    positive, negative, drift = switching.impedance(str(tmp_path), "* no cells\n", frequency, r_lna, load,
                                                 settle=2e-9, record=4e-9)
     expected = resistance / (1 + 2j * math.pi * frequency * resistance * capacitance)
     print(f"found {positive:.3f} and {negative:.3f} ohm, expected {expected:.3f} ohm")
@@ -117,7 +118,7 @@ def test_impedance_of_known_load(tmp_path, capacitance):
 def test_failed_run_raises(tmp_path):
     print("a deck naming a cell that is not there fails the run")
     with pytest.raises(SpiceError):
-        study.impedance(str(tmp_path), "* no cells\n", 4.5e9, 250.0, "X1 lnap lnan 0 absent_cell\n",
+        switching.impedance(str(tmp_path), "* no cells\n", 4.5e9, 250.0, "X1 lnap lnan 0 absent_cell\n",
                         settle=1e-9, record=2e-9)
 
 

@@ -174,3 +174,28 @@ def test_fit_error_limits(tmp_path, factor, degrees, passes):
         with pytest.raises(termination.FitError, match="exceeds"):
             termination.write(ScaledFit(mixer, factor, degrees), mixer, values, str(path))
         assert not path.exists()
+
+
+@pytest.mark.parametrize("body, message", [
+    (None, "No such file"),
+    ("factor = 3.4\nalpha = 0.41\n", "keys"),
+    ("factor = 3.4\nalpha = 0.41\nscale = 0.8\nextra = 1\n", "keys"),
+    ("factor = 3.4\nalpha = -0.41\nscale = 0.8\n", "alpha"),
+    ("factor = 3.4\nalpha = 0.41\nscale = nan\n", "scale"),
+    ("factor = 3.4\nalpha = 0.41\nscale = '0.8'\n", "scale"),
+    ("factor = 3.4\nalpha 0.41\nscale = 0.8\n", "toml|Expected|expected"),
+])
+def test_calibration_refused(tmp_path, body, message):
+    print(f"a calibration file that is missing or wrong: {message}")
+    path = tmp_path / "termination.toml"
+    if body is not None:
+        path.write_text(body)
+    with pytest.raises(termination.FitError, match=message):
+        termination.read_calibration(str(path))
+
+
+def test_drawn_calibration_read():
+    print("the committed calibration holds the three coefficients")
+    values = termination.read_calibration(os.path.join(ROOT, termination.CALIBRATION))
+    assert set(values) == set(termination.CALIBRATION_KEYS)
+    assert 0 < values["scale"] <= 1

@@ -1,12 +1,11 @@
 # Gain, S11 and noise figure over the band
 
-import math
 import os
 import sys
 
 import numpy as np
 
-from lizard.measure import wrdata
+from lizard.measure import post, wrdata
 
 BAND = (3.1e9, 5.0e9)
 SPOTS = {"3g1": 3.1e9, "4g5": 4.5e9, "5g": 5.0e9}
@@ -82,30 +81,12 @@ def noise(path):
             f"nf_min_db = {float(np.min(figure[band])):.9g}"]
 
 
-KINDS = {"ac": ("ac.txt", ac), "noise": ("noise.txt", noise)}
+KINDS = {"ac": lambda folder: ac(os.path.join(folder, "ac.txt")),
+         "noise": lambda folder: noise(os.path.join(folder, "noise.txt"))}
 
 
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
-    if not arguments or arguments[0] not in KINDS or len(arguments) > 2:
-        print(f"band: {USAGE}", file=sys.stderr)
-        return 1
-    name, measure = KINDS[arguments[0]]
-    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"band: no run folder; {USAGE}", file=sys.stderr)
-        return 1
-    try:
-        lines = measure(os.path.join(folder, name))
-    except BandError as error:
-        print(f"band: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        if not math.isfinite(float(line.split(" = ")[1])):
-            print(f"band: {line} is not finite", file=sys.stderr)
-            return 1
-    print("\n".join(lines))
-    return 0
+    return post.main("band", KINDS, USAGE, BandError, argv)
 
 
 if __name__ == "__main__":

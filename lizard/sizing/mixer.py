@@ -110,24 +110,32 @@ def input_current(mixer, frequency, v_rf=1.0):
     return (v_rf - up_converted(mixer, frequency, v_rf)) / z_rf(mixer, frequency)
 
 
-def shunt(mixer, frequency):
-    """Shunt impedance Z of the LTI equivalent, eq. 3.40 (phi up to 45 degrees) or 3.41."""
+def shunt_factor(mixer):
+    """Z / Z_RF of eq. 3.40 (phi up to 45 degrees) or 3.41, about 1.09 at 45 degrees."""
     weight = active_weight(mixer)
-    return UP / (weight - UP) * z_rf(mixer, frequency)
+    return UP / (weight - UP)
+
+
+def shunt(mixer, frequency):
+    """Shunt impedance Z of the LTI equivalent, eq. 3.40 or 3.41."""
+    return shunt_factor(mixer) * z_rf(mixer, frequency)
 
 
 def parallel(first, second):
     return first * second / (first + second)
 
 
-def z_in(mixer, frequency, signed=False):
+def z_in(mixer, frequency, signed=False, factor=None, alpha=ALPHA):
     """Input impedance of one side, eq. 3.46: R_on + 1/(j w Crf) + Z || alpha Z_IF.
 
     With signed=True the baseband impedance is taken at f - f_LO, so below the LO
     its reactance turns inductive, as a translated impedance does. The folded
-    |f - f_LO| form has a kink at f_LO that no causal network can follow."""
+    |f - f_LO| form has a kink at f_LO that no causal network can follow.
+    factor and alpha replace the thesis's Z / Z_RF and alpha where they are
+    fitted to a switching run."""
     series = mixer.r_on + 1 / (1j * omega(frequency) * mixer.c_rf)
-    return series + parallel(shunt(mixer, frequency), ALPHA * z_if(mixer, frequency, signed))
+    parallel_shunt = shunt(mixer, frequency) if factor is None else factor * z_rf(mixer, frequency)
+    return series + parallel(parallel_shunt, alpha * z_if(mixer, frequency, signed))
 
 
 def conversion_gain(mixer, frequency):

@@ -12,17 +12,18 @@ import numpy as np
 
 from lizard import spice
 from lizard.sizing import mixer as model
+from lizard.sizing.switching import IF_LOAD
 
 BAND = (3.1e9, 5.0e9)
 POINTS = 191
 Z0 = 100.0
-POLES_REAL = 0
-POLES_COMPLEX = 2
+POLES = ((0, 2), (1, 2), (0, 3), (1, 1))     # real and complex pole pairs, tried in turn
 MAX_MAGNITUDE_ERROR = 0.02
 MAX_PHASE_ERROR_DEG = 2.0
-IF_LOAD = 50e-15          # the testbench's load on each IF output
 PROBE_FREQUENCY = 200e6   # LNA output resistance
 NAME = "mixer_load"
+CALIBRATION = os.path.join("designs", "rx_frontend", "termination.toml")
+CALIBRATION_KEYS = ("factor", "alpha", "scale")
 
 MEASURE = """
 Vvdd vdd 0 {{vdd}}
@@ -130,25 +131,59 @@ def errors(fitted, target):
     return float(magnitude.max()), float(phase.max())
 
 
-def fit(mixer, signed=True):
+def read_calibration(path):
+    """Shunt factor, alpha and impedance scale fitted to the switching mixer."""
+    import tomllib
+
+    try:
+        with open(path, "rb") as handle:
+            values = tomllib.load(handle)
+    except OSError as error:
+        raise FitError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise FitError(f"{path}: {error}") from None
+    if sorted(values) != sorted(CALIBRATION_KEYS):
+        raise FitError(f"{path}: keys {sorted(values)}, expected {', '.join(CALIBRATION_KEYS)}")
+    for name, value in values.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise FitError(f"{path}: {name} = {value!r} must be a number above zero")
+    return values
+
+
+def target(mixer, frequency, calibration=None, signed=True):
+    """The impedance the termination follows: the LTI model, with the calibration's coefficients when given."""
+    if calibration is None:
+        return model.z_in(mixer, frequency, signed=signed)
+    return calibration["scale"] * model.z_in(mixer, frequency, signed=signed, factor=calibration["factor"],
+                                             alpha=calibration["alpha"])
+
+
+def fit(mixer, signed=True, calibration=None):
     """A passive vector fit of the mixer's input impedance, its baseband translated causally unless signed=False."""
     import skrf
     from skrf.vectorFitting import VectorFitting
 
     frequency = frequencies()
-    target = model.z_in(mixer, frequency, signed=signed)
-    reflection = (target - Z0) / (target + Z0)
+    target_impedance = target(mixer, frequency, calibration, signed)
+    reflection = (target_impedance - Z0) / (target_impedance + Z0)
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
                            s=reflection.reshape(-1, 1, 1), z0=Z0)
-    fitting = VectorFitting(network)
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore")
-        fitting.vector_fit(n_poles_real=POLES_REAL, n_poles_cmplx=POLES_COMPLEX)
+
+    # Take the first pole count whose fit is passive and follows the target
+    for real, complex_pairs in POLES:
+        fitting = VectorFitting(network)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            fitting.vector_fit(n_poles_real=real, n_poles_cmplx=complex_pairs)
+            if not fitting.is_passive():
+                fitting.passivity_enforce()
         if not fitting.is_passive():
-            fitting.passivity_enforce()
-    if not fitting.is_passive():
-        raise FitError("the fit is not passive after enforcement")
-    return fitting
+            continue
+        magnitude, phase = errors(response(fitting, frequency), target_impedance)
+        if magnitude <= MAX_MAGNITUDE_ERROR and phase <= MAX_PHASE_ERROR_DEG:
+            return fitting
+    raise FitError(f"no passive fit within {100 * MAX_MAGNITUDE_ERROR:g} % and {MAX_PHASE_ERROR_DEG:g} deg "
+                   f"with {', '.join(f'{real} real and {pairs} complex' for real, pairs in POLES)} poles")
 
 
 def response(fitting, frequency):
@@ -168,13 +203,13 @@ def noiseless(text):
     return "\n".join(lines) + "\n"
 
 
-def write(fitting, mixer, values, path):
+def write(fitting, mixer, values, path, calibration=None):
     frequency = frequencies()
     fitted = response(fitting, frequency)
-    causal = errors(fitted, model.z_in(mixer, frequency, signed=True))
+    followed = errors(fitted, target(mixer, frequency, calibration))
     folded = errors(fitted, model.z_in(mixer, frequency))
-    if causal[0] > MAX_MAGNITUDE_ERROR or causal[1] > MAX_PHASE_ERROR_DEG:
-        raise FitError(f"fit error {100 * causal[0]:.2f} % and {causal[1]:.2f} deg exceeds "
+    if followed[0] > MAX_MAGNITUDE_ERROR or followed[1] > MAX_PHASE_ERROR_DEG:
+        raise FitError(f"fit error {100 * followed[0]:.2f} % and {followed[1]:.2f} deg exceeds "
                        f"{100 * MAX_MAGNITUDE_ERROR:g} % and {MAX_PHASE_ERROR_DEG:g} deg")
 
     with tempfile.TemporaryDirectory() as scratch:
@@ -185,20 +220,26 @@ def write(fitting, mixer, values, path):
     if f".SUBCKT {NAME} p1" not in body:
         raise FitError("scikit-rf wrote no one-port subcircuit")
 
+    if calibration is None:
+        coefficients = "* thesis coefficients: Z / Z_RF and alpha of eq. 3.40 and 3.39"
+    else:
+        coefficients = (f"* Z / Z_RF {calibration['factor']:.4g} (thesis {model.shunt_factor(mixer):.4g}), "
+                        f"alpha {calibration['alpha']:.4g} (thesis {model.ALPHA:.4g}), "
+                        f"impedance scaled by {calibration['scale']:.4g}")
     lines = [
         f"* {NAME}: one side of the switching mixer as the LNA sees it",
         "* Generated by python3 -m lizard.sizing.termination from the passive_mixer netlist; do not edit.",
-        "* Thesis LTI input impedance, eq. 3.46, with the baseband translated to f - f_LO,",
+        "* LTI input impedance, eq. 3.46, with the baseband translated to f - f_LO,",
+        coefficients,
         f"* fitted over {BAND[0] / 1e9:g} to {BAND[1] / 1e9:g} GHz by scikit-rf vector fitting, passive.",
         f"* r_on {values['r_on']:.4g} ohm, c_rf {values['c_rf'] * 1e15:.4g} fF, r_if {values['r_if']:.5g} ohm,",
         f"* c_if {mixer.c_if * 1e15:.4g} fF with the 50 fF load, r_lna {mixer.r_lna:.4g} ohm (tt, 27 C, 1.2 V)",
-        f"* error against that impedance: {100 * causal[0]:.3f} % in magnitude, {causal[1]:.3f} deg in phase",
-        f"* error against the |f - f_LO| form: {100 * folded[0]:.2f} % in magnitude, {folded[1]:.2f} deg in phase",
+        f"* error against that impedance: {100 * followed[0]:.3f} % in magnitude, {followed[1]:.3f} deg in phase",
     ]
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n" + noiseless(body))
-    return causal, folded
+    return followed, folded
 
 
 def main(argv=None):
@@ -207,6 +248,7 @@ def main(argv=None):
     parser.add_argument("netlist", help="xschem netlist of rx_frontend")
     parser.add_argument("output", help="subcircuit file to write")
     parser.add_argument("--folder", default="build/termination", help="ngspice run folder")
+    parser.add_argument("--calibration", default=CALIBRATION, help="coefficients fitted to the switching mixer")
     args = parser.parse_args(argv)
 
     try:
@@ -216,15 +258,16 @@ def main(argv=None):
         values = measure(netlist, args.folder)
         mixer = mixer_from(values)
         print("termination: " + ", ".join(f"{name} {value:.4g}" for name, value in values.items()))
-        print("termination: fitting")
-        fitting = fit(mixer)
-        causal, folded = write(fitting, mixer, values, args.output)
+        calibration = read_calibration(args.calibration)
+        print(f"termination: fitting with {args.calibration}: " +
+              ", ".join(f"{name} {value:.4g}" for name, value in calibration.items()))
+        fitting = fit(mixer, calibration=calibration)
+        followed, _ = write(fitting, mixer, values, args.output, calibration)
     except (OSError, spice.SpiceError, FitError, model.MixerError) as error:
         print(f"termination: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"termination: fit error {100 * causal[0]:.3f} % and {causal[1]:.3f} deg "
-          f"({100 * folded[0]:.2f} % and {folded[1]:.2f} deg against the |f - f_LO| form)")
+    print(f"termination: fit error {100 * followed[0]:.3f} % and {followed[1]:.3f} deg")
     print(f"termination: wrote {args.output}")
     return 0
 

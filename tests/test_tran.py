@@ -1,0 +1,70 @@
+# Receiver with the mixer switching: conversion gain check and the ac bound
+
+import os
+import re
+
+import pytest
+
+from lizard.measure import fft
+from lizard.spice import header, prepare, simulate, without_cells
+from tests.conftest import ROOT, load_bench
+
+NETLIST = os.path.join(ROOT, "build", "netlists", "rx_frontend.spice")
+TRAN = os.path.join(ROOT, "build", "benches", "tran.spice")
+TYPICAL = ("tt", "typ", 27, 1.2)
+R_ON = 129.5              # the switch's on-resistance at tt that the termination notes give
+
+bound = load_bench("ac_bound")
+
+
+def text(path):
+    assert os.path.isfile(path), f"{path} is missing: run make netlists"
+    with open(path) as handle:
+        return handle.read()
+
+
+def ideal_switches(netlist):
+    """The netlist with the eight mixer switches replaced by ideal switches of the same on-resistance."""
+    block = re.search(r"^\.subckt passive_mixer .*?^\.ends", netlist, re.M | re.S).group(0)
+    changed, count = re.subn(r"^X(S[IQ]\d) (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos .*$", r"S\1 \2 \4 \3 VSS ideal",
+                             block, flags=re.M)
+    assert count == 8, "passive_mixer does not hold eight NMOS switches"
+    changed = changed.replace(".ends", f".model ideal sw vt=0.6 vh=0 ron={R_ON:g} roff=1e12\n.ends")
+    return netlist.replace(block, changed)
+
+
+def tran_figures(folder, netlist):
+    prepare(str(folder), netlist)
+    simulate(str(folder), "tran.sp", "\n".join([header("tran", *TYPICAL), ".include rx_frontend.spice",
+                                                without_cells(text(TRAN))]))
+    return {name: float(value) for name, value in (line.split(" = ") for line in fft.tran(str(folder / "tran.txt")))}
+
+
+def test_conversion_against_ideal_switches(tmp_path):
+    print("the mixer's conversion, cg_db - lna_gain_db, with NMOS switches and with ideal switches at tt")
+    netlist = text(NETLIST)
+    drawn = tran_figures(tmp_path / "drawn", netlist)
+    ideal = tran_figures(tmp_path / "ideal", ideal_switches(netlist))
+    drawn_mixer = drawn["cg_db"] - drawn["lna_gain_db"]
+    ideal_mixer = ideal["cg_db"] - ideal["lna_gain_db"]
+    print(f"drawn {drawn['cg_db']:.3f} - {drawn['lna_gain_db']:.3f} = {drawn_mixer:.3f} dB, "
+          f"ideal {ideal['cg_db']:.3f} - {ideal['lna_gain_db']:.3f} = {ideal_mixer:.3f} dB")
+
+    # A factor of 2 is 6 dB, and a wrong bin reads tens of dB off
+    assert abs(drawn_mixer - ideal_mixer) < 0.5
+    assert drawn["cg_db"] > 10
+
+
+def test_ac_is_a_tight_lower_bound(tmp_path):
+    print("ac's gain at the worst gain point against the switching receiver at 3.1, 4.5 and 5 GHz")
+    assert bound.main(["--out", str(tmp_path), "--jobs", "2"]) == 0
+
+
+def test_single_tone_needs_the_bench_lines():
+    print("the comparison refuses a tran bench without its parameter line or second tone")
+    deck = without_cells(text(TRAN))
+    assert ".param rf1=3.1e+09 rf2=4.55e9 tone=0.005" in bound.single_tone(deck, 3.1e9)
+    with pytest.raises(bound.BoundRunError, match="no single line"):
+        bound.single_tone(deck.replace("tone=20m", "tone=10m"), 3.1e9)
+    with pytest.raises(bound.BoundRunError, match="no single line"):
+        bound.single_tone(deck.replace(bound.SECOND_TONE, ""), 3.1e9)

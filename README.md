@@ -2,7 +2,7 @@
 
 lizard-balun is a library of analog and RF layout primitives for the IHP SG13G2 process, drawn in Python with `klayout.db` (never with the kit's PCells), and the receiver front end that proves them: an inductorless noise-cancelling balun LNA and a 25% passive mixer for 3.1 to 5 GHz at 1.2 V. Every primitive is written as a GDS cell together with the SPICE subcircuit that LVS compares it with.
 
-The first primitives are the common-centroid MOS pair and the guard ring. The receiver front end exists as an xschem schematic with its bias, a gm-boosted balun LNA and the passive mixer, and it meets the gain, S11, noise figure and DC rows on the schematic at every corner. The user guides are `doc/prims.rst`, `doc/rx_frontend.rst`, `doc/bias.rst`, `doc/lna.rst` and `doc/mixer.rst`, and the review table that tracks the design review's findings is in `doc/design_review.rst`.
+The first primitives are the common-centroid MOS pair and the guard ring. The receiver front end exists as an xschem schematic with its bias, a gm-boosted balun LNA and the passive mixer, and it meets every binding row on the schematic at every corner, with the mixer switching in the transient benches. The user guides are `doc/prims.rst`, `doc/rx_frontend.rst`, `doc/bias.rst`, `doc/lna.rst`, `doc/mixer.rst` and `doc/flow.rst`, and the review table that tracks the design review's findings is in `doc/design_review.rst`.
 
 ## Sign-off
 
@@ -42,6 +42,8 @@ The Makefile sets `PDK=ihp-sg13g2` whatever the shell has.
 | `make attempts` | the recorded LNA sizing attempts at every corner (`doc/lna.rst`) |
 | `make noise-shares` | each device's share of the output noise at the worst NF point |
 | `make mixer-study` | the drawn mixer switching against its LTI model (`doc/mixer.rst`) |
+| `make calibrate` | fits the mixer termination's coefficients to the switching mixer and writes `designs/rx_frontend/termination.toml` |
+| `make ac-bound` | `ac`'s gain against the receiver with the mixer switching at the worst gain point |
 | `make bench` | times the pair command line on one core |
 
 ## Layout
@@ -52,11 +54,11 @@ The Makefile sets `PDK=ihp-sg13g2` whatever the shell has.
 | `lizard/device.py` | MOS rows, contacts, vias and taps |
 | `lizard/netlist.py` | SPICE subcircuits of drawn cells |
 | `lizard/prims/` | `pair`, `guard_ring` and the command line `python -m lizard.prims` |
-| `lizard/measure/` | the gate centroid measurement, the guard ring check, the `wake`, `ac` and `noise` post-processing, loop gain and OTA output range |
+| `lizard/measure/` | the gate centroid measurement, the guard ring check, the `wake`, `ac`, `noise`, `tran` and `compress` post-processing, the `ac` bound, loop gain and OTA output range |
 | `lizard/sizing/` | the LNA's small-signal equations and the mixer's LTI model from the thesis, and the fit of the mixer termination |
 | `lizard/spice.py` | ngspice runs at one corner for the project's own scripts |
 | `designs/prims/draw.py` | the signed-off primitive instances |
-| `designs/rx_frontend/` | xschem schematics and symbols of the front end, its xschemrc and the netlisting script |
+| `designs/rx_frontend/` | xschem schematics and symbols of the front end, its xschemrc, the netlisting script and `termination.toml`, which `make calibrate` writes |
 | `benches/` | ngspice decks and xschem testbenches that `signoff` runs, and the sweep, budget, attempt, noise and mixer study scripts |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted-bug patches |
