@@ -1,6 +1,9 @@
 # lizard-balun flow
 
 export PDK := ihp-sg13g2
+# ngspice runs one thread each; an idle OpenMP thread would otherwise spin and take a core
+export OMP_NUM_THREADS := 1
+export OMP_WAIT_POLICY := PASSIVE
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 PYTHON ?= python3

@@ -53,7 +53,7 @@ def simulate(folder, name, text):
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
         handle.write(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", PDK="ihp-sg13g2")
     try:
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                                 timeout=TIMEOUT, env=environment)
