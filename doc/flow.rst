@@ -38,6 +38,6 @@ The whole ``.ci/run`` takes about 5.5 minutes on two cores today.
 One ``tran`` run
 ----------------
 
-One ``tran`` run at tt, 27 °C and 1.2 V (30 ns at a 4 ps step, one 20 ns record after 10 ns) takes 8.9 to 9.2 s on one core on the schematic (the deck that ``signoff run`` wrote, timed by hand under ``taskset``). In runs made by hand at tt, outside the repository's scripts, a 2 ps step took 16 s and moved ``cg_db`` by 0.01 dB and ``iip3_dbm`` by 0.04 dB, and a 5 ns settling time left enough of the start-up in the record to move ``iip2_dbm`` by 15 dB, so the bench keeps 4 ps and 10 ns.
+One ``tran`` run at tt, 27 °C and 1.2 V (30 ns at a 4 ps step, one 20 ns record after 10 ns) takes 8.9 to 9.2 s on one core on the schematic (the deck that ``signoff run`` wrote, run alone under ``taskset``). In trial runs at tt outside the repository's scripts, a 2 ps step took 16 s and moved ``cg_db`` by 0.01 dB and ``iip3_dbm`` by 0.04 dB, and a 5 ns settling time left enough of the start-up in the record to move ``iip2_dbm`` by 15 dB, so the bench keeps 4 ps and 10 ns.
 
-The extracted netlist keeps every finger as its own device. The schematic has 40 MOS instances with 230 fingers, so the device evaluations, which dominate a run of this size, grow 5.75 times, and the extracted pair of the primitives adds about 4 capacitors and 8 resistors per finger. An extracted ``tran`` run is therefore estimated at 50 to 80 s, above the 25 s a run that the plan allows. The 45 runs of the ``tran`` rows (5 corners and 40 mismatch samples) then take 19 to 30 minutes on two cores, against the 20 minutes in the plan's table. The first extracted run must be timed before the layout's CI is trusted. If it is over, the record can start at 8 ns and the step can grow to 5 ps once the extracted figures are compared with these.
+The extracted netlist keeps every finger as its own device. The schematic has 40 MOS instances with 230 fingers, so the device evaluations, which dominate a run of this size, grow 5.75 times, and the extracted pair of the primitives adds about 4 capacitors and 8 resistors per finger. An extracted ``tran`` run is therefore estimated at 50 to 80 s, above the 25 s a run that the CI budget assumed. The 45 runs of the ``tran`` rows (5 corners and 40 mismatch samples) then take 19 to 30 minutes on two cores, against the 20 minutes budgeted for them. The first extracted run must be timed before the layout's CI is trusted. If it is over, the record can start at 8 ns and the step can grow to 5 ps once the extracted figures are compared with these.
