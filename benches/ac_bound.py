@@ -9,12 +9,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from lizard.measure import band, bound, fft  # noqa: E402
-from lizard.spice import SpiceError, bench_deck, header, prepare, simulate  # noqa: E402
+from lizard.spice import JUDGED, SpiceError, bench_deck, header, prepare, simulate  # noqa: E402
 
-CORNERS = (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"), ("sf", "typ"), ("fs", "typ"))
-POINTS = [(process, passive, temperature, supply) for process, passive in CORNERS
-          for temperature in (0, 85) for supply in (1.08, 1.32)]
-SPOTS = {3.1e9: "gain_3g1_db", 4.5e9: "gain_4g5_db", 5.0e9: "gain_5g_db"}
+SPOTS = {frequency: f"gain_{name}_db" for name, frequency in band.SPOTS.items()}
 TONE_V = 5e-3
 PARAMETERS = ".param rf1=4.5e9 rf2=4.55e9 tone=20m"
 SECOND_TONE = "V2 S1 GND sin(0 {tone} {rf2})"
@@ -22,10 +19,6 @@ SECOND_TONE = "V2 S1 GND sin(0 {tone} {rf2})"
 
 class BoundRunError(RuntimeError):
     """A bench that cannot be turned into the comparison's runs."""
-
-
-def bench(name):
-    return bench_deck(ROOT, name)
 
 
 def single_tone(deck, frequency):
@@ -44,14 +37,14 @@ def run(folder, netlist, deck, point, includes=()):
 
 
 def ac_figures(folder, netlist, load, point):
-    run(folder, netlist, bench("ac"), point, [os.path.abspath(load)])
+    run(folder, netlist, bench_deck(ROOT, "ac"), point, [os.path.abspath(load)])
     return dict((name, float(value)) for name, value in
                 (line.split(" = ") for line in band.ac(os.path.join(folder, "ac.txt"))))
 
 
 def switching_gain(folder, netlist, point, frequency):
     """LNA gain at frequency, V(LNAP, LNAN) over V(RFIN), with the mixer switching."""
-    run(folder, netlist, single_tone(bench("tran"), frequency), point)
+    run(folder, netlist, single_tone(bench_deck(ROOT, "tran"), frequency), point)
     record = fft.read_record(os.path.join(folder, "tran.txt"), [frequency, fft.F_LO, abs(frequency - fft.F_LO)])
     return fft.ratio_db(fft.tone(record["time"], record["v_lna"], frequency),
                         fft.tone(record["time"], record["v_rfin"], frequency))
@@ -64,9 +57,9 @@ def label(point):
 def measure(netlist, load, out, jobs):
     """The worst gain point of ac, and ac's and the switching gains at the three spots there."""
     with ThreadPoolExecutor(jobs) as pool:
-        figures = dict(zip(POINTS, pool.map(lambda point: ac_figures(os.path.join(out, "ac_" + label(point)),
-                                                                     netlist, load, point), POINTS)))
-        worst = min(POINTS, key=lambda point: figures[point]["gain_min_db"])
+        figures = dict(zip(JUDGED, pool.map(lambda point: ac_figures(os.path.join(out, "ac_" + label(point)),
+                                                                     netlist, load, point), JUDGED)))
+        worst = min(JUDGED, key=lambda point: figures[point]["gain_min_db"])
         switching = dict(zip(SPOTS, pool.map(
             lambda frequency: switching_gain(os.path.join(out, f"tran_{frequency / 1e9:g}"), netlist, worst,
                                              frequency), SPOTS)))
@@ -85,7 +78,7 @@ def main(argv=None):
     try:
         with open(args.netlist) as handle:
             netlist = handle.read()
-        print(f"ac bound: ac at {len(POINTS)} points, then the switching receiver at the worst")
+        print(f"ac bound: ac at {len(JUDGED)} points, then the switching receiver at the worst")
         worst, ac, switching = measure(netlist, args.load, args.out, args.jobs)
         points = bound.compare(ac, switching)
     except (OSError, SpiceError, BoundRunError, band.BandError, fft.FftError, bound.BoundError) as error:

@@ -11,11 +11,8 @@ sys.path.insert(0, ROOT)
 
 from lizard.measure import band  # noqa: E402
 from lizard.sizing import termination  # noqa: E402
-from lizard.spice import SpiceError, bench_deck, figures, header, prepare, simulate  # noqa: E402
+from lizard.spice import JUDGED, SpiceError, bench_deck, figures, header, prepare, simulate  # noqa: E402
 
-CORNERS = (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"), ("sf", "typ"), ("fs", "typ"))
-POINTS = [(process, passive, temperature, supply) for process, passive in CORNERS
-          for temperature in (0, 85) for supply in (1.08, 1.32)]
 WORST_CURRENT = ("ff", "bcs", 85, 1.2)
 TYPICAL = ("tt", "typ", 27, 1.2)
 SWITCHES = ("XSI1", "XSI2", "XSI3", "XSI4", "XSQ1", "XSQ2", "XSQ3", "XSQ4")
@@ -101,15 +98,11 @@ def modify(netlist, changes):
     return netlist
 
 
-def bench_body(name):
-    return bench_deck(ROOT, name)
-
-
 def run(folder, netlist, load, extra, bench, point):
     prepare(folder, netlist)
     with open(os.path.join(folder, "mixer_load.spice"), "w") as handle:
         handle.write(load)
-    body = bench_body(bench)
+    body = bench_deck(ROOT, bench)
     if bench != "dc":
         body = body.replace("\n.control", f"\n{extra}\n.control", 1)
     deck = "\n".join([header(f"{bench} attempt", *point), ".include rx_frontend.spice",
@@ -136,7 +129,7 @@ def attempt(name, changes, extra, base, out, jobs):
         load = handle.read()
 
     # Run both benches at every point and the current at two
-    tasks = [(bench, point) for bench in ("ac", "noise") for point in POINTS]
+    tasks = [(bench, point) for bench in ("ac", "noise") for point in JUDGED]
     tasks += [("dc", WORST_CURRENT), ("dc", TYPICAL)]
     with ThreadPoolExecutor(jobs) as pool:
         futures = {task: pool.submit(run, os.path.join(folder, task[0] + "_" + "_".join(map(str, task[1]))),
@@ -144,7 +137,7 @@ def attempt(name, changes, extra, base, out, jobs):
         results = {task: future.result() for task, future in futures.items()}
 
     def worst(bench, figure, pick):
-        point = pick(POINTS, key=lambda item: results[(bench, item)][figure])
+        point = pick(JUDGED, key=lambda item: results[(bench, item)][figure])
         return results[(bench, point)][figure], point
 
     return {"gain": worst("ac", "gain_min_db", min), "s11": worst("ac", "s11_max_db", max),

@@ -6,6 +6,11 @@ import shutil
 import subprocess
 
 TIMEOUT = 600
+
+# Points the AC and DC rows are judged at: each corner of the limits at both temperatures and supplies
+CORNERS = (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"), ("sf", "typ"), ("fs", "typ"))
+JUDGED = [(process, passive, temperature, supply) for process, passive in CORNERS
+          for temperature in (0, 85) for supply in (1.08, 1.32)]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
