@@ -31,10 +31,12 @@ signoff: gds netlists
 	signoff run $(RX) || status=1; \
 	exit $$status
 
-# matching figures of both pairs at the three corners
+# matching figures of the signed-off primitives at the three corners
 characterise: gds
 	signoff sim $(PRIMS) pair
 	signoff sim $(PRIMS) pair_pmos
+	signoff sim $(PRIMS) mirror
+	signoff sim $(PRIMS) rppd
 
 pytest: gds netlists
 	$(PYTHON) -m pytest -q
@@ -52,13 +54,20 @@ test: gds netlists
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-# time the pair command line on one core
+# time each primitive's command line on one core
+BENCH_LINES := \
+  "pair|pair --dev sg13_lv_nmos --w 2 --l 0.13 --nf 8 --pattern ABBA --dummies 2 --name pair_nmos_abba" \
+  "mirror|mirror --ratio 1:4 --dev sg13_lv_pmos --w 8 --l 2 --nf 2 --dummies 2 --name mirror_pmos_1_4" \
+  "rppd|rppd --units 4 --w 1 --l 10 --pattern ABBA --dummies 1 --join series --name rppd_array_4"
+
 bench:
 	@mkdir -p build/bench
-	@for run in 1 2 3; do \
-	  /usr/bin/time -f "pair command line: %e s, %M kB" taskset -c 0 $(PYTHON) -m lizard.prims pair \
-	    --dev sg13_lv_nmos --w 2 --l 0.13 --nf 8 --pattern ABBA --dummies 2 --name pair_nmos_abba \
-	    --out build/bench > /dev/null; \
+	@for line in $(BENCH_LINES); do \
+	  name=$${line%%|*}; arguments=$${line#*|}; \
+	  for run in 1 2 3; do \
+	    /usr/bin/time -f "$$name command line: %e s, %M kB" taskset -c 0 $(PYTHON) -m lizard.prims $$arguments \
+	      --out build/bench > /dev/null || exit 1; \
+	  done; \
 	done
 
 # xschem netlists of the front end and its testbenches

@@ -8,12 +8,14 @@ Matched pair
 
 ``pair`` draws two matched devices A and B in one row, or in two rows stacked about a shared body tap. The fingers are grouped in units of two that share a drain, and the units follow the pattern, which is repeated along the row until each device has ``nf`` fingers. Neighbouring units share their source diffusion. Dummy fingers at both ends have their gates on the body and their diffusions on the source, so they are off.
 
-You can draw a pair from the command line. It writes ``DIR/NAME.gds`` and ``DIR/NAME.spice`` and prints both paths::
+You can draw a pair from the command line. It writes ``DIR/NAME.gds`` and ``DIR/NAME.spice``, prints both paths, and then prints the distance between the gate centroids of A and B, measured on the written GDS::
 
     python -m lizard.prims pair --dev sg13_lv_nmos --w 2 --l 0.13 --nf 8 \
         --pattern ABBA --dummies 2 --name pair_nmos_abba --out build/gds
 
 From Python, ``pair(dev, w, l, nf, pattern, dummies, name)`` returns the cell and the subcircuit, and ``write_cell(cell, circuit, folder)`` writes both files.
+
+A one-row pattern is common-centroid when the units of A and the units of B have the same mean position along the drawn row, as in ``ABBA``, ``BAAB`` and ``ABBABAAB``. A row that reads the same backwards always is. A two-row pattern is common-centroid when the second row is the first read backwards, as in ``ABBA/BAAB`` or ``AB/BA``, because the second row is drawn mirrored about the shared tap. The command also draws patterns that are not, such as ``AB``, ``ABAB`` and ``ABBAAB``, but it then prints a warning on stderr with the distance (1020 nm for ``AB`` and ``ABAB`` at ``--nf 8``, 340 nm for ``ABBAAB`` at ``--nf 12``).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -163,10 +165,200 @@ Guard ring
 
 The ring check ``python -m lizard.measure.ring GDS --ring NAME_ring --cell CELL`` passes only if the ring's Activ and its Metal1 are each one closed loop with one hole, and every gate of the enclosed cell lies inside that hole. A missing or unreadable file, a missing ring cell or a ring placed more than once is an error (exit status 2).
 
+Current mirror
+--------------
+
+``mirror`` draws a reference device and one or more outputs that share one gate net and one source ``S``. The reference is diode-connected unless you give ``--no-diode``. The ratio is given in whole units, the reference first, so ``1:4`` is a 1:4 mirror and ``1:3:2`` a reference with two outputs. Every unit has ``nf`` fingers of the same width and length, and its fingers go in pairs that share a drain, as in the pair. The units are placed so that the gate centroid of every output sits on the reference's. Dummy fingers at both ends of each row have their gates on the body and their diffusions on the source.
+
+You can draw a mirror from the command line. It writes ``DIR/NAME.gds`` and ``DIR/NAME.spice``, prints both paths and then prints the centroid distance of each output from the reference::
+
+    python -m lizard.prims mirror --ratio 1:4 --dev sg13_lv_pmos --w 8 --l 2 --nf 2 \
+        --dummies 2 --name mirror_pmos_1_4 --out build/gds
+
+From Python, ``mirror(ratio, dev, w, l, nf, dummies, diode, name)`` takes the ratio as a tuple such as ``(1, 4)`` or as the string ``'1:4'`` and returns the cell and the subcircuit.
+
+.. list-table:: Ports, in the order of the subcircuit
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - ``DR``
+     - Metal2
+     - reference drain, on its own track above the row; with the diode on, it is also the common gate
+   * - ``D1``, ``D2``, ...
+     - Metal2
+     - output drains, one track each above the row, in the order of the ratio
+   * - ``G``
+     - Metal2
+     - common gate, on a track below the row; a port only with ``--no-diode``
+   * - ``S``
+     - Metal2
+     - common source, on a track on each side of the drain tracks
+   * - ``B``
+     - Metal1
+     - body tap (p-tap for NMOS, n-tap in the NWell for PMOS) along both ends and under the gate track
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - option
+     - default
+     - rule
+   * - ``--ratio``
+     - ``1:4``
+     - two or more whole unit counts of 1 or more, split by ``:``; a ratio with two or more odd counts needs ``nf`` a multiple of 4
+   * - ``--dev``
+     - ``sg13_lv_pmos``
+     - ``sg13_lv_nmos`` or ``sg13_lv_pmos``
+   * - ``--w``
+     - 8
+     - finger width, at least 0.30 um (Cnt.a plus twice Cnt.c)
+   * - ``--l``
+     - 2
+     - at least 0.13 um (Gat.a1, Gat.a2), in steps of 10 nm
+   * - ``--nf``
+     - 2
+     - fingers of one unit, even
+   * - ``--dummies``
+     - 2
+     - dummy fingers at each end of each row, 0 or more
+   * - ``--no-diode``
+     - off
+     - leaves the reference drain apart from ``G``, for mirrors whose gate is driven from outside
+   * - ``--name``
+     - ``mirror``
+     - a SPICE name (letters, digits, ``_``)
+   * - ``--out``
+     - ``.``
+     - a folder that can be written; it is made if missing
+   * - ``--kit``
+     - ``ihp-sg13g2``
+     - the only kit the generators draw
+
+A bad argument stops the command with exit status 2 and a message that names the argument and the rule, and no file is written. A ratio that cannot be centred is refused with the reason, for example::
+
+    error: ratio: 1:3 has two odd unit counts, so no one-row palindrome centres it, and two rows
+    need each unit split into two halves of whole finger pairs, which takes nf a multiple of 4 (nf is 2)
+
+Placement
+~~~~~~~~~
+
+When at most one device has an odd number of units, the mirror is one row and the units form a palindrome, with the odd device in the centre. The devices are interleaved, not grouped. Unit k of a device with c units is placed at the fraction (k + 1/2)/c of the row, and the units are laid down in that order. A tie between two devices goes to the one listed first in the left half of the row and to the one listed last in the right half. In units, ``1:4`` gives ``1 1 R 1 1``, ``1:4:2`` gives ``1 2 1 R 1 2 1`` and ``2:3`` gives ``1 R 1 R 1``.
+
+When two or more devices have an odd number of units, no palindrome of whole units exists. The mirror then takes two rows about a shared body tap. Each unit is split into two halves of ``nf/2`` fingers, one half in each row, so ``nf/2`` must be even. The first row holds one half of every unit, ordered by the same rule with ties going to the device listed first. The second row is the first rotated 180 degrees about the centre of the shared tap, so every device is point-symmetric about that centre. In half units, ``1:3`` gives ``1 R 1 1`` over ``1 1 R 1``.
+
+Drawing
+~~~~~~~
+
+The row is drawn as in the pair. The source and drain strips rise to the Metal2 tracks above the row, in the order ``S``, ``DR``, ``D1``, ... , ``S`` from the row up. Every drain strip ends over the uppermost drain track and every source strip over the upper source track, so each strip crosses every drain track and takes a via only on its own. The drain tracks therefore have equal length and equal crossings. Under the row, the two fingers of each pair are joined by a poly bar with one contact, and a Metal1 stub runs down from it to the ``G`` track. The body tap runs down both ends of the row and along the bottom under the gate track.
+
+With the diode on, a Metal1 link joins each of the reference's drain strips to the gate pad right under it, so the reference is diode-connected at every finger pair and ``DR`` and ``G`` are one net. In a two-row mirror, Metal3 straps at both ends join each net's tracks in the two rows. Every strap runs the full height, and the straps stand in the order ``S``, ``DR``, ``D1``, ... , ``G`` from the outside in at both ends.
+
+The subcircuit holds one device for each of ``MR``, ``M1``, ``M2``, ... with a total width of ``w*nf*count`` and ``ng = nf*count``, and one device ``MDUM`` for all the dummies. With the diode on, the gate track carries no label and the subcircuit's ports are ``DR D1 ... S B``, with every gate on ``DR``. A SPICE subcircuit cannot hold two ports on one net without an element between them, and ``signoff`` refuses a cell whose two port labels are shorted ("the ports DR and G are shorted"), so the diode-connected gate is reached through ``DR``. LVS then matches the gates to the reference drain, and a cell whose diode link is missing fails it. With ``--no-diode`` the ports are ``DR D1 ... G S B``.
+
+The gate areas of the outputs are in the ratio of their counts. ``python -m lizard.measure.centroid GDS --by drain --nets DR D1 --ratio 1:4`` traces each gate to its drain net and passes when the areas follow the ratio and every output's centroid lies within 1 nm of the reference's.
+
+Resistor array
+--------------
+
+``rppd_array`` draws unit strips of the kit's ``rppd`` resistor (salicide-blocked p+ poly) in one row and splits them into two halves, A and B, by a pattern such as ``ABBA``. The strips of each half are joined in series or in parallel on Metal2 tracks, dummy strips at both ends are tied to the substrate, and a p-tap ring around the array gives the resistors' third terminal its net. Use it wherever two resistors must keep a ratio: a reference resistor and its copy, the two sides of a divider, a load and its replica.
+
+You can draw an array from the command line. It writes ``DIR/NAME.gds`` and ``DIR/NAME.spice``, prints both paths and then the distance between the body centroids of the two halves::
+
+    python -m lizard.prims rppd --units 4 --w 1 --l 10 --pattern ABBA \
+        --dummies 1 --join series --name rppd_array_4 --out build/gds
+
+From Python, ``rppd_array(units, w, l, pattern, dummies, join, name)`` returns the cell and the subcircuit. A pattern that is not common-centroid, such as ``AABB``, is drawn, and the command line warns that its centroids lie apart.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - ``A1``, ``B1``
+     - Metal2
+     - first end of each half, labelled at the left end of its track
+   * - ``A2``, ``B2``
+     - Metal2
+     - second end of each half, labelled at the right end of its track
+   * - ``SUB``
+     - Metal1
+     - the p-tap ring, which carries the resistors' substrate terminal and the dummies
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - option
+     - default
+     - rule
+   * - ``--units``
+     - 4
+     - strips in both halves together, 2 or more, exactly as many as the pattern has letters
+   * - ``--w``
+     - 1
+     - strip width, at least 0.5 um (Rppd.a), on the 5 nm grid
+   * - ``--l``
+     - 10
+     - body length, that is the SalBlock length that Magic extracts as ``l``, at least 0.5 um (Rppd.e), on the 5 nm grid
+   * - ``--pattern``
+     - ``ABBA``
+     - one letter A or B for each strip, at least one of each; halves of unequal size only in a palindrome (``ABBBBA`` for 1:2)
+   * - ``--dummies``
+     - 1
+     - dummy strips at each end, 0 or more
+   * - ``--join``
+     - ``series``
+     - ``series`` or ``parallel``
+   * - ``--name``
+     - ``rppd_array``
+     - a SPICE name (letters, digits, ``_``)
+   * - ``--out``
+     - ``.``
+     - a folder that can be written; it is made if missing
+   * - ``--kit``
+     - ``ihp-sg13g2``
+     - the only kit the generators draw
+
+A bad argument stops the command with exit status 2 and a message that names the argument and the rule, and no file is written or overwritten.
+
+Drawing
+~~~~~~~
+
+The strips are vertical GatPoly rectangles ``w`` wide, placed 0.4 um apart (0.6 um when ``w`` is over 10 um, because of M1.f beside the stubs). One SalBlock rectangle crosses all strips and sets the body length ``l``. It reaches 0.2 um past the outer strips (Sal.c). Each strip ends in a GatPoly head 0.43 um long that holds one row of contacts exactly 0.2 um from the SalBlock. Rppd.c is both a minimum and a maximum, so a second row of contacts is not allowed. One rectangle of pSD and one of EXTBlock cover all GatPoly with 0.18 um to spare (Rppd.b, Rppd.d). Magic recognises an rppd only under EXTBlock, so the layer must be drawn even though the KLayout deck finds the device without it.
+
+Every head of an A or B strip has a Metal1 stub as wide as the strip, which runs out to the outermost Metal2 track on its side and takes a row of vias only on its own track. All stubs on one side have the same length, and every track spans all active strips. In series, a half's chain enters its leftmost strip at the top and turns at alternate ends, and each turn has a track of its own. In parallel, each half has one track above the row and one below.
+
+The first ends are fed at the left end of their tracks and the second ends taken out at the right. A series half's current then runs along exactly one track length of Metal2 whatever the pattern, and so does the current of each strip in parallel. Note that you must connect to the ports at their labelled ends. A route that joins a track elsewhere changes the wire that each half sees. The track pieces between strips carry different shares of the current in a parallel join, and unequal halves need wire in the ratio of their resistance. The generator therefore lengthens the port tracks of one half at their outer ends, so that each half's Metal2 length, weighted by the square of the share of the current in each piece, is in proportion to its resistance (n strips in series, 1/n in parallel). The tracks are paired by distance from the strips, and the order within each pair is chosen so that the stub length up to the vias is in the same proportion.
+
+Dummy strips have the size of the others. Both heads of each dummy are joined by Metal1 to the ring, so a dummy has all three terminals on ``SUB``. The ring is 0.3 um of p+ Activ with a line of contacts and Metal1 over it, 0.4 um outside the EXTBlock (EXTB.c asks 0.31 um from EXTBlock to the ring's pSD).
+
+Netlist
+~~~~~~~
+
+The subcircuit lists one kit ``rppd`` for each strip, as the kit's xschem symbol writes it, with the drawn width and body length::
+
+    XRA1 A1 JA1 SUB rppd w=1u l=10u m=1 b=0
+    XRA2 A2 JA1 SUB rppd w=1u l=10u m=1 b=0
+    XRD1 SUB SUB SUB rppd w=1u l=10u m=1 b=0
+
+Inner nets of a series chain are named ``JA1``, ``JA2`` and so on, and the dummies are ``XRD1`` onwards. The LVS of ``signoff`` merges resistors in series and in parallel before it compares W and L within 1 %, and it drops devices whose ends are on one net on both sides, so the dummies may be listed or left out. They are listed so that the netlist shows what is drawn. Because LVS compares only the merged strings, the test suite compares every strip's body (GatPoly under SalBlock) with its device line.
+
+Resistance
+~~~~~~~~~~
+
+The kit's model gives one strip of w = 1 um and l = 10 um 2.64 kOhm at tt and 27 °C (2.38 kOhm at the bcs resistor corner and 2.90 kOhm at wcs). The xschem symbol estimates 70 Ohm um / w for the two heads plus 260 Ohm per square over w + 6 nm. Each half of the extracted ``rppd_array_4`` reads 5.30 kOhm at tt (``make characterise``, below), which is two strips and about 20 Ohm of contacts, vias and wire.
+
+Signed-off instance
+~~~~~~~~~~~~~~~~~~~
+
+``rppd_array_4`` is the command line above: four strips ``ABBA`` of w = 1 um and l = 10 um, two in series in each half, one dummy at each end. The width is twice the minimum, so the 6 nm width offset of the model and the edge roughness weigh half as much as at 0.5 um. The length keeps the heads near 3 % of a strip's resistance, and a half of 5.3 kOhm is of the order of the bias reference resistor of ``rx_frontend``. The cell is 151 um2.
+
 Signed-off instances
 --------------------
 
-``make gds`` runs ``designs/prims/draw.py``, and ``signoff run signoff/prims.toml`` judges DRC, LVS and extraction on every cell below (``make test``, 2026-12-22: all five pass DRC, LVS and PEX).
+``make gds`` runs ``designs/prims/draw.py``, and ``signoff run signoff/prims.toml`` judges DRC, LVS and extraction with wire resistance on every cell below (``signoff run signoff/prims.toml``, 2026-12-22: all 25 pass DRC, LVS and PEX). The cells after ``rppd_array_4`` are variants over the options a designer would use. No bench measures them, but every run judges their layout, so a generator change that breaks one of them fails the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +367,7 @@ Signed-off instances
      - drawn as
      - area, um2
    * - ``pair_nmos_abba``
-     - the command line above
+     - the pair command line above
      - 74.9
    * - ``pair_pmos_abba``
      - the same with ``--dev sg13_lv_pmos``
@@ -189,5 +381,117 @@ Signed-off instances
    * - ``guard_ring_ntap``
      - ``pair_pmos_abba`` in an n-tap ring on ``B``
      - 119.0
+   * - ``mirror_pmos_1_4``
+     - the mirror command line above
+     - 421.4
+   * - ``rppd_array_4``
+     - the rppd command line above
+     - 150.9
+   * - ``mirror_nmos_1_1``
+     - ``mirror --ratio 1:1 --dev sg13_lv_nmos --w 2 --l 0.5 --nf 4``
+     - 132.2
+   * - ``mirror_nmos_1_2``
+     - ``mirror --ratio 1:2 --dev sg13_lv_nmos --w 2 --l 1 --nf 2``
+     - 89.1
+   * - ``mirror_pmos_2_3``
+     - ``mirror --ratio 2:3 --dev sg13_lv_pmos --w 4 --l 1 --nf 2``
+     - 169.2
+   * - ``mirror_pmos_1_4_2``
+     - ``mirror --ratio 1:4:2 --dev sg13_lv_pmos --w 4 --l 0.5 --nf 2 --no-diode``
+     - 151.5
+   * - ``mirror_nmos_short``
+     - ``mirror --ratio 1:2 --dev sg13_lv_nmos --w 1 --l 0.13 --nf 2``
+     - 32.1
+   * - ``mirror_nmos_long``
+     - ``mirror --ratio 1:4 --dev sg13_lv_nmos --w 1 --l 4 --nf 2``
+     - 299.5
+   * - ``mirror_nmos_1_3``
+     - ``mirror --ratio 1:3 --dev sg13_lv_nmos --w 2 --l 0.5 --nf 4``
+     - 171.6
+   * - ``mirror_pmos_1_1_nd``
+     - ``mirror --ratio 1:1 --dev sg13_lv_pmos --w 2 --l 0.5 --nf 8 --no-diode``
+     - 171.6
+   * - ``mirror_nmos_1_2_d0``
+     - ``mirror --ratio 1:2 --dev sg13_lv_nmos --w 1 --l 0.2 --nf 2 --dummies 0``
+     - 24.4
+   * - ``rppd_par_4``
+     - ``rppd --units 4 --w 1 --l 10 --pattern ABBA --join parallel``
+     - 140.1
+   * - ``rppd_narrow``
+     - ``rppd --units 4 --w 0.5 --l 10 --pattern ABBA``
+     - 104.8
+   * - ``rppd_wide``
+     - ``rppd --units 4 --w 4 --l 10 --pattern ABBA``
+     - 427.6
+   * - ``rppd_1to2``
+     - ``rppd --units 6 --w 1 --l 10 --pattern ABBBBA``
+     - 282.6
+   * - ``rppd_1to2_par``
+     - ``rppd --units 6 --w 1 --l 10 --pattern ABBBBA --join parallel``
+     - 244.9
+   * - ``rppd_8``
+     - ``rppd --units 8 --w 1 --l 10 --pattern ABBAABBA``
+     - 270.9
+   * - ``rppd_dum0``
+     - ``rppd --units 4 --w 1 --l 10 --pattern ABBA --dummies 0``
+     - 107.9
+   * - ``rppd_min``
+     - ``rppd --units 4 --w 0.5 --l 0.5 --pattern ABBA``
+     - 40.0
+   * - ``rppd_baab_par``
+     - ``rppd --units 4 --w 2 --l 4 --pattern BAAB --dummies 2 --join parallel``
+     - 170.5
 
-The areas are the figures ``CELL.area_um2`` of that run. ``make bench`` times the command line on one core. It wrote both files in 0.24 to 0.33 s over three runs (2026-12-22).
+The areas are the figures ``CELL.area_um2`` of that run. Options left out take their defaults (two dummy fingers for a mirror, one dummy strip and a series join for an array).
+
+Matching
+--------
+
+The locked rows judge the pair, the mirror and the array on their extracted netlists at tt, ss and ff. The pair's benches are described above.
+
+The bench ``benches/mirror.sp`` forces 24 uA into the reference of ``mirror_pmos_1_4``. That is the current of the block's reference diode, a 16 um / 2 um PMOS like this cell's reference, so the cell runs at the block's current density. A voltage-controlled source holds the output at the reference's drain voltage, and ``ratio_error_pct`` is 100 times the magnitude of I_out/(4 I_ref) − 1. The row gives only a maximum, so the bench prints the magnitude as the figure and the signed value beside it as ``ratio_error_signed_pct``. A second copy holds the output 0.3 V lower (0.3 V more VSD) and prints ``ratio_error_low_pct``, which shows the output conductance and is not judged.
+
+The bench ``benches/rppd.sp`` drives 100 uA from the supply through each half of ``rppd_array_4`` to ground, with the substrate at ground, and compares the drops. ``ratio_error_pct`` is 100 times the magnitude of R_A/R_B − 1, and ``ratio_error_signed_pct`` is the signed value.
+
+.. list-table:: Measured matching, ``make characterise`` on 2026-12-22 (``signoff sim signoff/prims.toml mirror`` and ``rppd``)
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - figures
+     - ratio error, %
+     - ratio error, output 0.3 V lower, %
+   * - ``mirror_pmos_1_4``
+     - tt
+     - I_out 96.006 uA, reference VSD 0.615 V
+     - 0.0061
+     - 0.95
+   * - ``mirror_pmos_1_4``
+     - ss
+     - I_out 96.006 uA, reference VSD 0.656 V
+     - 0.0062
+     - 0.82
+   * - ``mirror_pmos_1_4``
+     - ff
+     - I_out 96.005 uA, reference VSD 0.566 V
+     - 0.0053
+     - 1.09
+   * - ``rppd_array_4``
+     - tt
+     - R_A 5300.2 Ohm, R_B 5300.2 Ohm
+     - 0.0009
+     -
+   * - ``rppd_array_4``
+     - ss
+     - R_A 5870.7 Ohm, R_B 5870.6 Ohm
+     - 0.0008
+     -
+   * - ``rppd_array_4``
+     - ff
+     - R_A 4769.6 Ohm, R_B 4769.6 Ohm
+     - 0.0010
+     -
+
+The limits are 1 % for the mirror and 0.5 % for the array. These figures come from the extracted nominal netlists, so they hold only the layout's systematic errors, wire resistance and the devices' surroundings. Random mismatch of the devices is not simulated here. Note that a mirror output that runs 0.3 V below the reference's drain is already about 1 % high, which is as large as the row's limit, so a block that needs the ratio must hold its output near the reference's VSD (or use a longer device).
+
+``make bench`` times each command line on one core. Over three runs each on 2026-12-22, ``pair`` wrote both files in 0.29 to 0.38 s, ``mirror`` (``mirror_pmos_1_4``) in 0.27 to 0.35 s and ``rppd`` (``rppd_array_4``) in 0.27 to 0.30 s, each including the centroid measurement it prints.

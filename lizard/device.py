@@ -193,3 +193,166 @@ def tap(cell, kind, x0, y0, x1, y1, from_bottom=False):
     elif kind != "ntap":
         raise ValueError(f"kind: {kind!r} is neither 'ptap' nor 'ntap'")
     return metal
+
+
+# Metal2 track spacing and the clear space between Activ and the first track
+TRACK_SPACE = 250
+TRACK_CLEAR = 300
+
+# end tap column width
+TAP_WIDTH = 440
+
+# Metal3 strap width
+STRAP = 300
+
+
+def unit_row(cell, dev, w, l, dummies, units, drains, gates, extend=0, diode=None):
+    """Draw one row of two-finger units with its taps and tracks; Activ bottom at y = 0.
+
+    units holds (drain net, gate net) for each unit in row order. The Metal2
+    tracks above the row are S, the drains in the given order and S again;
+    the gate tracks below the row follow `gates` from the row down. Dummy
+    fingers at both ends have their gates on B. Units whose drain net is
+    `diode` get their drain strip joined to their gate pad. Tracks run
+    `extend` nm past the outermost strips on both sides, room for the straps
+    that join two rows. Returns the row, port label places, the track centres
+    of each net, the tracks' x span and the body bus's y span."""
+    polarity = DEVICES[dev]["polarity"]
+    tapkind = "ptap" if polarity == "n" else "ntap"
+    k = dummies
+    fingers = 2 * k + 2 * len(units)
+
+    tap_width = TAP_WIDTH
+    row_x0 = tap_width + R["Act.b"]
+    row = mos_row(cell, dev, w, l, fingers, x0=row_x0)
+
+    # nets of diffusions and gates
+    diff_net = ["S"] * (fingers + 1)
+    gate_net = ["B"] * fingers
+    for index, (drain, gate) in enumerate(units):
+        first = k + 2 * index
+        diff_net[first + 1] = drain
+        gate_net[first] = gate_net[first + 1] = gate
+
+    # Metal2 tracks above the row: S, the drains, S
+    count = len(drains) + 2
+    centres = [w + TRACK_CLEAR + TRACK // 2 + index * (TRACK + TRACK_SPACE) for index in range(count)]
+    track_of = {"S": (centres[0], centres[-1])}
+    for drain, centre in zip(drains, centres[1:-1]):
+        track_of[drain] = (centre,)
+    reach = R["V1.a"] // 2 + R["V1.c1"]
+    x_left = row.diff_x[0] - R["V1.a"] // 2 - R["M2.c1"] - extend
+    x_right = row.diff_x[-1] + R["V1.a"] // 2 + R["M2.c1"] + extend
+    for centre in centres:
+        box(cell, "Metal2", x_left, centre - TRACK // 2, x_right, centre + TRACK // 2)
+
+    # S/D strips up to their tracks; drains all end over the upper drain track
+    for x, net in zip(row.diff_x, diff_net):
+        top = centres[-1] + reach if net == "S" else centres[-2] + reach
+        strip(cell, x, row.strip_bottom, top)
+        for centre in track_of[net]:
+            via1(cell, x, centre)
+
+    # gate bars, contacts and pads below the row
+    contact_top = min(row.strip_bottom - R["M1.b"] - R["M1.c1"], -R["Cnt.e"])
+    bar_top = contact_top + R["Cnt.d"]
+    assert bar_top <= -R["Gat.d"]
+    pads = []
+    groups = []
+    if k:
+        groups.append(("B", 0, k - 1))
+    for index in range(len(units)):
+        first = k + 2 * index
+        groups.append((gate_net[first], first, first + 1))
+    if k:
+        groups.append(("B", fingers - k, fingers - 1))
+    for net, first, last in groups:
+        x0 = row.gate_x[first] - l // 2
+        x1 = row.gate_x[last] + l // 2
+        centre = (x0 + x1) // 2
+        half = max((x1 - x0) // 2, R["Cnt.a"] // 2 + R["Cnt.d"])
+        _, pad = gate_contact(cell, centre, bar_top, half)
+        pads.append((net, centre, pad))
+
+    # diode links from drain strips down to their own gate pads
+    for (drain, _), (_, x, pad) in zip(units, pads[1 if k else 0:]):
+        if drain == diode:
+            strip(cell, x, pad.top, row.strip_bottom)
+
+    # Metal2 gate tracks below the pads
+    pad_bottom = min(pad.bottom for _, _, pad in pads)
+    gate_centres = [pad_bottom - TRACK_SPACE - TRACK // 2 - index * (TRACK + TRACK_SPACE) for index in range(len(gates))]
+    for centre in gate_centres:
+        box(cell, "Metal2", x_left, centre - TRACK // 2, x_right, centre + TRACK // 2)
+    gate_track = dict(zip(gates, gate_centres))
+    stub_bottom = gate_centres[-1] - reach
+    for net, x, pad in pads:
+        if net == "B":
+            continue
+        strip(cell, x, stub_bottom, pad.top)
+        via1(cell, x, gate_track[net])
+
+    # body taps at both ends, joined by a tap bus under the gate tracks
+    bus_top = stub_bottom - R["M1.e"]
+    bus_bottom = bus_top - TRACK
+    tap_x = [(0, tap_width), (row.activ.right + R["Act.b"], row.activ.right + R["Act.b"] + tap_width)]
+    taps = [kdb.Box(x0, bus_bottom, x1, w) for x0, x1 in tap_x]
+    taps.append(kdb.Box(tap_x[0][1], bus_bottom, tap_x[1][0], bus_top))
+    for tap_box in taps:
+        tap(cell, tapkind, tap_box.left, tap_box.bottom, tap_box.right, tap_box.top, from_bottom=True)
+
+    # dummy gate pads to the taps
+    for net, x, pad in pads:
+        if net != "B":
+            continue
+        if x < row.activ.center().x:
+            box(cell, "Metal1", tap_x[0][1] - 10, pad.bottom, pad.right, pad.top)
+        else:
+            box(cell, "Metal1", pad.left, pad.bottom, tap_x[1][0] + 10, pad.top)
+
+    # implants and well
+    gate_span = kdb.Box(row.gate_x[0] - l // 2, 0, row.gate_x[-1] + l // 2, w)
+    if polarity == "p":
+        psd = row.activ.enlarged(R["pSD.c"], 0) + gate_span.enlarged(0, R["pSD.i"])
+        psd = psd + kdb.Box(psd.left, bar_top - R["Cnt.a"] - 2 * R["Cnt.d"] - R["pSD.c1"], psd.right, psd.top)
+        box(cell, "pSD", psd.left, psd.bottom, psd.right, psd.top)
+        well = row.activ.enlarged(R["NW.c"], R["NW.c"])
+        for tap_box in taps:
+            well = well + tap_box.enlarged(R["NW.e"], R["NW.e"])
+        well = well + kdb.Box(well.left, psd.bottom, well.right, psd.top)
+        box(cell, "NWell", well.left, well.bottom, well.right, well.top)
+
+    x_mid = (row.diff_x[0] + row.diff_x[-1]) // 2
+    ports = {"S": ("Metal2", x_mid, centres[0])}
+    for drain in drains:
+        ports[drain] = ("Metal2", x_mid, track_of[drain][0])
+    for gate in gates:
+        ports[gate] = ("Metal2", x_mid, gate_track[gate])
+    ports["B"] = ("Metal1", x_mid, (bus_top + bus_bottom) // 2)
+    tracks = {"S": list(track_of["S"])}
+    for drain in drains:
+        tracks[drain] = [track_of[drain][0]]
+    for gate in gates:
+        tracks[gate] = [gate_track[gate]]
+    return row, ports, tracks, (x_left, x_right), (bus_bottom, bus_top)
+
+
+def straps(cell, tracks, span, order):
+    """Metal3 straps at both ends of the tracks, one per net, all of one length.
+
+    order names the nets from the outside in, the same at both ends."""
+    pitch = STRAP + R["M3.b"]
+    ys = [y for centres in tracks.values() for y in centres]
+    y0 = min(ys) - R["V2.a"] // 2 - R["M3.c1"]
+    y1 = max(ys) + R["V2.a"] // 2 + R["M3.c1"]
+    edge = R["V2.a"] // 2 + R["V2.c1"]
+    for index, net in enumerate(order):
+        for x in (span[0] + edge + index * pitch, span[1] - edge - index * pitch):
+            box(cell, "Metal3", x - STRAP // 2, y0, x + STRAP // 2, y1)
+            for y in tracks[net]:
+                via2(cell, x, y)
+
+
+def strap_room(count):
+    """Track length each side that holds `count` straps."""
+    return count * (STRAP + R["M3.b"]) + R["M2.b"]

@@ -18,6 +18,7 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "SalBlock": (28, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "Metal3.text": (30, 25),
@@ -26,6 +27,7 @@ LAYERS = {
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Metal4.text": (50, 25),
+    "EXTBlock": (111, 0),
     "prBoundary": (189, 4),
 }
 
@@ -90,6 +92,15 @@ RULES = {
     "NW.e": 240,      # NWell enclosure of an NWell tie
     "NW.f": 240,      # NWell space to a substrate tie
     "LU.d1": 6000,    # substrate tie Activ past its last Cont
+    "M1.f": 600,      # Metal1 space beside a line wider than 10 um
+    "pSD.b": 310,     # pSD space
+    "EXTB.c": 310,    # EXTBlock space to pSD
+    "Sal.c": 200,     # SalBlock extension over GatPoly
+    "Rppd.a": 500,    # rppd GatPoly width
+    "Rppd.b": 180,    # pSD enclosure of rppd GatPoly
+    "Rppd.c": 200,    # SalBlock space to Cont on rppd, minimum and maximum
+    "Rppd.d": 180,    # EXTBlock enclosure of rppd GatPoly
+    "Rppd.e": 500,    # rppd SalBlock length
 }
 
 # devices the generators draw: minimum finger width and length in nm

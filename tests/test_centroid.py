@@ -1,10 +1,11 @@
 # Gate area and centroid measurement
 
+import klayout.db as kdb
 import pytest
 
 from lizard.measure import centroid
-from lizard.measure.layout import MeasureError
-from tests.small import gates
+from lizard.measure.layout import MeasureError, read
+from tests.small import drain_gates, gates, strips
 
 W = 2000
 
@@ -88,3 +89,86 @@ def test_default_limit_edges(offset, passed):
     second = centroid.Gates("GB", 1000, 0.0, offset, 1, [1000], [130])
     assert centroid.compare(first, second)[0] is passed
     assert centroid.compare(second, first)[0] is passed
+
+
+# mirror gates grouped by drain: DR once in the middle, D1 twice around it
+MIRROR = [(0, "D1"), (2250, "DR"), (4500, "D1")]
+
+
+@pytest.mark.parametrize("order", ["reference first", "output first"])
+def test_drain_grouping_one_to_two(tmp_path, order):
+    print(f"1:2 gates grouped by drain net, {order}")
+    path = drain_gates(tmp_path / "mirror.gds", MIRROR)
+    nets, ratio = (("DR", "D1"), (1, 2)) if order == "reference first" else (("D1", "DR"), (2, 1))
+    first, second = centroid.measure(path, nets=nets, by="drain")
+    passed, distance, _ = centroid.compare(first, second, ratio=ratio)
+    assert passed and distance == pytest.approx(0)
+    assert {first.fingers, second.fingers} == {1, 2}
+    assert not centroid.compare(first, second)[0]
+
+
+@pytest.mark.parametrize("order", ["reference first", "output first"])
+def test_drain_grouping_five_nm_apart_fails(tmp_path, order):
+    print(f"1:2 gates with one output gate 10 nm out, centroids 5 nm apart, {order}")
+    path = drain_gates(tmp_path / "mirror.gds", [(0, "D1"), (2250, "DR"), (4510, "D1")])
+    nets, ratio = (("DR", "D1"), (1, 2)) if order == "reference first" else (("D1", "DR"), (2, 1))
+    first, second = centroid.measure(path, nets=nets, by="drain")
+    passed, distance, _ = centroid.compare(first, second, ratio=ratio)
+    assert not passed and distance == pytest.approx(5)
+
+
+def test_drain_grouping_command_line(tmp_path):
+    print("centroid command line by drain with a ratio")
+    path = drain_gates(tmp_path / "mirror.gds", MIRROR)
+    assert centroid.main([path, "--by", "drain", "--nets", "DR", "D1", "--ratio", "1:2"]) == 0
+    assert centroid.main([path, "--by", "drain", "--nets", "DR", "D1"]) == 1
+    assert centroid.main([path, "--by", "drain", "--nets", "DR", "D1", "--ratio", "1:x"]) == 2
+    assert centroid.main([path, "--by", "drain", "--nets", "DR", "D2"]) == 2
+
+
+def test_gate_between_two_drains_fails(tmp_path):
+    print("a gate with two different drains beside it cannot be filed")
+    path = drain_gates(tmp_path / "bad.gds", [(0, "DR")])
+    layout = read(path)
+    cell = layout.top_cell()
+    texts = layout.layer(8, 25)
+    for shape in cell.shapes(texts).each():
+        if shape.text.string == "S":
+            shape.text = kdb.Text("D1", shape.text.trans)
+    layout.write(path)
+    with pytest.raises(MeasureError, match="between two drains"):
+        centroid.measure(path, nets=("DR", "D1"), by="drain")
+
+
+ABBA_STRIPS = [(0, "A1", "A2"), (1000, "B1", "B2"), (2000, "B1", "B2"), (3000, "A1", "A2")]
+
+
+@pytest.mark.parametrize("nets", [("A1", "B1"), ("B2", "A2")])
+def test_body_grouping(tmp_path, nets):
+    print(f"ABBA resistor strips grouped by net, {nets}")
+    path = strips(tmp_path / "abba.gds", ABBA_STRIPS)
+    first, second = centroid.measure(path, nets=nets, by="body")
+    passed, distance, _ = centroid.compare(first, second)
+    assert passed and distance == pytest.approx(0)
+    assert first.fingers == second.fingers == 2
+    assert first.widths == [500, 500] and first.lengths == [1800, 1800]
+
+
+@pytest.mark.parametrize("nets", [("A1", "B1"), ("B1", "A1")])
+def test_body_grouping_five_nm_apart_fails(tmp_path, nets):
+    print(f"ABBA strips with the last A 10 nm out, centroids 5 nm apart, {nets}")
+    moved = ABBA_STRIPS[:3] + [(3010, "A1", "A2")]
+    path = strips(tmp_path / "off.gds", moved)
+    passed, distance, _ = centroid.compare(*centroid.measure(path, nets=nets, by="body"))
+    assert not passed and distance == pytest.approx(5)
+
+
+@pytest.mark.parametrize("by", ["drain", "body"])
+def test_new_groupings_refuse_missing_and_garbled_files(tmp_path, by):
+    print(f"missing and garbled GDS grouped by {by}")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream file" * 3)
+    for path in (tmp_path / "none.gds", garbled):
+        with pytest.raises(MeasureError):
+            centroid.measure(str(path), nets=("A1", "B1"), by=by)
+        assert centroid.main([str(path), "--by", by, "--nets", "A1", "B1"]) == 2

@@ -87,3 +87,21 @@ def test_argument_of_wrong_type(tmp_path):
     assert result.returncode == 2
     assert "--nf" in result.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+def test_prints_centroid_distance(tmp_path):
+    print("the pair command line prints the centroid distance of what it drew")
+    result = run(GOOD, tmp_path)
+    assert "centroids of GA and GB: 0.0 nm apart" in result.stdout
+    assert "warning" not in result.stderr
+
+
+@pytest.mark.parametrize("pattern, nf, apart", [("AB", 8, 1020.0), ("ABAB", 8, 1020.0), ("ABBAAB", 12, 340.0)])
+def test_warns_on_pattern_not_common_centroid(tmp_path, pattern, nf, apart):
+    print(f"pattern {pattern} is drawn with a warning")
+    arguments = with_option("--pattern", pattern)
+    arguments[arguments.index("--nf") + 1] = str(nf)
+    result = run(arguments, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert f"centroids of GA and GB: {apart:.1f} nm apart" in result.stdout
+    assert f"warning: pattern '{pattern}' is not common-centroid" in result.stderr

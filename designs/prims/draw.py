@@ -14,6 +14,41 @@ PAIR_PMOS_ABBA = ["pair", "--dev", "sg13_lv_pmos", "--w", "2", "--l", "0.13", "-
 PAIR_NMOS_CROSS = ["pair", "--dev", "sg13_lv_nmos", "--w", "2", "--l", "0.13", "--nf", "8",
                    "--pattern", "ABBA/BAAB", "--dummies", "2", "--name", "pair_nmos_cross"]
 
+# the block's PMOS reference mirror (16u/2u diode) with a 1:4 output
+MIRROR_PMOS_1_4 = "mirror --ratio 1:4 --dev sg13_lv_pmos --w 8 --l 2 --nf 2 --dummies 2 --name mirror_pmos_1_4"
+
+# four strips ABBA, two in series in each half
+RPPD_ARRAY_4 = "rppd --units 4 --w 1 --l 10 --pattern ABBA --dummies 1 --join series --name rppd_array_4"
+
+# variants over the options a designer would use, judged for DRC, LVS and extraction
+VARIANTS = [
+    "mirror --ratio 1:1 --dev sg13_lv_nmos --w 2 --l 0.5 --nf 4 --name mirror_nmos_1_1",
+    "mirror --ratio 1:2 --dev sg13_lv_nmos --w 2 --l 1 --nf 2 --name mirror_nmos_1_2",
+    "mirror --ratio 2:3 --dev sg13_lv_pmos --w 4 --l 1 --nf 2 --name mirror_pmos_2_3",
+    "mirror --ratio 1:4:2 --dev sg13_lv_pmos --w 4 --l 0.5 --nf 2 --no-diode --name mirror_pmos_1_4_2",
+    "mirror --ratio 1:2 --dev sg13_lv_nmos --w 1 --l 0.13 --nf 2 --name mirror_nmos_short",
+    "mirror --ratio 1:4 --dev sg13_lv_nmos --w 1 --l 4 --nf 2 --name mirror_nmos_long",
+    "mirror --ratio 1:3 --dev sg13_lv_nmos --w 2 --l 0.5 --nf 4 --name mirror_nmos_1_3",
+    "mirror --ratio 1:1 --dev sg13_lv_pmos --w 2 --l 0.5 --nf 8 --no-diode --name mirror_pmos_1_1_nd",
+    "mirror --ratio 1:2 --dev sg13_lv_nmos --w 1 --l 0.2 --nf 2 --dummies 0 --name mirror_nmos_1_2_d0",
+    "rppd --units 4 --w 1 --l 10 --pattern ABBA --join parallel --name rppd_par_4",
+    "rppd --units 4 --w 0.5 --l 10 --pattern ABBA --name rppd_narrow",
+    "rppd --units 4 --w 4 --l 10 --pattern ABBA --name rppd_wide",
+    "rppd --units 6 --w 1 --l 10 --pattern ABBBBA --name rppd_1to2",
+    "rppd --units 6 --w 1 --l 10 --pattern ABBBBA --join parallel --name rppd_1to2_par",
+    "rppd --units 8 --w 1 --l 10 --pattern ABBAABBA --name rppd_8",
+    "rppd --units 4 --w 1 --l 10 --pattern ABBA --dummies 0 --name rppd_dum0",
+    "rppd --units 4 --w 0.5 --l 0.5 --pattern ABBA --name rppd_min",
+    "rppd --units 4 --w 2 --l 4 --pattern BAAB --dummies 2 --join parallel --name rppd_baab_par",
+]
+
+
+def cell_names():
+    """Every cell draw.py writes, in order."""
+    lines = [MIRROR_PMOS_1_4, RPPD_ARRAY_4] + VARIANTS
+    return ["pair_nmos_abba", "pair_pmos_abba", "pair_nmos_cross", "guard_ring_ptap", "guard_ring_ntap"] + \
+        [line.split("--name ")[1].split()[0] for line in lines]
+
 
 def main(out):
     for arguments in (PAIR_NMOS_ABBA, PAIR_PMOS_ABBA, PAIR_NMOS_CROSS):
@@ -28,6 +63,10 @@ def main(out):
         cell, wrapped = guard_ring(core, kind, circuit, name=name)
         for path in write_cell(cell, wrapped, out):
             print(f"wrote {path}")
+
+    for line in [MIRROR_PMOS_1_4, RPPD_ARRAY_4] + VARIANTS:
+        if command_line(line.split() + ["--out", out]):
+            return 1
     return 0
 
 

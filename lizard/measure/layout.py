@@ -44,36 +44,111 @@ def region(layout, cell, name):
     return kdb.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def gates_by_net(layout, cell):
-    """Gate polygons (GatPoly over Activ) grouped by the label of their gate net.
+# conductors traced by the grouping, lowest first
+STACK = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
 
-    The gate net is traced through GatPoly, Cont, Metal1 to Metal3 and their
-    vias, so diffusion never joins two nets. A gate whose net carries no label
-    is grouped under ''."""
+
+def trace(layout, cell, extra=None):
+    """Nets of the conductor stack, with labels; returns (l2n, made layers).
+
+    `extra` is (name, Region) of a derived conductor in top-cell coordinates
+    that joins Cont, such as the diffusion beside the gates. It is put on a
+    scratch layer of the top cell."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     made = {}
-    for name in ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
+    for name in STACK:
         number, datatype = LAYERS[name]
         made[name] = l2n.make_layer(layout.layer(number, datatype), name)
-    stack = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
-    for name in stack:
+    for name in STACK:
         l2n.connect(made[name])
-    for lower, upper in zip(stack, stack[1:]):
+    for lower, upper in zip(STACK, STACK[1:]):
         l2n.connect(made[lower], made[upper])
+    if extra is not None:
+        name, shapes = extra
+        scratch = layout.layer()
+        cell.shapes(scratch).insert(shapes)
+        made[name] = l2n.make_layer(scratch, name)
+        l2n.connect(made[name])
+        l2n.connect(made[name], made["Cont"])
     for metal, text in TEXT.items():
-        if metal in made:
-            number, datatype = LAYERS[text]
-            texts = l2n.make_text_layer(layout.layer(number, datatype), text)
-            l2n.connect(made[metal], texts)
+        number, datatype = LAYERS[text]
+        texts = l2n.make_text_layer(layout.layer(number, datatype), text)
+        l2n.connect(made[metal], texts)
     l2n.extract_netlist()
+    return l2n, made
 
+
+def labels_at(l2n, layer, point, dbu):
+    """Label names of the net under a point in nm, or () when it has none."""
+    net = l2n.probe_net(layer, kdb.DPoint(point.x * dbu, point.y * dbu))
+    if net is None or not net.name:
+        return ()
+    return tuple(net.name.split(","))
+
+
+def add(groups, names, polygon):
+    """File a polygon under every label of its net, or under ''."""
+    for name in names or ("",):
+        groups.setdefault(name, []).append(polygon)
+
+
+def gates_by_net(layout, cell):
+    """Gate polygons (GatPoly over Activ) grouped by the labels of their gate net.
+
+    The gate net is traced through GatPoly, Cont and Metal1 to Metal4 with
+    their vias, so diffusion never joins two nets. A gate whose net carries
+    no label is grouped under ''; one whose net carries several labels is
+    filed under each."""
+    l2n, made = trace(layout, cell)
     gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
     groups = {}
     for polygon in gates.each():
         inside = polygon.bbox().center()
         if not polygon.inside(inside):
             raise MeasureError(f"gate at {inside} is not a rectangle the probe can reach")
-        net = l2n.probe_net(made["GatPoly"], kdb.DPoint(inside.x * layout.dbu, inside.y * layout.dbu))
-        name = net.name if net is not None and net.name else ""
-        groups.setdefault(name, []).append(polygon)
+        add(groups, labels_at(l2n, made["GatPoly"], inside, layout.dbu), polygon)
+    return groups
+
+
+def gates_by_drain(layout, cell, source="S"):
+    """Gate polygons grouped by the labels of their drain net.
+
+    Each gate's diffusions on its left and right are traced through Cont and
+    the metals; the side that is not `source` is the drain. A gate with the
+    source on both sides (a dummy) is filed under `source`."""
+    gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
+    diffusion = region(layout, cell, "Activ") - region(layout, cell, "GatPoly")
+    l2n, made = trace(layout, cell, ("diffusion", diffusion))
+
+    groups = {}
+    for polygon in gates.each():
+        box = polygon.bbox()
+        if polygon.area() != box.area():
+            raise MeasureError(f"gate at {box.center()} is not a rectangle")
+        y = box.center().y
+        sides = [labels_at(l2n, made["diffusion"], kdb.Point(x, y), layout.dbu)
+                 for x in (box.left - 1, box.right + 1)]
+        if any(not names for names in sides):
+            raise MeasureError(f"gate at {box.center()} has a diffusion with no labelled net beside it")
+        drains = [names for names in sides if source not in names]
+        if len(drains) == 2 and drains[0] != drains[1]:
+            raise MeasureError(f"gate at {box.center()} lies between two drains, {drains[0]} and {drains[1]}")
+        add(groups, drains[0] if drains else (source,), polygon)
+    return groups
+
+
+def bodies_by_net(layout, cell, body=("GatPoly", "SalBlock")):
+    """Resistor bodies grouped by the labels of the net their strip is on.
+
+    A body is the overlap of the two named layers. The strip's own layer is
+    traced as a conductor, so each half of a series chain is one net that
+    carries both its end labels."""
+    l2n, made = trace(layout, cell)
+    bodies = region(layout, cell, body[0]) & region(layout, cell, body[1])
+    groups = {}
+    for polygon in bodies.each():
+        inside = polygon.bbox().center()
+        if polygon.area() != polygon.bbox().area():
+            raise MeasureError(f"resistor body at {inside} is not a rectangle")
+        add(groups, labels_at(l2n, made[body[0]], inside, layout.dbu), polygon)
     return groups

@@ -2,6 +2,8 @@
 
 from lizard.prims.base import PrimError, write_cell
 from lizard.prims.guard_ring import guard_ring
+from lizard.prims.mirror import mirror
 from lizard.prims.pair import pair
+from lizard.prims.rppd import rppd_array
 
-__all__ = ["PrimError", "guard_ring", "pair", "write_cell"]
+__all__ = ["PrimError", "guard_ring", "mirror", "pair", "rppd_array", "write_cell"]

@@ -1,0 +1,120 @@
+# Subcommands of the primitive command line
+
+import sys
+
+from lizard.measure import centroid
+from lizard.measure.layout import MeasureError
+from lizard.prims.pair import pair
+
+
+class PairCommand:
+    """The `pair` subcommand."""
+
+    @staticmethod
+    def add_command(subparsers):
+        command = subparsers.add_parser("pair", help="two matched MOS devices in a common-centroid row")
+        command.add_argument("--dev", default="sg13_lv_nmos", help="sg13_lv_nmos or sg13_lv_pmos")
+        command.add_argument("--w", type=float, default=2.0, help="finger width, um")
+        command.add_argument("--l", type=float, default=0.13, help="gate length, um")
+        command.add_argument("--nf", type=int, default=8, help="fingers of each device")
+        command.add_argument("--pattern", default="ABBA", help="unit order, e.g. ABBA, or ABBA/BAAB for two rows")
+        command.add_argument("--dummies", type=int, default=2, help="dummy fingers at each end")
+        command.add_argument("--name", default="pair", help="cell name and file stem")
+        return command
+
+    @staticmethod
+    def centroid(args):
+        return "gate", ["GA", "GB"], f"pattern {args.pattern!r}"
+
+    @staticmethod
+    def draw(args):
+        return pair(dev=args.dev, w=args.w, l=args.l, nf=args.nf, pattern=args.pattern,
+                    dummies=args.dummies, name=args.name, kit=args.kit)
+
+
+# mirror command
+
+from lizard.prims.mirror import mirror, parse_ratio  # noqa: E402
+
+
+class MirrorCommand:
+    """The `mirror` subcommand."""
+
+    @staticmethod
+    def add_command(subparsers):
+        command = subparsers.add_parser("mirror", help="ratioed current mirror, outputs centred on the reference")
+        command.add_argument("--ratio", default="1:4", help="unit counts, reference first, e.g. 1:4 or 1:2:2")
+        command.add_argument("--dev", default="sg13_lv_pmos", help="sg13_lv_nmos or sg13_lv_pmos")
+        command.add_argument("--w", type=float, default=8.0, help="finger width, um")
+        command.add_argument("--l", type=float, default=2.0, help="gate length, um")
+        command.add_argument("--nf", type=int, default=2, help="fingers of each unit")
+        command.add_argument("--dummies", type=int, default=2, help="dummy fingers at each end")
+        command.add_argument("--no-diode", dest="diode", action="store_false",
+                             help="leave the reference drain apart from G")
+        command.add_argument("--name", default="mirror", help="cell name and file stem")
+        return command
+
+    @staticmethod
+    def centroid(args):
+        counts = parse_ratio(args.ratio)
+        nets = ["DR"] + [f"D{index}" for index in range(1, len(counts))]
+        return "drain", nets, f"ratio {args.ratio}"
+
+    @staticmethod
+    def draw(args):
+        return mirror(ratio=args.ratio, dev=args.dev, w=args.w, l=args.l, nf=args.nf, dummies=args.dummies,
+                      diode=args.diode, name=args.name, kit=args.kit)
+
+
+# rppd command
+
+from lizard.prims.rppd import rppd_array  # noqa: E402
+
+
+class RppdCommand:
+    """The `rppd` subcommand."""
+
+    @staticmethod
+    def add_command(subparsers):
+        command = subparsers.add_parser("rppd", help="rppd resistor strips in two interdigitated halves")
+        command.add_argument("--units", type=int, default=4, help="strips in both halves together")
+        command.add_argument("--w", type=float, default=1.0, help="strip body width, um")
+        command.add_argument("--l", type=float, default=10.0, help="strip body length (SalBlock), um")
+        command.add_argument("--pattern", default="ABBA", help="half of each strip, e.g. ABBA or ABBBBA")
+        command.add_argument("--dummies", type=int, default=1, help="dummy strips at each end")
+        command.add_argument("--join", default="series", help="series or parallel")
+        command.add_argument("--name", default="rppd_array", help="cell name and file stem")
+        return command
+
+    @staticmethod
+    def centroid(args):
+        return "body", ["A1", "B1"], f"pattern {args.pattern!r}"
+
+    @staticmethod
+    def draw(args):
+        return rppd_array(units=args.units, w=args.w, l=args.l, pattern=args.pattern, dummies=args.dummies,
+                          join=args.join, name=args.name, kit=args.kit)
+
+
+COMMANDS = [PairCommand, MirrorCommand, RppdCommand]
+
+
+def report(args, gds):
+    """Print the centroid distances of the drawn cell, measured on its GDS.
+
+    Warns on stderr when a reference and another device are more than 1 nm
+    apart. Returns 0, or 1 when the file cannot be measured."""
+    by, nets, what = args.module.centroid(args)
+    try:
+        groups = centroid.measure(gds, args.name, nets, by)
+    except MeasureError as error:
+        print(f"error: the centroids of {gds} cannot be measured ({error})", file=sys.stderr)
+        return 1
+    reference = groups[0]
+    for other in groups[1:]:
+        apart = centroid.distance(reference, other)
+        print(f"centroids of {reference.net} and {other.net}: {apart:.1f} nm apart")
+        if apart > centroid.TOLERANCE_NM:
+            print(f"warning: {what} is not common-centroid: the centroids of {reference.net} and {other.net} "
+                  f"lie {apart:.1f} nm apart", file=sys.stderr)
+    return 0
