@@ -37,6 +37,8 @@ characterise: gds
 	signoff sim $(PRIMS) pair_pmos
 	signoff sim $(PRIMS) mirror
 	signoff sim $(PRIMS) rppd
+	signoff sim $(PRIMS) quad
+	signoff sim $(PRIMS) cmim
 
 pytest: gds netlists
 	$(PYTHON) -m pytest -q
@@ -44,6 +46,8 @@ pytest: gds netlists
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	@echo "known misses (tests/known_misses):"
+	@cat tests/known_misses
 
 # pytest and sign-off both run; the pending list is printed whatever they give
 test: gds netlists
@@ -58,7 +62,9 @@ test: gds netlists
 BENCH_LINES := \
   "pair|pair --dev sg13_lv_nmos --w 2 --l 0.13 --nf 8 --pattern ABBA --dummies 2 --name pair_nmos_abba" \
   "mirror|mirror --ratio 1:4 --dev sg13_lv_pmos --w 8 --l 2 --nf 2 --dummies 2 --name mirror_pmos_1_4" \
-  "rppd|rppd --units 4 --w 1 --l 10 --pattern ABBA --dummies 1 --join series --name rppd_array_4"
+  "rppd|rppd --units 4 --w 1 --l 10 --pattern ABBA --dummies 1 --join series --name rppd_array_4" \
+  "quad|quad --w 2.5 --l 0.13 --nf 4 --dummies 2 --name switch_quad" \
+  "cmim|cmim --units 8 --pattern cc --w 5 --l 5 --name cmim_array_8cc"
 
 bench:
 	@mkdir -p build/bench

@@ -355,10 +355,196 @@ Signed-off instance
 
 ``rppd_array_4`` is the command line above: four strips ``ABBA`` of w = 1 um and l = 10 um, two in series in each half, one dummy at each end. The width is twice the minimum, so the 6 nm width offset of the model and the edge roughness weigh half as much as at 0.5 um. The length keeps the heads near 3 % of a strip's resistance, and a half of 5.3 kOhm is of the order of the bias reference resistor of ``rx_frontend``. The cell is 151 um2.
 
+Mixer switch quad
+-----------------
+
+``switch_quad`` draws the four NMOS switches of one double-balanced passive mixer channel. ``LOP`` connects ``RFP`` to ``IFP`` and ``RFN`` to ``IFN``, and ``LON`` connects ``RFP`` to ``IFN`` and ``RFN`` to ``IFP``. The switches stand in two rows that are mirror images about a shared body tap. The upper row holds M1 (``LOP``, ``RFP`` to ``IFP``) on the left and M3 (``LON``, ``RFP`` to ``IFN``) on the right. The lower row holds M4 (``LON``, ``RFN`` to ``IFP``) on the left and M2 (``LOP``, ``RFN`` to ``IFN``) on the right. Each LO net has one switch in each row, on opposite sides, so the gate centroids of ``LOP`` and ``LON`` both fall on the centre of the cell. Two rows are used because each row then carries a single RF net, which its two switches share as their middle diffusion. A one-row interleave would put RFP and RFN diffusions in the same row, and their wires would have to cross each other and the IF wires.
+
+You can draw a quad from the command line. It writes ``DIR/NAME.gds`` and ``DIR/NAME.spice``, prints both paths and then the distance between the gate centroids of ``LOP`` and ``LON``::
+
+    python -m lizard.prims quad --w 2.5 --l 0.13 --nf 4 --dummies 2 \
+        --name switch_quad --out build/gds
+
+From Python, ``switch_quad(w, l, nf, dummies, name)`` returns the cell and the subcircuit.
+
+.. list-table:: Ports, in the order of the subcircuit
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - ``LOP``, ``LON``
+     - Metal2
+     - LO gates, labelled on the track under the upper row, 0.3 um left (``LOP``) and right (``LON``) of the centre
+   * - ``RFP``, ``RFN``
+     - Metal1
+     - RF bus above the upper row (``RFP``) and below the lower row (``RFN``), labelled at its middle
+   * - ``IFP``, ``IFN``
+     - Metal2
+     - IF strap at the left end (``IFP``) and the right end (``IFN``), labelled at mid-height
+   * - ``B``
+     - Metal1
+     - body tap between the rows and down both ends, labelled at the centre of the cell; the block ties it to VSS
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - option
+     - default
+     - rule
+   * - ``--w``
+     - 2.5
+     - finger width, at least 0.30 um (Cnt.a plus twice Cnt.c), on the 5 nm grid
+   * - ``--l``
+     - 0.13
+     - at least 0.13 um (Gat.a1), in steps of 10 nm
+   * - ``--nf``
+     - 4
+     - fingers of each switch, even and 2 or more
+   * - ``--dummies``
+     - 2
+     - dummy fingers at each end of each row, 0 or more
+   * - ``--name``
+     - ``switch_quad``
+     - a SPICE name (letters, digits, ``_``)
+   * - ``--out``
+     - ``.``
+     - a folder that can be written; it is made if missing
+   * - ``--kit``
+     - ``ihp-sg13g2``
+     - the only kit the generators draw
+
+A bad argument stops the command with exit status 2 and a message that names the argument and the rule, and no file is written or overwritten.
+
+The finger count must be even because each switch begins and ends on an RF diffusion. The two switches of a row then share the RF diffusion in the middle, and both ends of the row are RF diffusions beside the dummies. Every switch has one end of a row and one side of the middle diffusion, which is what keeps the four switches alike. The block's schematic has 10 um switches in 5 fingers, so ``switch_quad`` draws the same 10 um as 4 fingers of 2.5 um.
+
+Drawing
+~~~~~~~
+
+The row is drawn as in the pair, with a full column of contacts and a Metal1 strip over every diffusion. The RF strips rise into a Metal1 bus 0.6 um tall that runs the length of the row. Each IF strip carries a column of Via1 over the diffusion and continues on Metal2, 0.3 um wide, across the RF bus into a Metal2 IF bus 1 um tall. The IF bus of each half runs out to a Metal2 strap 1 um wide over the end tap, and the strap runs down past the gate channel to the IF bus of the other row. The switch current therefore passes no Via2.
+
+Under each row, the two fingers around every IF diffusion share a poly bar with one contact, and a Metal1 stub runs down to a Metal2 LO track. The track is split at the centre. In the upper row the left half is ``LOP`` and the right half ``LON``, and the lower row is mirrored, so its left half is ``LON`` and its right half ``LOP``. Every stub lands on the track half under it, and no stub crosses a track of the other LO. Dummy fingers at both ends of each row have their gates joined to the end taps by Metal1 and their diffusions on the RF net of their row.
+
+At the centre, ``LOP`` joins its upper-left track half to its lower-right half with a Z of Metal3, 0.3 um wide, with one Via2 at each end. ``LON`` joins its upper-right half to its lower-left half with the same Z drawn on Metal2. The two Z shapes are mirror images and cross once, over the body bus. The crossover is the only part of the cell that is not symmetric.
+
+Every other shape is symmetric about both centre lines. The mirror about the vertical line exchanges ``LOP`` with ``LON`` and ``IFP`` with ``IFN``, and the mirror about the horizontal line exchanges ``LOP`` with ``LON`` and ``RFP`` with ``RFN``. The RF, IF and body labels sit on these lines. The four switches therefore see the same RF and IF wiring from their ports, and ``LOP`` and ``LON`` have the same gate area, the same length of metal and the same crossings with the RF, IF and body wiring. The only difference between the LO nets is that ``LOP`` crosses on Metal3 through two Via2 where ``LON`` stays on Metal2.
+
+The body tap runs down both ends of both rows and along the middle between the two LO tracks, as in the two-row pair.
+
+Netlist
+~~~~~~~
+
+The subcircuit lists one device for each switch, with the IF net as drain and the RF net as source::
+
+    XM1 IFP LOP RFP B sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+    XM2 IFN LOP RFN B sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+    XM3 IFN LON RFP B sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+    XM4 IFP LON RFN B sg13_lv_nmos w=10u l=0.13u ng=4 m=1
+
+Each switch has a total width of ``w*nf`` and ``ng = nf``. The dummies of the upper row are listed as ``XMDUMP`` with every terminal but the body on ``RFP``, and those of the lower row as ``XMDUMN`` on ``RFN``, each with ``2*dummies`` fingers. Their source and drain are shorted, so LVS drops them.
+
+The gate areas of ``LOP`` and ``LON`` are equal and their centroids coincide, which ``python -m lizard.measure.centroid GDS --nets LOP LON`` reports. Note that one finger moved out of place shifts the centroid of its LO net by the move divided by ``2*nf``, so with the 1 nm tolerance a 5 nm error in a single finger is seen at ``--nf 2`` but not at ``--nf 4`` (0.63 nm). This is listed as a known miss in ``tests/known_misses``.
+
+The kit's model gives one 10 um / 0.13 um switch in 4 fingers 65.5 Ohm of on-resistance at VGS = 1.2 V, 10 mV VDS, tt and 27 °C, and 112.3 Ohm at VGS = 0.9 V (a one-line ngspice run of the device alone). The extracted ``switch_quad`` reads about 4 Ohm more per switch at tt (below), most of it in the contacts and the Via1 columns of the IF strips.
+
+MIM capacitor array
+-------------------
+
+``cmim_array`` draws unit capacitors of the kit's ``cap_cmim`` device and splits them into two halves, A and B, with the same number of units. Each unit is a MIM rectangle on a Metal5 bottom plate, joined to a TopMetal1 top plate through Vmim cuts. With the pattern ``cc`` the units stand in two rows, and the second row is the first with A and B swapped (``ABBA/BAAB`` for eight units), so both halves have the same area and the same centroid. A ring of dummy units surrounds the array. Use it wherever two capacitors must keep a ratio, or where a capacitor must see the same surroundings as its partner, such as C_IF of the I and Q channels.
+
+You can draw an array from the command line. It writes ``DIR/NAME.gds`` and ``DIR/NAME.spice``, prints both paths and then the distance between the MIM centroids of the two halves, measured on the written GDS::
+
+    python -m lizard.prims cmim --units 8 --pattern cc --w 5 --l 5 \
+        --name cmim_array_8cc --out build/gds
+
+From Python, ``cmim_array(units, pattern, w, l, dummies, name)`` returns the cell and the subcircuit.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - ``TA``, ``TB``
+     - Metal4
+     - top plates of halves A and B, labelled at the left end of their tracks
+   * - ``BA``, ``BB``
+     - Metal4
+     - bottom plates of halves A and B, labelled at the left end of their tracks
+   * - ``SH``
+     - Metal5
+     - the dummy ring, which carries both plates of every dummy
+
+``SH`` is a net of its own that leaves the cell, so it is listed as a fifth port after the four plates. Tie it to VSS, as ``rx_frontend`` does. With ``--no-dummies`` the array has no ring and only the four plate ports.
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - option
+     - default
+     - rule
+   * - ``--units``
+     - 8
+     - units in both halves together, even; with ``cc`` a multiple of 4 (4, 8, 12, ...)
+   * - ``--pattern``
+     - ``cc``
+     - ``cc`` for two rows, or one row of the letters A and B with as many of each and the same mean place for both halves, exactly as many letters as units (``ABBA``, ``ABBAABBA``)
+   * - ``--w``
+     - 5
+     - MIM width of a unit (along the rows), at least 1.14 um (MIM.a), on the 5 nm grid
+   * - ``--l``
+     - 5
+     - MIM length of a unit (across the rows), with the same rule as ``--w``
+   * - ``--no-dummies``
+     -
+     - leaves out the dummy ring and the ``SH`` port
+   * - ``--name``
+     - ``cmim_array``
+     - a SPICE name (letters, digits, ``_``)
+   * - ``--out``
+     - ``.``
+     - a folder that can be written; it is made if missing
+   * - ``--kit``
+     - ``ihp-sg13g2``
+     - the only kit the generators draw
+
+The area of a unit, ``w`` times ``l``, must lie between 1.3 um2 (MIM.f) and 5625 um2 (MIM.g), so no side can exceed 4934.21 um. A bad argument stops the command with exit status 2 and a message that names the argument and the rule, and no file is written or overwritten.
+
+Drawing
+~~~~~~~
+
+Every unit, dummy or not, has the same stack. The MIM rectangle is ``w`` by ``l``, and its Metal5 plate reaches 0.6 um past it on every side (MIM.c). TopMetal1 covers the MIM and is at least 1.64 um wide (TM1.a). Vmim cuts of 0.42 um at 0.42 um space fill the MIM, at least 0.36 um inside it (MIM.d) and 0.42 um inside the TopMetal1. Vmim is drawn in place of TopVia1 over the MIM, because an extraction that reads TopVia1 there joins the top plate to the bottom plate. The MIMs stand at least 2 um apart, which leaves 0.8 um between the Metal5 plates and 2 um between the TopMetal1 plates. Narrow units are placed further apart, so that their top-plate leads keep TM1.b from each other.
+
+The two rows face a channel between them, 5.18 um high between the Metal5 plates. Four Metal4 tracks run across the whole array in the channel, in the order ``TA``, ``BA``, ``BB``, ``TB`` from the top. Each active unit sends two Metal5 stubs across the whole channel. The bottom-plate stub leaves the Metal5 plate directly. The top plate leaves through a TopMetal1 lead that drops through a TopVia1 onto a Metal5 pad 0.3 um outside the plate, and the top-plate stub starts at that pad. Every stub takes a Via4 only on its own track. In each column the upper unit's two stubs lie on the left and the lower unit's two on the right.
+
+All stubs have one length and all tracks span the array, so the top join of each half is one track with ``units/2`` leads and stubs, and so is its bottom join, wherever its units stand. The halves therefore see exactly the same wire. The track order reads the same backwards with A and B swapped, so ``TA`` beside ``BA`` sees what ``TB`` beside ``BB`` sees. In every column one top stub and one bottom stub of each half stand side by side, and the stubs that meet across two columns are both top-plate stubs.
+
+A one-row pattern is drawn with the channel under the row. Neighbouring units take their two stubs in opposite order, so two stubs of one kind face each other between units. With dummies, a dummy row lies under the channel.
+
+Neighbouring dummies are joined by Metal5 and TopMetal1 across the gap between them, with TopVia1 in the middle of the gap and off the MIM, so both plates of every dummy are on ``SH``. Across the channel the dummies are joined by Metal5 only, and the tracks pass under it to both sides of the array. The tracks are exposed at both ends. Connect both halves at the same end to keep their wire equal.
+
+Netlist
+~~~~~~~
+
+The subcircuit lists one ``cap_cmim`` for each unit, top plate first, as the kit's xschem symbol writes it, with the drawn MIM width and length::
+
+    XCA1 TA BA cap_cmim w=5u l=5u m=1
+    XCB1 TB BB cap_cmim w=5u l=5u m=1
+    XCD1 SH SH cap_cmim w=5u l=5u m=1
+
+The dummies are ``XCD1`` onwards. The LVS of ``signoff`` merges parallel units and compares the sum of their MIM areas within 1 %, not W and L on their own, and it drops devices whose plates are on one net. A half listed as one device of the same area, or a netlist without the dummies, would therefore pass as well. The units are listed one by one so that a simulation sees the edge term of every unit, and the test suite compares each unit's W and L with the drawn MIM.
+
+Capacitance
+~~~~~~~~~~~
+
+The kit's model gives one unit of 5 um by 5 um 38.30 fF at tt, which is 1.5 fF/um2 over the area and 40 aF/um along the edge (a one-line ngspice run of the device alone). The extraction adds about 11.8 fF between the plates of each half of ``cmim_array_8cc``, outside the MIM devices, equally on both halves.
+
+``cmim_array_8cc`` holds eight units of 5 um by 5 um in ``ABBA/BAAB`` with the dummy ring. The unit is the C_IF of ``rx_frontend`` (the mixer's ``CI1`` to ``CQ2`` are 5 um by 5 um ``cap_cmim``), so one unit is one C_IF of 38 fF and a half is 153 fF. The dummy ring takes most of the cell's 1301 um2. Without it the same array is 478 um2.
+
 Signed-off instances
 --------------------
 
-``make gds`` runs ``designs/prims/draw.py``, and ``signoff run signoff/prims.toml`` judges DRC, LVS and extraction with wire resistance on every cell below (``signoff run signoff/prims.toml``, 2026-12-22: all 25 pass DRC, LVS and PEX). The cells after ``rppd_array_4`` are variants over the options a designer would use. No bench measures them, but every run judges their layout, so a generator change that breaks one of them fails the sign-off.
+``make gds`` runs ``designs/prims/draw.py``, and ``signoff run signoff/prims.toml`` judges DRC, LVS and extraction on every cell below (``signoff run signoff/prims.toml``, 2026-12-22: all 36 pass DRC, LVS and PEX). The cells after ``cmim_array_8cc`` are variants over the options a designer would use. No bench measures them, but every run judges their layout, so a generator change that breaks one of them fails the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -387,6 +573,12 @@ Signed-off instances
    * - ``rppd_array_4``
      - the rppd command line above
      - 150.9
+   * - ``switch_quad``
+     - the quad command line above
+     - 97.0
+   * - ``cmim_array_8cc``
+     - the cmim command line above
+     - 1301.1
    * - ``mirror_nmos_1_1``
      - ``mirror --ratio 1:1 --dev sg13_lv_nmos --w 2 --l 0.5 --nf 4``
      - 132.2
@@ -441,13 +633,40 @@ Signed-off instances
    * - ``rppd_baab_par``
      - ``rppd --units 4 --w 2 --l 4 --pattern BAAB --dummies 2 --join parallel``
      - 170.5
+   * - ``quad_w1_nf2``
+     - ``quad --w 1 --l 0.13 --nf 2``
+     - 56.0
+   * - ``quad_w2_nf8``
+     - ``quad --w 2 --l 0.13 --nf 8``
+     - 132.7
+   * - ``quad_w5_l200``
+     - ``quad --w 5 --l 0.2 --nf 2 --dummies 1``
+     - 98.3
+   * - ``quad_long``
+     - ``quad --w 1.5 --l 1 --nf 6 --dummies 0``
+     - 172.6
+   * - ``cmim_4cc``
+     - ``cmim --units 4 --pattern cc --w 5 --l 5``
+     - 859.0
+   * - ``cmim_16cc``
+     - ``cmim --units 16 --pattern cc --w 5 --l 5``
+     - 2185.3
+   * - ``cmim_8cc_wide``
+     - ``cmim --units 8 --pattern cc --w 10 --l 4``
+     - 1963.7
+   * - ``cmim_8cc_tall``
+     - ``cmim --units 8 --pattern cc --w 3 --l 8 --no-dummies``
+     - 500.8
+   * - ``cmim_abba_min``
+     - ``cmim --units 4 --pattern ABBA --w 1.14 --l 1.145``
+     - 299.0
 
-The areas are the figures ``CELL.area_um2`` of that run. Options left out take their defaults (two dummy fingers for a mirror, one dummy strip and a series join for an array).
+The areas are the figures ``CELL.area_um2`` of that run. Options left out take their defaults (two dummy fingers for a mirror or a quad, one dummy strip and a series join for an rppd array, a dummy ring for a MIM array).
 
 Matching
 --------
 
-The locked rows judge the pair, the mirror and the array on their extracted netlists at tt, ss and ff. The pair's benches are described above.
+The locked rows judge the pair, the mirror, the two arrays and the quad on their extracted netlists at tt, ss and ff. The pair's benches are described above.
 
 The bench ``benches/mirror.sp`` forces 24 uA into the reference of ``mirror_pmos_1_4``. That is the current of the block's reference diode, a 16 um / 2 um PMOS like this cell's reference, so the cell runs at the block's current density. A voltage-controlled source holds the output at the reference's drain voltage, and ``ratio_error_pct`` is 100 times the magnitude of I_out/(4 I_ref) − 1. The row gives only a maximum, so the bench prints the magnitude as the figure and the signed value beside it as ``ratio_error_signed_pct``. A second copy holds the output 0.3 V lower (0.3 V more VSD) and prints ``ratio_error_low_pct``, which shows the output conductance and is not judged.
 
@@ -492,6 +711,49 @@ The bench ``benches/rppd.sp`` drives 100 uA from the supply through each half of
      - 0.0010
      -
 
-The limits are 1 % for the mirror and 0.5 % for the array. These figures come from the extracted nominal netlists, so they hold only the layout's systematic errors, wire resistance and the devices' surroundings. Random mismatch of the devices is not simulated here. Note that a mirror output that runs 0.3 V below the reference's drain is already about 1 % high, which is as large as the row's limit, so a block that needs the ratio must hold its output near the reference's VSD (or use a longer device).
+The bench ``benches/quad.sp`` measures the four on-resistances of ``switch_quad`` in four copies of the cell. In each copy one LO input is at VDD and the other at 0 V, the driven switch's RF side is at 0 V and its IF side at 10 mV, and every other RF and IF port is at 0 V. The switch's source is at 0 V so that VGS is exactly VDD, as the row defines it. In the block the switch sees VGS = VDD − VB. ``ron_match_pct`` is 100 (largest − smallest) / mean of the four. The second switch on the same LO conducts no current because both its ends are at 0 V. The LO input capacitance is the imaginary part of one LO input's admittance at 4 GHz, with RF and IF at VB = 0.3 V (the mixer's common-mode level) and the other LO input at 0 V, all at AC ground. Each LO input is measured with its DC level at 0 V and at VDD, and the two are averaged, because the LO swings from rail to rail and a point at mid-supply would catch the switch in its transition, where the capacitance is neither the on nor the off value. ``lo_cap_match_pct`` is 100 times the magnitude of C_LOP − C_LON over their mean, and ``lo_cap_match_signed_pct`` is the signed value.
 
-``make bench`` times each command line on one core. Over three runs each on 2026-12-22, ``pair`` wrote both files in 0.29 to 0.38 s, ``mirror`` (``mirror_pmos_1_4``) in 0.27 to 0.35 s and ``rppd`` (``rppd_array_4``) in 0.27 to 0.30 s, each including the centroid measurement it prints.
+The bench ``benches/cmim.sp`` drives the bottom plate of one half of ``cmim_array_8cc`` with 1 V at 1 GHz and reads the current out of its top plate, held at AC ground, so the figure is the plate-to-plate capacitance without either plate's capacitance to the shield. Every plate sits at mid-supply and ``SH`` at 0 V. ``ratio_error_pct`` is 100 times the magnitude of C_A/C_B − 1, and ``ratio_error_signed_pct`` is the signed value.
+
+.. list-table:: Measured matching, ``make characterise`` on 2026-12-22 (``signoff sim signoff/prims.toml quad`` and ``cmim``)
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - figures
+     - spread or ratio error, %
+     - LO capacitance match, %
+   * - ``switch_quad``
+     - tt
+     - R_on 69.66 to 69.69 Ohm, C_LOP 26.858 fF, C_LON 26.835 fF
+     - 0.043
+     - 0.088
+   * - ``switch_quad``
+     - ss
+     - R_on 95.70 to 95.73 Ohm, C_LOP 25.842 fF, C_LON 25.818 fF
+     - 0.031
+     - 0.092
+   * - ``switch_quad``
+     - ff
+     - R_on 59.96 to 59.99 Ohm, C_LOP 27.738 fF, C_LON 27.714 fF
+     - 0.050
+     - 0.084
+   * - ``cmim_array_8cc``
+     - tt
+     - C_A 164.92 fF, C_B 164.92 fF
+     - 0.0002
+     -
+   * - ``cmim_array_8cc``
+     - ss
+     - C_A 179.94 fF, C_B 179.94 fF
+     - 0.0003
+     -
+   * - ``cmim_array_8cc``
+     - ff
+     - C_A 149.92 fF, C_B 149.92 fF
+     - 0.0002
+     -
+
+The limits are 1 % for the mirror, 0.5 % for both arrays, and 1 % and 2 % for the quad's on-resistance and LO capacitance. These figures come from the extracted nominal netlists, so they hold only the layout's systematic errors, wire resistance and the devices' surroundings. Random mismatch of the devices is not simulated here. Note that a mirror output that runs 0.3 V below the reference's drain is already about 1 % high, which is as large as the row's limit, so a block that needs the ratio must hold its output near the reference's VSD (or use a longer device).
+
+``make bench`` times each command line on one core. Over three runs each on 2026-12-22, ``pair`` wrote both files in 0.29 to 0.38 s, ``mirror`` (``mirror_pmos_1_4``) in 0.27 to 0.35 s, ``rppd`` (``rppd_array_4``) in 0.27 to 0.30 s, ``quad`` (``switch_quad``) in 0.25 to 0.27 s and ``cmim`` (``cmim_array_8cc``) in 0.26 to 0.27 s, each including the centroid measurement it prints.

@@ -27,6 +27,14 @@ LAYERS = {
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.text": (67, 25),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.text": (126, 25),
     "EXTBlock": (111, 0),
     "prBoundary": (189, 4),
 }
@@ -37,6 +45,8 @@ TEXT = {
     "Metal2": "Metal2.text",
     "Metal3": "Metal3.text",
     "Metal4": "Metal4.text",
+    "Metal5": "Metal5.text",
+    "TopMetal1": "TopMetal1.text",
 }
 
 # rule values in nm (areas in nm2), named as in "SG13G2 Layout Rules"
@@ -101,6 +111,31 @@ RULES = {
     "Rppd.c": 200,    # SalBlock space to Cont on rppd, minimum and maximum
     "Rppd.d": 180,    # EXTBlock enclosure of rppd GatPoly
     "Rppd.e": 500,    # rppd SalBlock length
+    "M4.a": 200,      # Metal4 width
+    "M4.b": 210,      # Metal4 space
+    "V4.a": 190,      # Via4 size
+    "V4.b": 220,      # Via4 space
+    "V4.c": 5,        # Metal4 enclosure of Via4
+    "V4.c1": 50,      # Metal4 end cap over Via4
+    "M5.a": 200,      # Metal5 width
+    "M5.b": 210,      # Metal5 space
+    "M5.c": 5,        # Metal5 enclosure of Via4
+    "M5.c1": 50,      # Metal5 end cap over Via4
+    "M5.e": 240,      # Metal5 space beside a line wider than 390
+    "M5.f": 600,      # Metal5 space beside a line wider than 10 um
+    "TV1.a": 420,     # TopVia1 size
+    "TV1.b": 420,     # TopVia1 space
+    "TV1.c": 100,     # Metal5 enclosure of TopVia1
+    "TV1.d": 420,     # TopMetal1 enclosure of TopVia1
+    "TM1.a": 1640,    # TopMetal1 width
+    "TM1.b": 1640,    # TopMetal1 space
+    "MIM.a": 1140,    # MIM width
+    "MIM.b": 600,     # MIM space
+    "MIM.c": 600,     # Metal5 enclosure of MIM
+    "MIM.d": 360,     # MIM enclosure of TopVia1 (Vmim)
+    "MIM.e": 600,     # TopMetal1 space to MIM
+    "MIM.f": 1_300_000,        # MIM area per device, minimum
+    "MIM.g": 5_625_000_000,    # MIM area per device, maximum
 }
 
 # devices the generators draw: minimum finger width and length in nm

@@ -8,6 +8,9 @@ import sys
 
 import pytest
 
+# rewrite the asserts of the shared checks too; pytest does so only for test files by itself
+pytest.register_assert_rewrite("tests.prims_cli", "tests.small")
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 

@@ -1,8 +1,10 @@
-# Small hand-drawn layouts for the measurement tests
+# Small test layouts and shared checks
 
 import klayout.db as kdb
+import pytest
 
 from lizard.device import box, label, new_layout
+from lizard.tech import GRID
 
 
 def gates(path, a, b, width=2000, length=130):
@@ -75,3 +77,72 @@ def strips(path, items, width=500, length=3000, block=(600, 2400)):
     box(cell, "SalBlock", left, block[0], right, block[1])
     layout.write(str(path))
     return str(path)
+
+
+def mims(path, items, side=5000):
+    """Square MIM units, each with a Vmim and a TopMetal1 plate labelled with its net.
+
+    items lists (x, y of the lower left corner, top-plate net)."""
+    layout = new_layout()
+    cell = layout.create_cell("small")
+    for x, y, net in items:
+        box(cell, "Metal5", x - 600, y - 600, x + side + 600, y + side + 600)
+        box(cell, "MIM", x, y, x + side, y + side)
+        box(cell, "Vmim", x + 1000, y + 1000, x + side - 1000, y + side - 1000)
+        box(cell, "TopMetal1", x + 500, y + 500, x + side - 500, y + side - 500)
+        label(cell, "TopMetal1", net, x + side // 2, y + side // 2)
+    layout.write(str(path))
+    return str(path)
+
+
+def off_grid(layout):
+    """Every point of a shape, text or instance placement that is off the grid: [(cell name, point)]."""
+    bad = []
+    for cell in layout.each_cell():
+        for index in layout.layer_indexes():
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    points = [shape.text.trans.disp]
+                elif shape.is_box():
+                    points = [shape.box.p1, shape.box.p2]
+                else:
+                    points = list(shape.polygon.each_point_hull())
+                    for hole in range(shape.polygon.holes()):
+                        points += list(shape.polygon.each_point_hole(hole))
+                bad += [(cell.name, point) for point in points if point.x % GRID or point.y % GRID]
+        for instance in cell.each_inst():
+            displacement = instance.trans.disp
+            if displacement.x % GRID or displacement.y % GRID:
+                bad.append((cell.name, displacement))
+    return bad
+
+
+def check_on_grid(layout):
+    """Check a 1 nm database unit and every point of the layout on the grid."""
+    assert layout.dbu == pytest.approx(0.001)
+    assert off_grid(layout) == []
+
+
+def nm(text):
+    """A netlist length in um (2u, 0.13u) as whole nm."""
+    return round(float(text.rstrip("u")) * 1000)
+
+
+def instances(path):
+    """Subcircuit instance lines of a netlist: [(name, [nets], model, {parameter: text})]."""
+    found = []
+    with open(path) as netlist:
+        for line in netlist:
+            fields = line.split()
+            if not fields or not fields[0].startswith("X"):
+                continue
+            words = [field for field in fields if "=" not in field]
+            values = dict(field.split("=") for field in fields if "=" in field)
+            found.append((words[0], words[1:-1], words[-1], values))
+    return found
+
+
+def mos_lines(path):
+    """MOS lines (named XM...) of a netlist: [(name, [drain, gate, source, bulk], model, w nm, l nm, ng)]."""
+    return [(name, nets, model, nm(values["w"]), nm(values["l"]), int(values["ng"]))
+            for name, nets, model, values in instances(path) if name.startswith("XM")]

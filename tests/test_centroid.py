@@ -5,7 +5,7 @@ import pytest
 
 from lizard.measure import centroid
 from lizard.measure.layout import MeasureError, read
-from tests.small import drain_gates, gates, strips
+from tests.small import drain_gates, gates, mims, strips
 
 W = 2000
 
@@ -140,30 +140,47 @@ def test_gate_between_two_drains_fails(tmp_path):
         centroid.measure(path, nets=("DR", "D1"), by="drain")
 
 
+# resistor strips ABBA, and MIM units ABBA over BAAB
 ABBA_STRIPS = [(0, "A1", "A2"), (1000, "B1", "B2"), (2000, "B1", "B2"), (3000, "A1", "A2")]
+MIMS = [(0, 0, "TA"), (7000, 0, "TB"), (14000, 0, "TB"), (21000, 0, "TA"),
+        (0, 7000, "TB"), (7000, 7000, "TA"), (14000, 7000, "TA"), (21000, 7000, "TB")]
+
+# each grouping's drawing, its items as drawn and with one A moved, and what each half holds
+GROUPINGS = {
+    "body": dict(draw=strips, items=ABBA_STRIPS, what="ABBA resistor strips grouped by net",
+                 moved=ABBA_STRIPS[:3] + [(3010, "A1", "A2")], change="ABBA strips with the last A 10 nm out",
+                 half=dict(fingers=2, widths=[500, 500], lengths=[1800, 1800])),
+    "mim": dict(draw=mims, items=MIMS, what="MIM units ABBA/BAAB grouped by top-plate net",
+                moved=MIMS[:-2] + [(14020, 7000, "TA"), (21000, 7000, "TB")],
+                change="ABBA/BAAB with one TA unit 20 nm out", half=dict(fingers=4, area=4 * 5000 * 5000)),
+}
 
 
-@pytest.mark.parametrize("nets", [("A1", "B1"), ("B2", "A2")])
-def test_body_grouping(tmp_path, nets):
-    print(f"ABBA resistor strips grouped by net, {nets}")
-    path = strips(tmp_path / "abba.gds", ABBA_STRIPS)
-    first, second = centroid.measure(path, nets=nets, by="body")
+@pytest.mark.parametrize("by, first_net, second_net", [("body", "A1", "B1"), ("body", "B2", "A2"),
+                                                         ("mim", "TA", "TB"), ("mim", "TB", "TA")])
+def test_grouping(tmp_path, by, first_net, second_net):
+    grouping, nets = GROUPINGS[by], (first_net, second_net)
+    print(f"{grouping['what']}, {nets}")
+    path = grouping["draw"](tmp_path / "cc.gds", grouping["items"])
+    first, second = centroid.measure(path, nets=nets, by=by)
     passed, distance, _ = centroid.compare(first, second)
     assert passed and distance == pytest.approx(0)
-    assert first.fingers == second.fingers == 2
-    assert first.widths == [500, 500] and first.lengths == [1800, 1800]
+    for group in (first, second):
+        for name, value in grouping["half"].items():
+            assert getattr(group, name) == value, f"{group.net} {name}"
 
 
-@pytest.mark.parametrize("nets", [("A1", "B1"), ("B1", "A1")])
-def test_body_grouping_five_nm_apart_fails(tmp_path, nets):
-    print(f"ABBA strips with the last A 10 nm out, centroids 5 nm apart, {nets}")
-    moved = ABBA_STRIPS[:3] + [(3010, "A1", "A2")]
-    path = strips(tmp_path / "off.gds", moved)
-    passed, distance, _ = centroid.compare(*centroid.measure(path, nets=nets, by="body"))
+@pytest.mark.parametrize("by, first_net, second_net", [("body", "A1", "B1"), ("body", "B1", "A1"),
+                                                         ("mim", "TA", "TB"), ("mim", "TB", "TA")])
+def test_grouping_five_nm_apart_fails(tmp_path, by, first_net, second_net):
+    grouping, nets = GROUPINGS[by], (first_net, second_net)
+    print(f"{grouping['change']}, centroids 5 nm apart, {nets}")
+    path = grouping["draw"](tmp_path / "off.gds", grouping["moved"])
+    passed, distance, _ = centroid.compare(*centroid.measure(path, nets=nets, by=by))
     assert not passed and distance == pytest.approx(5)
 
 
-@pytest.mark.parametrize("by", ["drain", "body"])
+@pytest.mark.parametrize("by", ["drain", "body", "mim"])
 def test_new_groupings_refuse_missing_and_garbled_files(tmp_path, by):
     print(f"missing and garbled GDS grouped by {by}")
     garbled = tmp_path / "garbled.gds"

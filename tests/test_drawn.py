@@ -9,13 +9,20 @@ import pytest
 from lizard.measure import centroid
 from lizard.measure.layout import read
 from tests.conftest import ROOT
-from tests.test_pair import off_grid
+from tests.small import check_on_grid
 
 sys.path.insert(0, os.path.join(ROOT, "designs", "prims"))
 import draw  # noqa: E402
 
 NAMES = draw.cell_names()
-LINES = {line.split("--name ")[1].split()[0]: line for line in [draw.MIRROR_PMOS_1_4, draw.RPPD_ARRAY_4] + draw.VARIANTS}
+
+
+def option(line, name):
+    """The value of one option in a command line of draw.py."""
+    return line.split(f"--{name} ")[1].split()[0]
+
+
+LINES = {option(line, "name"): line for line in draw.SIGNED + draw.VARIANTS}
 
 
 def test_toml_lists_every_drawn_cell():
@@ -31,11 +38,11 @@ def test_toml_lists_every_drawn_cell():
 @pytest.mark.parametrize("name", NAMES)
 def test_on_grid(drawn, name):
     print(f"every shape of {name} on the 5 nm grid")
-    assert off_grid(read(os.path.join(drawn, f"{name}.gds"))) == []
+    check_on_grid(read(os.path.join(drawn, f"{name}.gds")))
 
 
 def mirror_counts(line):
-    return [int(count) for count in line.split("--ratio ")[1].split()[0].split(":")]
+    return [int(count) for count in option(line, "ratio").split(":")]
 
 
 @pytest.mark.parametrize("name", [name for name, line in LINES.items() if line.startswith("mirror")])
@@ -49,11 +56,24 @@ def test_mirror_centroids(drawn, name):
         assert passed, lines
 
 
-@pytest.mark.parametrize("name", [name for name, line in LINES.items() if line.startswith("rppd")])
-def test_rppd_centroids(drawn, name):
-    pattern = LINES[name].split("--pattern ")[1].split()[0]
-    print(f"resistor body centroids of the two halves of {name}, pattern {pattern}")
-    first, second = centroid.measure(os.path.join(drawn, f"{name}.gds"), name, ("A1", "B1"), by="body")
-    passed, distance, lines = centroid.compare(first, second, ratio=(pattern.count("A"), pattern.count("B")))
+def halves(line):
+    """Nets, grouping and finger or unit counts of the two halves of an rppd, quad or cmim line."""
+    kind = line.split()[0]
+    if kind == "rppd":
+        pattern = option(line, "pattern")
+        return ("A1", "B1"), "body", (pattern.count("A"), pattern.count("B"))
+    if kind == "quad":
+        fingers = 2 * int(option(line, "nf"))
+        return ("LOP", "LON"), "gate", (fingers, fingers)
+    units = int(option(line, "units")) // 2
+    return ("TA", "TB"), "mim", (units, units)
+
+
+@pytest.mark.parametrize("name", [name for name, line in LINES.items() if line.split()[0] in ("rppd", "quad", "cmim")])
+def test_halves_centroids(drawn, name):
+    nets, by, counts = halves(LINES[name])
+    print(f"area and centroid by {by} of {nets[0]} against {nets[1]} in {name}, counts {counts[0]}:{counts[1]}")
+    first, second = centroid.measure(os.path.join(drawn, f"{name}.gds"), name, nets, by=by)
+    passed, distance, lines = centroid.compare(first, second, ratio=counts)
     assert passed, lines
-    assert (first.fingers, second.fingers) == (pattern.count("A"), pattern.count("B"))
+    assert (first.fingers, second.fingers) == counts

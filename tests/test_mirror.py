@@ -1,9 +1,6 @@
 # Drawn mirrors: bad inputs, netlist, grid, ratio and timing
 
 import os
-import subprocess
-import sys
-import time
 
 import pytest
 
@@ -11,8 +8,9 @@ from lizard.measure.layout import find_cell, gates_by_drain, gates_by_net, read
 from lizard.prims.base import PrimError
 from lizard.prims.mirror import check_mirror, mirror, spread
 from lizard.tech import GRID
-from tests.conftest import ROOT, write
-from tests.test_pair import off_grid
+from tests.conftest import write
+from tests.prims_cli import bad_input_test, drawing_test, folder_test, overwrite_test, with_option
+from tests.small import check_on_grid, mos_lines
 
 GOOD = ["--ratio", "1:4", "--dev", "sg13_lv_pmos", "--w", "8", "--l", "2", "--nf", "2", "--dummies", "2",
         "--name", "mirror_pmos_1_4"]
@@ -32,75 +30,32 @@ VARIANTS = {
 }
 
 
-def run(arguments, out, one_core=False):
-    command = [sys.executable, "-m", "lizard.prims", "mirror"] + arguments + ["--out", str(out)]
-    env = dict(os.environ, PYTHONPATH=ROOT, OMP_NUM_THREADS="1")
-    first = min(os.sched_getaffinity(0))
-    pin = (lambda: os.sched_setaffinity(0, {first})) if one_core else None
-    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env, preexec_fn=pin)
-
-
-def with_option(option, value):
-    arguments = list(GOOD)
-    arguments[arguments.index(option) + 1] = value
-    return arguments
-
-
-def test_writes_both_files_within_two_seconds(tmp_path):
-    print("drawing mirror_pmos_1_4 from its command line on one core")
-    start = time.perf_counter()
-    result = run(GOOD, tmp_path, one_core=True)
-    took = time.perf_counter() - start
-    print(f"took {took:.2f} s")
-    assert result.returncode == 0, result.stderr
-    for suffix in (".gds", ".spice"):
-        path = tmp_path / f"mirror_pmos_1_4{suffix}"
-        assert path.stat().st_size > 0
-        assert f"wrote {path}" in result.stdout
-    assert took < 2.0
-
+test_writes_both_files_within_two_seconds = drawing_test("mirror", GOOD, "mirror_pmos_1_4", ("DR", "D1"), seconds=2.0)
 
 UNCENTRED = ("ratio: 1:3 has two odd unit counts, so no one-row palindrome centres it, and two rows need each "
              "unit split into two halves of whole finger pairs, which takes nf a multiple of 4 (nf is 2)")
 
 BAD = [
-    ("one count", with_option("--ratio", "4"), "ratio: '4' must hold at least two unit counts"),
-    ("zero count", with_option("--ratio", "1:0"), "ratio: 0 in 1:0 is under 1"),
-    ("negative count", with_option("--ratio", "1:-2"), "ratio: -2 in 1:-2 is under 1"),
-    ("fractional count", with_option("--ratio", "1:2.5"), "ratio: '2.5' in 1:2.5 is not a whole number"),
-    ("count not a number", with_option("--ratio", "1:x"), "ratio: 'x' in 1:x is not a whole number"),
-    ("ratio that cannot be centred", with_option("--ratio", "1:3"), UNCENTRED),
-    ("unknown device", with_option("--dev", "sg13_lv_nfet"), "dev: unknown device 'sg13_lv_nfet'"),
+    ("one count", with_option(GOOD, "--ratio", "4"), "ratio: '4' must hold at least two unit counts"),
+    ("zero count", with_option(GOOD, "--ratio", "1:0"), "ratio: 0 in 1:0 is under 1"),
+    ("negative count", with_option(GOOD, "--ratio", "1:-2"), "ratio: -2 in 1:-2 is under 1"),
+    ("fractional count", with_option(GOOD, "--ratio", "1:2.5"), "ratio: '2.5' in 1:2.5 is not a whole number"),
+    ("count not a number", with_option(GOOD, "--ratio", "1:x"), "ratio: 'x' in 1:x is not a whole number"),
+    ("ratio that cannot be centred", with_option(GOOD, "--ratio", "1:3"), UNCENTRED),
+    ("unknown device", with_option(GOOD, "--dev", "sg13_lv_nfet"), "dev: unknown device 'sg13_lv_nfet'"),
     ("kit not on this machine", GOOD + ["--kit", "nokit"], "kit: 'nokit' is not on this machine"),
-    ("length under the minimum", with_option("--l", "0.12"), "l: 0.12 um is under the minimum length 0.13 um"),
-    ("length off the 10 nm step", with_option("--l", "0.135"), "l: 0.135 um must be a multiple of 10 nm"),
-    ("width under the contacted minimum", with_option("--w", "0.25"),
+    ("length under the minimum", with_option(GOOD, "--l", "0.12"), "l: 0.12 um is under the minimum length 0.13 um"),
+    ("length off the 10 nm step", with_option(GOOD, "--l", "0.135"), "l: 0.135 um must be a multiple of 10 nm"),
+    ("width under the contacted minimum", with_option(GOOD, "--w", "0.25"),
      "w: 0.25 um is under the minimum finger width 0.3 um"),
-    ("odd nf", with_option("--nf", "3"), "nf: 3 must be an even number of fingers"),
-    ("negative dummies", with_option("--dummies", "-1"), "dummies: -1 must be a whole number of fingers"),
+    ("odd nf", with_option(GOOD, "--nf", "3"), "nf: 3 must be an even number of fingers"),
+    ("negative dummies", with_option(GOOD, "--dummies", "-1"), "dummies: -1 must be a whole number of fingers"),
 ]
 
 
-@pytest.mark.parametrize("case, arguments, message", BAD, ids=[case for case, _, _ in BAD])
-def test_bad_input_writes_nothing(tmp_path, case, arguments, message):
-    print(f"bad input: {case}")
-    result = run(arguments, tmp_path)
-    assert result.returncode == 2
-    assert message in result.stderr
-    assert list(tmp_path.iterdir()) == []
-
-
-def test_folder_that_cannot_be_written(tmp_path):
-    print("output folder under a plain file, and a plain file as the folder")
-    blocker = tmp_path / "plain"
-    blocker.write_text("not a folder\n")
-    result = run(GOOD, blocker / "gds")
-    assert result.returncode == 2
-    assert "out:" in result.stderr and "cannot be written" in result.stderr
-    result = run(GOOD, blocker)
-    assert result.returncode == 2
-    assert "out:" in result.stderr and "is not a folder" in result.stderr
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["plain"]
+test_bad_input_writes_nothing = bad_input_test("mirror", BAD)
+test_bad_input_overwrites_nothing = overwrite_test("mirror", GOOD, with_option(GOOD, "--nf", "3"))
+test_folder_that_cannot_be_written = folder_test("mirror", GOOD)
 
 
 @pytest.mark.parametrize("ratio, nf, words", [((1, 3), 6, "two odd unit counts"),
@@ -135,14 +90,9 @@ def test_placement_order():
 def spice_devices(path):
     """MOS lines of a subcircuit file: drain net -> (name, gate, model, w nm, l nm, ng)."""
     devices = {}
-    for line in open(path):
-        if not line.startswith("XM"):
-            continue
-        fields = line.split()
-        values = dict(item.split("=") for item in fields[6:])
-        to_nm = lambda text: round(float(text.rstrip("u")) * 1000)
-        drain = "S" if fields[0] == "XMDUM" else fields[1]
-        devices[drain] = (fields[0], fields[2], fields[5], to_nm(values["w"]), to_nm(values["l"]), int(values["ng"]))
+    for name, nets, model, w, l, ng in mos_lines(path):
+        drain = "S" if name == "XMDUM" else nets[0]
+        devices[drain] = (name, nets[1], model, w, l, ng)
     return devices
 
 
@@ -208,8 +158,7 @@ def test_gate_area_ratio(tmp_path, variant):
 def test_on_grid(tmp_path, variant):
     print(f"every shape of the {variant} mirror on the {GRID} nm grid")
     layout, _, _ = drawn(tmp_path, variant)
-    assert layout.dbu == pytest.approx(0.001)
-    assert off_grid(layout) == []
+    check_on_grid(layout)
 
 
 @pytest.mark.parametrize("variant", ["pmos_1_4_2", "nmos_1_3"])

@@ -10,6 +10,7 @@ from lizard.measure.layout import find_cell, gates_by_net, read
 from lizard.prims import pair
 from lizard.tech import GRID
 from tests.conftest import write
+from tests.small import check_on_grid, mos_lines, off_grid
 
 CELLS = ["pair_nmos_abba", "pair_pmos_abba", "pair_nmos_cross", "guard_ring_ptap", "guard_ring_ntap"]
 
@@ -41,33 +42,11 @@ def test_variants_match(tmp_path, variant):
     assert centroid.compare(first, second)[0]
 
 
-def off_grid(layout):
-    bad = []
-    for cell in layout.each_cell():
-        for index in layout.layer_indexes():
-            for shape in cell.shapes(index).each():
-                if shape.is_text():
-                    points = [shape.text.trans.disp]
-                elif shape.is_box():
-                    points = [shape.box.p1, shape.box.p2]
-                else:
-                    points = list(shape.polygon.each_point_hull())
-                    for hole in range(shape.polygon.holes()):
-                        points += list(shape.polygon.each_point_hole(hole))
-                bad += [(cell.name, point) for point in points if point.x % GRID or point.y % GRID]
-        for instance in cell.each_inst():
-            displacement = instance.trans.disp
-            if displacement.x % GRID or displacement.y % GRID:
-                bad.append((cell.name, displacement))
-    return bad
-
-
 @pytest.mark.parametrize("name", CELLS)
 def test_on_grid(drawn, name):
     print(f"every shape of {name} on the {GRID} nm grid")
     layout = read(os.path.join(drawn, f"{name}.gds"))
-    assert layout.dbu == pytest.approx(0.001)
-    assert off_grid(layout) == []
+    check_on_grid(layout)
 
 
 def test_grid_check_finds_a_shape_off_grid():
@@ -79,16 +58,8 @@ def test_grid_check_finds_a_shape_off_grid():
 
 
 def spice_devices(path):
-    """Devices of a subcircuit file: gate net -> (model, w nm, l nm, ng)."""
-    devices = {}
-    for line in open(path):
-        if not line.startswith("XM"):
-            continue
-        fields = line.split()
-        values = dict(item.split("=") for item in fields[6:])
-        to_nm = lambda text: round(float(text.rstrip("u")) * 1000)
-        devices[fields[2]] = (fields[5], to_nm(values["w"]), to_nm(values["l"]), int(values["ng"]))
-    return devices
+    """MOS lines of a subcircuit file: gate net -> (model, w nm, l nm, ng)."""
+    return {nets[1]: (model, w, l, ng) for _, nets, model, w, l, ng in mos_lines(path)}
 
 
 @pytest.mark.parametrize("variant", VARIANTS)

@@ -11,6 +11,8 @@ from tests.test_benches import figures
 # locked maxima of mirror_ratio and rppd_ratio, %
 MIRROR_MAX = 1.0
 RPPD_MAX = 0.5
+QUAD_CAP_MAX = 2.0
+CMIM_MAX = 0.5
 
 
 def run_bench(tmp_path, deck, standin, parameters):
@@ -54,3 +56,43 @@ def test_rppd_ratio(tmp_path, ra, rb, signed):
     assert found["ratio_error_pct"] == pytest.approx(abs(signed), abs=1e-6)
     assert round(found["ratio_error_pct"], 1) == 0.6
     assert found["ratio_error_pct"] > RPPD_MAX
+
+
+RONS = [100, 100.4, 100, 99.8]
+
+
+@pytest.mark.parametrize("shift", range(4))
+def test_quad_ron_spread(tmp_path, shift):
+    rons = RONS[shift:] + RONS[:shift]
+    print(f"quad stand-in with on-resistances {rons} Ohm")
+    parameters = {f"r{index + 1}": value for index, value in enumerate(rons)}
+    found = run_bench(tmp_path, "quad.sp", "quad_standin.spice", dict(parameters, clop="10f", clon="10f"))
+    for index, value in enumerate(rons):
+        assert found[f"ron_{index + 1}_ohm"] == pytest.approx(value, rel=1e-6)
+    assert found["ron_match_pct"] == pytest.approx(100 * 0.6 / 100.05, rel=1e-6)
+    assert round(found["ron_match_pct"], 1) == 0.6
+
+
+# 2.0 % apart by the row's measure, the difference over the mean, and just past its 2 % limit
+@pytest.mark.parametrize("clop, clon", [(10.203, 10.0), (10.0, 10.203)])
+def test_quad_lo_cap(tmp_path, clop, clon):
+    print(f"quad stand-in with LO capacitances {clop} and {clon} fF")
+    resistors = {f"r{index + 1}": 100 for index in range(4)}
+    found = run_bench(tmp_path, "quad.sp", "quad_standin.spice", dict(resistors, clop=f"{clop}f", clon=f"{clon}f"))
+    assert found["c_lop_ff"] == pytest.approx(clop, rel=1e-6)
+    assert found["c_lon_ff"] == pytest.approx(clon, rel=1e-6)
+    assert found["lo_cap_match_signed_pct"] == pytest.approx(100 * (clop - clon) / 10.1015, rel=1e-4)
+    assert round(found["lo_cap_match_pct"], 1) == 2.0
+    assert found["lo_cap_match_pct"] > QUAD_CAP_MAX
+
+
+# 0.6 % apart by the row's measure, the ratio minus one
+@pytest.mark.parametrize("ca, cb, signed", [(301.8, 300.0, 0.6), (300.0, 301.8, -100 * 1.8 / 301.8)])
+def test_cmim_ratio(tmp_path, ca, cb, signed):
+    print(f"MIM stand-in with halves of {ca} and {cb} fF and plate parasitics to the shield")
+    found = run_bench(tmp_path, "cmim.sp", "cmim_standin.spice", {"ca": f"{ca}f", "cb": f"{cb}f"})
+    assert found["c_a_ff"] == pytest.approx(ca, rel=1e-4)
+    assert found["c_b_ff"] == pytest.approx(cb, rel=1e-4)
+    assert found["ratio_error_signed_pct"] == pytest.approx(signed, rel=1e-3)
+    assert round(found["ratio_error_pct"], 1) == 0.6
+    assert found["ratio_error_pct"] > CMIM_MAX

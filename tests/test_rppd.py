@@ -1,19 +1,16 @@
 # rppd arrays, their command line, netlist, grid and wires
 
-import os
-import re
-import subprocess
-import sys
 from collections import Counter
 
 import klayout.db as kdb
 import pytest
 
-from lizard.measure.layout import read, region
+from lizard.measure.layout import labels_at, read, region, trace
 from lizard.prims import write_cell
 from lizard.prims.rppd import HEAD, rppd_array
-from lizard.tech import GRID, LAYERS, TEXT
-from tests.conftest import ROOT
+from lizard.tech import GRID, LAYERS
+from tests.prims_cli import bad_input_test, drawing_test, folder_test, overwrite_test, refused, with_option
+from tests.small import check_on_grid, instances, nm, off_grid
 
 VARIANTS = {
     "abba_series": dict(units=4, w=1, l=10, pattern="ABBA", dummies=1, join="series"),
@@ -37,18 +34,6 @@ GOOD = ["--units", "4", "--w", "1", "--l", "10", "--pattern", "ABBA", "--dummies
         "--join", "series", "--name", "rppd_array_4"]
 
 
-def run(arguments, out):
-    command = [sys.executable, "-m", "lizard.prims", "rppd"] + arguments + ["--out", str(out)]
-    env = dict(os.environ, PYTHONPATH=ROOT)
-    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env)
-
-
-def with_option(option, value, arguments=GOOD):
-    arguments = list(arguments)
-    arguments[arguments.index(option) + 1] = value
-    return arguments
-
-
 def drawn(folder, variant):
     """Draw a variant into folder and return (layout, top cell, netlist devices)."""
     cell, circuit = rppd_array(name="rppd", **VARIANTS[variant])
@@ -59,75 +44,43 @@ def drawn(folder, variant):
 
 # command line
 
-def test_writes_both_files(tmp_path):
-    print("drawing rppd_array_4 from its command line")
-    result = run(GOOD, tmp_path)
-    assert result.returncode == 0, result.stderr
-    for suffix in (".gds", ".spice"):
-        path = tmp_path / f"rppd_array_4{suffix}"
-        assert path.stat().st_size > 0
-        assert f"wrote {path}" in result.stdout
-
+test_writes_both_files = drawing_test("rppd", GOOD, "rppd_array_4", ("A1", "B1"))
 
 BAD = [
-    ("width under the minimum", with_option("--w", "0.45"),
+    ("width under the minimum", with_option(GOOD, "--w", "0.45"),
      "w: 0.45 um is under the rppd minimum width 0.5 um (Rppd.a)"),
-    ("length under the minimum", with_option("--l", "0.4"),
+    ("length under the minimum", with_option(GOOD, "--l", "0.4"),
      "l: 0.4 um is under the rppd minimum length 0.5 um (Rppd.e"),
-    ("width off the grid", with_option("--w", "1.002"), "w: 1.002 um is not on the 5 nm grid"),
-    ("length off the grid", with_option("--l", "10.001"), "l: 10.001 um is not on the 5 nm grid"),
-    ("letters other than A and B", with_option("--pattern", "ABCA"), "pattern: 'ABCA' may hold only the letters A and B"),
-    ("pattern shorter than units", with_option("--units", "6"), "pattern: 'ABBA' places 4 strips, but units is 6"),
-    ("pattern longer than units", with_option("--pattern", "ABBAAB"), "pattern: 'ABBAAB' places 6 strips, but units is 4"),
-    ("half A with no strip", with_option("--pattern", "BBBB"), "pattern: 'BBBB' gives half A no strip"),
-    ("half B with no strip", with_option("--pattern", "AAAA"), "pattern: 'AAAA' gives half B no strip"),
-    ("unequal halves, not symmetric", with_option("--pattern", "ABBB"),
+    ("width off the grid", with_option(GOOD, "--w", "1.002"), "w: 1.002 um is not on the 5 nm grid"),
+    ("length off the grid", with_option(GOOD, "--l", "10.001"), "l: 10.001 um is not on the 5 nm grid"),
+    ("letters other than A and B", with_option(GOOD, "--pattern", "ABCA"),
+     "pattern: 'ABCA' may hold only the letters A and B"),
+    ("pattern shorter than units", with_option(GOOD, "--units", "6"),
+     "pattern: 'ABBA' places 4 strips, but units is 6"),
+    ("pattern longer than units", with_option(GOOD, "--pattern", "ABBAAB"),
+     "pattern: 'ABBAAB' places 6 strips, but units is 4"),
+    ("half A with no strip", with_option(GOOD, "--pattern", "BBBB"), "pattern: 'BBBB' gives half A no strip"),
+    ("half B with no strip", with_option(GOOD, "--pattern", "AAAA"), "pattern: 'AAAA' gives half B no strip"),
+    ("unequal halves, not symmetric", with_option(GOOD, "--pattern", "ABBB"),
      "unequal halves need a symmetric pattern (a palindrome"),
-    ("too few units", with_option("--pattern", "A", with_option("--units", "1")), "units: 1 must be a whole number"),
-    ("join other than series or parallel", with_option("--join", "star"), "join: 'star' must be 'series' or 'parallel'"),
-    ("negative dummies", with_option("--dummies", "-1"), "dummies: -1 must be a whole number of strips, 0 or more"),
+    ("too few units", with_option(GOOD, "--pattern", "A", "--units", "1"), "units: 1 must be a whole number"),
+    ("join other than series or parallel", with_option(GOOD, "--join", "star"),
+     "join: 'star' must be 'series' or 'parallel'"),
+    ("negative dummies", with_option(GOOD, "--dummies", "-1"),
+     "dummies: -1 must be a whole number of strips, 0 or more"),
     ("kit not on this machine", GOOD + ["--kit", "nokit"], "kit: 'nokit' is not on this machine"),
-    ("bad cell name", with_option("--name", "rppd-4"), "name:"),
+    ("bad cell name", with_option(GOOD, "--name", "rppd-4"), "name:"),
 ]
 
 
-@pytest.mark.parametrize("case, arguments, message", BAD, ids=[case for case, _, _ in BAD])
-def test_bad_input_writes_nothing(tmp_path, case, arguments, message):
-    print(f"bad input: {case}")
-    result = run(arguments, tmp_path)
-    assert result.returncode == 2
-    assert message in result.stderr
-    assert list(tmp_path.iterdir()) == []
-
-
-def test_bad_input_overwrites_nothing(tmp_path):
-    print("a bad input leaves an earlier array untouched")
-    assert run(GOOD, tmp_path).returncode == 0
-    before = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
-    result = run(with_option("--w", "0.45"), tmp_path)
-    assert result.returncode == 2
-    assert {path.name: path.read_bytes() for path in tmp_path.iterdir()} == before
-
-
-def test_folder_that_cannot_be_written(tmp_path):
-    print("output folder under a plain file, and a plain file as the folder")
-    blocker = tmp_path / "plain"
-    blocker.write_text("not a folder\n")
-    result = run(GOOD, blocker / "gds")
-    assert result.returncode == 2
-    assert "out:" in result.stderr and "cannot be written" in result.stderr
-    result = run(GOOD, blocker)
-    assert result.returncode == 2
-    assert "out:" in result.stderr and "is not a folder" in result.stderr
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["plain"]
+test_bad_input_writes_nothing = bad_input_test("rppd", BAD)
+test_bad_input_overwrites_nothing = overwrite_test("rppd", GOOD, with_option(GOOD, "--w", "0.45"))
+test_folder_that_cannot_be_written = folder_test("rppd", GOOD)
 
 
 def test_argument_of_wrong_type(tmp_path):
     print("non-integer unit count")
-    result = run(with_option("--units", "4.5"), tmp_path)
-    assert result.returncode == 2
-    assert "--units" in result.stderr
-    assert list(tmp_path.iterdir()) == []
+    refused("rppd", with_option(GOOD, "--units", "4.5"), "--units", tmp_path)
 
 
 # netlist against the drawing
@@ -135,41 +88,17 @@ def test_argument_of_wrong_type(tmp_path):
 def spice_devices(path):
     """rppd devices of a subcircuit file: [(name, end, end, body, w nm, l nm)]."""
     devices = []
-    for line in open(path):
-        fields = line.split()
-        if len(fields) < 5 or not fields[0].startswith("X") or fields[4] != "rppd":
-            continue
-        values = dict(item.split("=") for item in fields[5:])
-        assert values["m"] == "1" and values["b"] == "0", line
-        to_nm = lambda text: round(float(text.rstrip("u")) * 1000)
-        devices.append((fields[0], fields[1], fields[2], fields[3], to_nm(values["w"]), to_nm(values["l"])))
+    for name, nets, model, values in instances(path):
+        if model == "rppd":
+            assert values["m"] == "1" and values["b"] == "0", name
+            devices.append((name, nets[0], nets[1], nets[2], nm(values["w"]), nm(values["l"])))
     return devices
 
 
-def connect(layout, cell, conductors):
-    """Nets of the given (name, Region) conductors, stacked in order, with labels."""
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-    made = {}
-    for name, shapes in conductors:
-        scratch = layout.layer()
-        cell.shapes(scratch).insert(shapes)
-        made[name] = l2n.make_layer(scratch, name)
-        l2n.connect(made[name])
-    names = [name for name, _ in conductors]
-    for lower, upper in zip(names, names[1:]):
-        l2n.connect(made[lower], made[upper])
-    for metal, text in TEXT.items():
-        if metal in made:
-            number, datatype = LAYERS[text]
-            texts = l2n.make_text_layer(layout.layer(number, datatype), text)
-            l2n.connect(made[metal], texts)
-    l2n.extract_netlist()
-    return l2n, made
-
-
-def net_at(l2n, made, name, point, dbu):
-    net = l2n.probe_net(made[name], kdb.DPoint(point.x * dbu, point.y * dbu))
-    assert net is not None, f"nothing on {name} at {point}"
+def net_at(l2n, layer, point, dbu):
+    """Name of the net under a point in nm, or #cluster for a net without a label."""
+    net = l2n.probe_net(layer, kdb.DPoint(point.x * dbu, point.y * dbu))
+    assert net is not None, f"nothing at {point}"
     return net.name or f"#{net.cluster_id}"
 
 
@@ -183,27 +112,32 @@ def bodies(layout, cell):
     return sorted(boxes, key=lambda item: item.left)
 
 
-def stack(layout, cell, heads_only):
-    """Conductors from poly to Metal2, with the bodies cut out when heads_only."""
-    poly = region(layout, cell, "GatPoly")
-    if heads_only:
-        poly -= region(layout, cell, "SalBlock")
-    return [("GatPoly", poly)] + [(name, region(layout, cell, name))
-                                  for name in ("Cont", "Metal1", "Via1", "Metal2")]
+def heads_apart(layout, cell):
+    """A flat copy of the cell with the resistor bodies cut out of GatPoly, so each head is a net of its own."""
+    copy = layout.dup()
+    top = copy.cell(cell.name)
+    top.flatten(True)
+    poly = top.shapes(copy.layer(*LAYERS["GatPoly"]))
+    heads = kdb.Region(poly) - region(copy, top, "SalBlock")
+    poly.clear()
+    poly.insert(heads)
+    return copy, top
 
 
 def strip_ends(layout, cell):
     """Each body with the nets of its upper and lower head, and the half it belongs to."""
-    l2n, made = connect(layout, cell, stack(layout, cell, heads_only=True))
-    whole, whole_made = connect(layout, cell, stack(layout, cell, heads_only=False))
+    heads_layout, heads_cell = heads_apart(layout, cell)
+    heads, heads_made = trace(heads_layout, heads_cell)
+    whole, whole_made = trace(layout, cell)
     found = []
     for body in bodies(layout, cell):
         x = body.center().x
-        top = net_at(l2n, made, "GatPoly", kdb.Point(x, body.top + HEAD // 2), layout.dbu)
-        bottom = net_at(l2n, made, "GatPoly", kdb.Point(x, body.bottom - HEAD // 2), layout.dbu)
-        chain = net_at(whole, whole_made, "GatPoly", body.center(), layout.dbu)
-        half = "D" if chain == "SUB" else chain[0]
-        assert half in "ABD" and set(chain.split(",")) <= {f"{half}1", f"{half}2", "SUB"}, chain
+        top = net_at(heads, heads_made["GatPoly"], kdb.Point(x, body.top + HEAD // 2), layout.dbu)
+        bottom = net_at(heads, heads_made["GatPoly"], kdb.Point(x, body.bottom - HEAD // 2), layout.dbu)
+        chain = labels_at(whole, whole_made["GatPoly"], body.center(), layout.dbu)
+        assert chain, f"body at {body} is on a net without a label"
+        half = "D" if chain == ("SUB",) else chain[0][0]
+        assert half in "ABD" and set(chain) <= {f"{half}1", f"{half}2", "SUB"}, chain
         found.append((body, top, bottom, half))
     return found
 
@@ -284,33 +218,11 @@ def test_netlist_check_sees_a_wrong_length(tmp_path):
 
 # grid
 
-def off_grid(layout):
-    bad = []
-    for cell in layout.each_cell():
-        for index in layout.layer_indexes():
-            for shape in cell.shapes(index).each():
-                if shape.is_text():
-                    points = [shape.text.trans.disp]
-                elif shape.is_box():
-                    points = [shape.box.p1, shape.box.p2]
-                else:
-                    polygon = shape.polygon
-                    points = list(polygon.each_point_hull())
-                    for hole in range(polygon.holes()):
-                        points += list(polygon.each_point_hole(hole))
-                bad += [(cell.name, point) for point in points if point.x % GRID or point.y % GRID]
-        for instance in cell.each_inst():
-            if instance.trans.disp.x % GRID or instance.trans.disp.y % GRID:
-                bad.append((cell.name, instance.trans.disp))
-    return bad
-
-
 @pytest.mark.parametrize("variant", VARIANTS)
 def test_on_grid(tmp_path, variant):
     print(f"every shape of {variant} on the {GRID} nm grid")
     layout, _, _ = drawn(tmp_path, variant)
-    assert layout.dbu == pytest.approx(0.001)
-    assert off_grid(layout) == []
+    check_on_grid(layout)
 
 
 def test_grid_check_finds_a_shape_off_grid(tmp_path):

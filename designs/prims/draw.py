@@ -20,6 +20,12 @@ MIRROR_PMOS_1_4 = "mirror --ratio 1:4 --dev sg13_lv_pmos --w 8 --l 2 --nf 2 --du
 # four strips ABBA, two in series in each half
 RPPD_ARRAY_4 = "rppd --units 4 --w 1 --l 10 --pattern ABBA --dummies 1 --join series --name rppd_array_4"
 
+# a first-cut mixer switch: the schematic's 10 um / 0.13 um in an even finger count
+SWITCH_QUAD = "quad --w 2.5 --l 0.13 --nf 4 --dummies 2 --name switch_quad"
+
+# eight 5 um x 5 um units, each the size of one C_IF of the mixer
+CMIM_ARRAY_8CC = "cmim --units 8 --pattern cc --w 5 --l 5 --name cmim_array_8cc"
+
 # variants over the options a designer would use, judged for DRC, LVS and extraction
 VARIANTS = [
     "mirror --ratio 1:1 --dev sg13_lv_nmos --w 2 --l 0.5 --nf 4 --name mirror_nmos_1_1",
@@ -40,12 +46,23 @@ VARIANTS = [
     "rppd --units 4 --w 1 --l 10 --pattern ABBA --dummies 0 --name rppd_dum0",
     "rppd --units 4 --w 0.5 --l 0.5 --pattern ABBA --name rppd_min",
     "rppd --units 4 --w 2 --l 4 --pattern BAAB --dummies 2 --join parallel --name rppd_baab_par",
+    "quad --w 1 --l 0.13 --nf 2 --name quad_w1_nf2",
+    "quad --w 2 --l 0.13 --nf 8 --name quad_w2_nf8",
+    "quad --w 5 --l 0.2 --nf 2 --dummies 1 --name quad_w5_l200",
+    "quad --w 1.5 --l 1 --nf 6 --dummies 0 --name quad_long",
+    "cmim --units 4 --pattern cc --w 5 --l 5 --name cmim_4cc",
+    "cmim --units 16 --pattern cc --w 5 --l 5 --name cmim_16cc",
+    "cmim --units 8 --pattern cc --w 10 --l 4 --name cmim_8cc_wide",
+    "cmim --units 8 --pattern cc --w 3 --l 8 --no-dummies --name cmim_8cc_tall",
+    "cmim --units 4 --pattern ABBA --w 1.14 --l 1.145 --name cmim_abba_min",
 ]
+
+SIGNED = [MIRROR_PMOS_1_4, RPPD_ARRAY_4, SWITCH_QUAD, CMIM_ARRAY_8CC]
 
 
 def cell_names():
     """Every cell draw.py writes, in order."""
-    lines = [MIRROR_PMOS_1_4, RPPD_ARRAY_4] + VARIANTS
+    lines = SIGNED + VARIANTS
     return ["pair_nmos_abba", "pair_pmos_abba", "pair_nmos_cross", "guard_ring_ptap", "guard_ring_ntap"] + \
         [line.split("--name ")[1].split()[0] for line in lines]
 
@@ -64,7 +81,7 @@ def main(out):
         for path in write_cell(cell, wrapped, out):
             print(f"wrote {path}")
 
-    for line in [MIRROR_PMOS_1_4, RPPD_ARRAY_4] + VARIANTS:
+    for line in SIGNED + VARIANTS:
         if command_line(line.split() + ["--out", out]):
             return 1
     return 0

@@ -15,6 +15,7 @@ GROUPING = {
     "gate": (gates_by_net, "height"),
     "drain": (gates_by_drain, "height"),
     "body": (bodies_by_net, "width"),
+    "mim": (lambda layout, cell: bodies_by_net(layout, cell, ("MIM", "MIM")), "width"),
 }
 
 
@@ -50,7 +51,8 @@ def measure(gds, cell=None, nets=("GA", "GB"), by="gate"):
 
     by 'gate' groups gates by their gate net, 'drain' by their drain net
     (devices that share a gate, as in a mirror), 'body' groups resistor
-    bodies by the net of their strip."""
+    bodies by the net of their strip, and 'mim' MIM areas by the net of
+    their top plate."""
     if by not in GROUPING:
         raise MeasureError(f"by: {by!r} must be one of {', '.join(GROUPING)}")
     grouping, across = GROUPING[by]

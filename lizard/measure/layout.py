@@ -44,8 +44,10 @@ def region(layout, cell, name):
     return kdb.Region(cell.begin_shapes_rec(index)).merged()
 
 
-# conductors traced by the grouping, lowest first
-STACK = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
+# conductors traced by the grouping, lowest first; the MIM joins TopMetal1 through Vmim only
+STACK = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
+         "Via4", "Metal5", "TopVia1", "TopMetal1"]
+MIM_STACK = ["MIM", "Vmim", "TopMetal1"]
 
 
 def trace(layout, cell, extra=None):
@@ -55,14 +57,18 @@ def trace(layout, cell, extra=None):
     that joins Cont, such as the diffusion beside the gates. It is put on a
     scratch layer of the top cell."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    stack = [name for name in STACK if name in LAYERS]
+    mim = [name for name in MIM_STACK if name in LAYERS] if "MIM" in LAYERS else []
     made = {}
-    for name in STACK:
-        number, datatype = LAYERS[name]
-        made[name] = l2n.make_layer(layout.layer(number, datatype), name)
-    for name in STACK:
+    for name in stack + mim:
+        if name not in made:
+            number, datatype = LAYERS[name]
+            made[name] = l2n.make_layer(layout.layer(number, datatype), name)
+    for name in made:
         l2n.connect(made[name])
-    for lower, upper in zip(STACK, STACK[1:]):
-        l2n.connect(made[lower], made[upper])
+    for chain in (stack, mim):
+        for lower, upper in zip(chain, chain[1:]):
+            l2n.connect(made[lower], made[upper])
     if extra is not None:
         name, shapes = extra
         scratch = layout.layer()
@@ -71,9 +77,10 @@ def trace(layout, cell, extra=None):
         l2n.connect(made[name])
         l2n.connect(made[name], made["Cont"])
     for metal, text in TEXT.items():
-        number, datatype = LAYERS[text]
-        texts = l2n.make_text_layer(layout.layer(number, datatype), text)
-        l2n.connect(made[metal], texts)
+        if metal in made:
+            number, datatype = LAYERS[text]
+            texts = l2n.make_text_layer(layout.layer(number, datatype), text)
+            l2n.connect(made[metal], texts)
     l2n.extract_netlist()
     return l2n, made
 
@@ -142,8 +149,11 @@ def bodies_by_net(layout, cell, body=("GatPoly", "SalBlock")):
 
     A body is the overlap of the two named layers. The strip's own layer is
     traced as a conductor, so each half of a series chain is one net that
-    carries both its end labels."""
+    carries both its end labels. With body ("MIM", "MIM") the MIM areas are
+    grouped by their top plate's net."""
     l2n, made = trace(layout, cell)
+    if body[0] not in made:
+        raise MeasureError(f"no layer {body[0]} in the technology")
     bodies = region(layout, cell, body[0]) & region(layout, cell, body[1])
     groups = {}
     for polygon in bodies.each():

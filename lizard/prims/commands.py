@@ -96,7 +96,64 @@ class RppdCommand:
                           join=args.join, name=args.name, kit=args.kit)
 
 
-COMMANDS = [PairCommand, MirrorCommand, RppdCommand]
+# quad command
+
+from lizard.prims.quad import switch_quad  # noqa: E402
+
+
+class QuadCommand:
+    """The `quad` subcommand."""
+
+    @staticmethod
+    def add_command(subparsers):
+        command = subparsers.add_parser("quad", help="four mixer switches, cross-coupled about a shared centre")
+        command.add_argument("--w", type=float, default=2.5, help="finger width, um")
+        command.add_argument("--l", type=float, default=0.13, help="gate length, um")
+        command.add_argument("--nf", type=int, default=4, help="fingers of each switch")
+        command.add_argument("--dummies", type=int, default=2, help="dummy fingers at each end")
+        command.add_argument("--name", default="switch_quad", help="cell name and file stem")
+        return command
+
+    @staticmethod
+    def centroid(args):
+        return "gate", ["LOP", "LON"], f"the switch quad {args.name}"
+
+    @staticmethod
+    def draw(args):
+        return switch_quad(w=args.w, l=args.l, nf=args.nf, dummies=args.dummies, name=args.name, kit=args.kit)
+
+
+# cmim command
+
+from lizard.prims.cmim import cmim_array  # noqa: E402
+
+
+class CmimCommand:
+    """The `cmim` subcommand."""
+
+    @staticmethod
+    def add_command(subparsers):
+        command = subparsers.add_parser("cmim", help="unit MIM capacitors in two common-centroid halves")
+        command.add_argument("--units", type=int, default=8, help="units in both halves together")
+        command.add_argument("--pattern", default="cc", help="cc for two rows, or one row such as ABBA")
+        command.add_argument("--w", type=float, default=5.0, help="unit MIM width, um")
+        command.add_argument("--l", type=float, default=5.0, help="unit MIM length, um")
+        command.add_argument("--no-dummies", dest="dummies", action="store_false",
+                             help="leave out the ring of dummy units on SH")
+        command.add_argument("--name", default="cmim_array", help="cell name and file stem")
+        return command
+
+    @staticmethod
+    def centroid(args):
+        return "mim", ["TA", "TB"], f"pattern {args.pattern!r}"
+
+    @staticmethod
+    def draw(args):
+        return cmim_array(units=args.units, pattern=args.pattern, w=args.w, l=args.l, dummies=args.dummies,
+                          name=args.name, kit=args.kit)
+
+
+COMMANDS = [PairCommand, MirrorCommand, RppdCommand, QuadCommand, CmimCommand]
 
 
 def report(args, gds):
