@@ -39,6 +39,7 @@ characterise: gds
 	signoff sim $(PRIMS) rppd
 	signoff sim $(PRIMS) quad
 	signoff sim $(PRIMS) cmim
+	signoff sim $(PRIMS) route
 
 pytest: gds netlists
 	$(PYTHON) -m pytest -q
@@ -64,7 +65,8 @@ BENCH_LINES := \
   "mirror|mirror --ratio 1:4 --dev sg13_lv_pmos --w 8 --l 2 --nf 2 --dummies 2 --name mirror_pmos_1_4" \
   "rppd|rppd --units 4 --w 1 --l 10 --pattern ABBA --dummies 1 --join series --name rppd_array_4" \
   "quad|quad --w 2.5 --l 0.13 --nf 4 --dummies 2 --name switch_quad" \
-  "cmim|cmim --units 8 --pattern cc --w 5 --l 5 --name cmim_array_8cc"
+  "cmim|cmim --units 8 --pattern cc --w 5 --l 5 --name cmim_array_8cc" \
+  "route|route --path 0,0 40,0 40,20 0,20 --layer Metal3 --shield M2 --name diff_route_m2"
 
 bench:
 	@mkdir -p build/bench

@@ -541,10 +541,175 @@ The kit's model gives one unit of 5 um by 5 um 38.30 fF at tt, which is 1.5 fF/u
 
 ``cmim_array_8cc`` holds eight units of 5 um by 5 um in ``ABBA/BAAB`` with the dummy ring. The unit is the C_IF of ``rx_frontend`` (the mixer's ``CI1`` to ``CQ2`` are 5 um by 5 um ``cap_cmim``), so one unit is one C_IF of 38 fF and a half is 153 fF. The dummy ring takes most of the cell's 1301 um2. Without it the same array is 478 um2.
 
+Differential route
+------------------
+
+``diff_route`` draws two nets, A and B, side by side along a path of Manhattan segments, so that both have the same drawn length, the same bends and the same vias. A grounded bottom shield on a lower metal runs under both nets over their whole length, and a grounded side shield runs on the route layer outside each net. Both shields are one net, ``SH``. Use it for pairs that must arrive matched, such as the LNA outputs to Crf, the LO pairs and the IF pairs of ``rx_frontend``.
+
+You can draw a route from the command line. It writes ``DIR/NAME.gds`` and ``DIR/NAME.spice``, prints both paths and then the centre-line length of each net, measured on the written GDS::
+
+    python -m lizard.prims route --path 0,0 40,0 40,20 0,20 --layer Metal3 --shield M2 \
+        --width 0.3 --space 0.3 --name diff_route_m2 --out build/gds
+
+The path is a list of points in um. Quote a point that starts with a minus sign with a leading space (``" -20,0"``), because the command line would otherwise read it as an option. From Python, ``diff_route(a, b, path, layer, width, space, shield, name)`` takes the path as a list of ``(x, y)`` tuples and returns the cell and the subcircuit. ``a`` and ``b`` name the nets (``A`` and ``B`` by default) and so the ports.
+
+.. list-table:: Ports, in the order of the subcircuit
+   :header-rows: 1
+
+   * - port
+     - layer
+     - description
+   * - ``A1``, ``A2``
+     - route layer
+     - first and last end of net A, labelled on its track at the first and the last point of the path
+   * - ``B1``, ``B2``
+     - route layer
+     - the same for net B
+   * - ``SH``
+     - route layer
+     - the shield, labelled on the left side shield at the first point; not present with ``--no-shield``
+
+Net A starts on the left of the path, seen from the first point towards the second. Where it ends depends on the crossings. ``SH`` leaves the cell as a port of its own. Tie it to VSS.
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - option
+     - default
+     - rule
+   * - ``--path``
+     - (required)
+     - two or more points ``X,Y`` in um on the 5 nm grid, every segment along x or y, no point repeated, every bend 90 degrees, no point where the path runs straight on
+   * - ``--layer``
+     - ``Metal3``
+     - ``Metal2``, ``Metal3`` or ``Metal4``; crossovers use the metal above
+   * - ``--shield``
+     - ``M2``
+     - metal of the bottom shield, below the route layer: ``M1`` under Metal2, ``M1`` or ``M2`` under Metal3, ``M1`` to ``M3`` under Metal4
+   * - ``--no-shield``
+     -
+     - draws neither the bottom shield nor the side shields, and leaves out the ``SH`` port
+   * - ``--width``
+     - 0.3
+     - track width in um, at least 0.2 (Mn.a), or 0.21 with an ``M1`` shield so that Metal1 encloses the Via1 of the shield fence (V1.c); a multiple of 10 nm
+   * - ``--space``
+     - 0.3
+     - space in um between the tracks and between each track and its side shield, at least 0.21 (Mn.b), 0.24 for tracks wider than 0.39 um (Mn.e), 0.6 for tracks wider than 10 um (Mn.f); a multiple of 10 nm
+   * - ``--name``
+     - ``diff_route``
+     - a SPICE name (letters, digits, ``_``)
+   * - ``--out``
+     - ``.``
+     - a folder that can be written; it is made if missing
+   * - ``--kit``
+     - ``ihp-sg13g2``
+     - the only kit the generators draw
+
+The default width and space are 0.1 um and 0.09 um above the minimum. At 0.3 um the track holds its vias with 55 nm to spare on each side, and the wider space lowers the coupling between the nets. Width and space are given in steps of 10 nm so that the track centres and the vias lie on the 5 nm grid.
+
+A bad argument stops the command with exit status 2 and a message that names the argument and the rule, and no file is written or overwritten.
+
+Drawing
+~~~~~~~
+
+The two tracks lie half a pitch (width plus space) either side of the path. Each side shield has the width of a track and lies one pitch further out, so every net has a neighbour one space away on both sides, the other net on one side and a shield on the other. The bottom shield is one plate that reaches from the outer edge of one side shield to the outer edge of the other, 2.1 um wide at the default sizes, and ends flush with the path at both ends. When the bottom shield lies two or more metals below the route, each side shield is drawn on every metal in between as well. Rows of vias (the fence) join the side shields to the bottom shield, at a pitch between 1 um and 2 um along every segment and at least one via pitch from each corner.
+
+At a plain bend the inner track is two pitches shorter than the outer one. The route keeps both nets equal in two ways:
+
+* At a crossed bend the nets swap sides at the corner. The net that comes in on the inside leaves on the outside, each net turns once, and both are exactly as long as the path. The two tracks cross once, at the inner corner.
+* A crossover swaps the nets halfway along a segment. Each net jogs one pitch across, so both grow by one pitch and turn twice more, and the two jogs cross.
+
+Where two tracks cross, one net hops over the other on the metal above the route layer (Metal4 for a Metal3 route). Its vias stand w/2 + s + 0.145 um before and after the crossing (0.595 um at the default sizes), so the hop is one pitch plus twice that distance long. Both kinds of hop have the same length of upper metal and the same vias.
+
+The generator chooses which bends to cross and which segments take a crossover. The shortfalls of the plain bends must cancel, the number of hops must be even, and within that it takes the fewest hops and then the fewest crossovers. The hops alternate between A and B along the path, so both nets always carry the same number of vias and the same length of upper metal. An S shape needs no hop, because its inner net at the first bend is the outer net at the second. A U is crossed at both bends, and A hops at one and B at the other. A path with an odd number of bends needs one crossover on a segment long enough to hold it. The centre-line length of each net is the length of the path plus one pitch for each crossover.
+
+A path with an odd number of bends is equal in length, bends and vias, but its two hops are of different kinds, and so the surroundings of the nets differ slightly (0.21 % in capacitance for ``diff_route_bend`` below). Use an even number of bends where the match matters.
+
+Every segment must hold the structures at its ends. With d = (w + s)/2, a bend takes the larger of d + w/2 + s + 0.29 um and 3d + w/2 along each of its two segments, and the track between two structures must be at least the larger of w + s and 0.144 um² / w (Mn.d) long. At the default sizes this gives the shortest segments below. Segments that do not meet must keep their bands apart by at least the space and by the wide-line space of the shield metal (0.24 um on Metal2 to Metal4, Mn.e).
+
+.. list-table:: Shortest segments at w = s = 0.3 um
+   :header-rows: 1
+
+   * - segment
+     - shortest, um
+   * - between two bends
+     - 2.7
+   * - from an end of the path to a bend
+     - 1.65
+   * - the whole path, when it is straight
+     - 0.6
+   * - with a crossover at its middle
+     - 4.78
+
+Netlist
+~~~~~~~
+
+A route holds no device. ``signoff`` refuses two port labels on one drawn net unless the schematic joins them, and it reads only the kit's tap cells ``ptap1`` and ``ntap1`` as plain wires, so the subcircuit joins the two ends of each net with a ``ptap1`` of 1 mOhm::
+
+    * diff_route_m2: A and B side by side on Metal3 over a Metal2 shield on SH, w=0.3 s=0.3; the ptap1 ties stand for the wire of each net
+    .subckt diff_route_m2 A1 A2 B1 B2 SH
+    XTA A1 A2 ptap1 R=1m
+    XTB B1 B2 ptap1 R=1m
+    .ends diff_route_m2
+
+The LVS of ``signoff`` then stops with "the schematic holds no device", because it judges only cells that hold a device. The route cells therefore stand in ``signoff/pending`` with a row that starts with ``tool:``, and the wires-only connectivity check below stands in for LVS on every route cell (``tests/test_drawn.py``). DRC and PEX pass. Magic extracts no wire resistance for these cells, also with ``parasitics = "rc"``, so the extracted netlist holds the wiring capacitance and a 1 mOhm tie for each net. Add the wire resistance by hand when it matters.
+
+Capacitance
+~~~~~~~~~~~
+
+Each net's total capacitance on its extracted netlist is below. The route bench (``benches/route.sp``, under Matching) gives the same figures for ``diff_route_m2`` to five digits.
+
+.. list-table:: Extracted route cells (``signoff extract signoff/prims.toml CELL`` and ``python -m lizard.measure.capmatch``, 2026-12-22)
+   :header-rows: 1
+
+   * - cell
+     - C_A, fF
+     - C_B, fF
+     - difference, %
+   * - ``diff_route_m2``
+     - 33.086
+     - 33.086
+     - 0
+   * - ``diff_route_bare``
+     - 18.017
+     - 18.017
+     - 0
+   * - ``diff_route_m4``
+     - 37.327
+     - 37.327
+     - 0
+   * - ``diff_route_bend``
+     - 33.315
+     - 33.385
+     - 0.21
+   * - ``diff_route_long``
+     - 167.112
+     - 167.112
+     - 0
+
+The cells are drawn as listed under Signed-off instances. About 43 % of each net's capacitance in ``diff_route_m2`` is to the other net (14.24 fF) and the rest to ``SH``. Without the shield the nets see 18.0 fF each, of which 3.8 fF is to the substrate.
+
+``diff_route_m2`` is a U because its two bends turn the same way. Drawn plainly, net A would be on the inside at both bends and four pitches (2.4 um) shorter than net B, so the U shows the crossed bends and the alternating hops. An S would balance by itself and show neither.
+
+Capacitance match check
+-----------------------
+
+``python -m lizard.measure.capmatch NETLIST --pair A B [--pair C D ...] --limit 5`` reads an extracted SPICE netlist, such as the one that ``signoff``'s pex check writes to ``build/signoff/NAME/netlists/CELL.spice``, and sums every capacitor on each named net, to ground and to other nets. A net is the named node together with every piece that extraction splits it into. Pieces are the nodes named ``NET__...`` and the nodes joined to the net through the netlist's wire resistors. A resistor of 1 GOhm or more ties a floating node and does not join pieces. A capacitor between two pieces of one net does not count, and a capacitor between the two nets of a pair counts on both. For each pair the check prints both totals and the difference over their mean, and it passes only if every pair is within the limit::
+
+    A1 18.2107 fF, B1 18.1966 fF, difference 0.077 % (at most 5 %) pass
+    PASS
+
+The exit status is 0 when every pair passes and 1 when one does not. A missing file, a file with no capacitor, a line the check does not read, a net that is absent or has no capacitance, and a pair whose two names are one net are errors with exit status 2, and never pass. The check reads comments, ``.subckt``, ``.ends``, ``.end``, continuation lines, capacitors, resistors and devices (``X``, ``M``, ``D``, ``Q``, ``J``). Note that it sums only the extracted capacitors, not the capacitance inside devices, so it compares the wiring of two nets. ``signoff`` does not make this check.
+
+Wires-only connectivity check
+-----------------------------
+
+``python -m lizard.measure.wires GDS SPICE --cell NAME`` stands in for LVS on a cell that holds only wires, such as a route. ``signoff``'s LVS refuses a schematic that holds no device ("the schematic holds no device"), so it cannot judge such a cell, and the route cells stand in ``signoff/pending`` with a row that says so. The check traces every label of the top cell to the drawn net under it through the metal and via stack, and reads the subcircuit's ports and the ``ptap1`` or ``ntap1`` ties that join them (``signoff`` reads those kit cells as plain wires). It passes only when every port has exactly one label and two ports share a drawn net exactly when the ties join them. It names each open and each short. A schematic that holds anything but ties, a label over empty space, a missing port label, a label that is not a port, and a missing or unreadable file fail.
+
 Signed-off instances
 --------------------
 
-``make gds`` runs ``designs/prims/draw.py``, and ``signoff run signoff/prims.toml`` judges DRC, LVS and extraction on every cell below (``signoff run signoff/prims.toml``, 2026-12-22: all 36 pass DRC, LVS and PEX). The cells after ``cmim_array_8cc`` are variants over the options a designer would use. No bench measures them, but every run judges their layout, so a generator change that breaks one of them fails the sign-off.
+``make gds`` runs ``designs/prims/draw.py``, and ``signoff run signoff/prims.toml`` judges DRC, LVS and extraction on every cell below (``signoff run signoff/prims.toml``, 2026-12-22: all 41 pass DRC and PEX, and all but the five route cells pass LVS, which stand in ``signoff/pending`` as described under Differential route). The cells after ``diff_route_m2`` are variants over the options a designer would use. No bench measures them, but every run judges their layout, so a generator change that breaks one of them fails the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -579,6 +744,9 @@ Signed-off instances
    * - ``cmim_array_8cc``
      - the cmim command line above
      - 1301.1
+   * - ``diff_route_m2``
+     - the route command line above
+     - 907.2
    * - ``mirror_nmos_1_1``
      - ``mirror --ratio 1:1 --dev sg13_lv_nmos --w 2 --l 0.5 --nf 4``
      - 132.2
@@ -660,13 +828,25 @@ Signed-off instances
    * - ``cmim_abba_min``
      - ``cmim --units 4 --pattern ABBA --w 1.14 --l 1.145``
      - 299.0
+   * - ``diff_route_bare``
+     - ``route --path 0,0 40,0 40,20 0,20 --layer Metal3 --no-shield``
+     - 845.4
+   * - ``diff_route_m4``
+     - ``route --path 0,0 30,0 30,40 60,40 --layer Metal4 --shield M3``
+     - 2526.0
+   * - ``diff_route_bend``
+     - ``route --path 0,0 50,0 50,50 --layer Metal3 --shield M2``
+     - 2606.1
+   * - ``diff_route_long``
+     - ``route --path 0,0 500,0 --layer Metal3 --shield M2``
+     - 1050.0
 
 The areas are the figures ``CELL.area_um2`` of that run. Options left out take their defaults (two dummy fingers for a mirror or a quad, one dummy strip and a series join for an rppd array, a dummy ring for a MIM array).
 
 Matching
 --------
 
-The locked rows judge the pair, the mirror, the two arrays and the quad on their extracted netlists at tt, ss and ff. The pair's benches are described above.
+The locked rows judge the pair, the mirror, the two arrays, the quad and the route on their extracted netlists at tt, ss and ff. The pair's benches are described above.
 
 The bench ``benches/mirror.sp`` forces 24 uA into the reference of ``mirror_pmos_1_4``. That is the current of the block's reference diode, a 16 um / 2 um PMOS like this cell's reference, so the cell runs at the block's current density. A voltage-controlled source holds the output at the reference's drain voltage, and ``ratio_error_pct`` is 100 times the magnitude of I_out/(4 I_ref) − 1. The row gives only a maximum, so the bench prints the magnitude as the figure and the signed value beside it as ``ratio_error_signed_pct``. A second copy holds the output 0.3 V lower (0.3 V more VSD) and prints ``ratio_error_low_pct``, which shows the output conductance and is not judged.
 
@@ -754,6 +934,36 @@ The bench ``benches/cmim.sp`` drives the bottom plate of one half of ``cmim_arra
      - 0.0002
      -
 
-The limits are 1 % for the mirror, 0.5 % for both arrays, and 1 % and 2 % for the quad's on-resistance and LO capacitance. These figures come from the extracted nominal netlists, so they hold only the layout's systematic errors, wire resistance and the devices' surroundings. Random mismatch of the devices is not simulated here. Note that a mirror output that runs 0.3 V below the reference's drain is already about 1 % high, which is as large as the row's limit, so a block that needs the ratio must hold its output near the reference's VSD (or use a longer device).
+The bench ``benches/route.sp`` drives the first end of each net of ``diff_route_m2`` with 1 V at 4 GHz, with the other net and ``SH`` at AC ground and both nets at mid-supply, and takes the net's total capacitance from the imaginary part of its admittance. ``cap_match_pct`` is 100 times the magnitude of C_A − C_B over their mean, and ``cap_match_signed_pct`` is the signed value. The capacitance match check gives the same totals from the extracted capacitors alone, which ``tests/test_route_caps.py`` compares at tt. On ``diff_route_m2`` both give 33.086 fF on each net, and on ``diff_route_bend``, whose nets differ, 33.315 and 33.385 fF with the same sign and a difference of 0.212 % from both (the bench run there by ngspice alone).
 
-``make bench`` times each command line on one core. Over three runs each on 2026-12-22, ``pair`` wrote both files in 0.29 to 0.38 s, ``mirror`` (``mirror_pmos_1_4``) in 0.27 to 0.35 s, ``rppd`` (``rppd_array_4``) in 0.27 to 0.30 s, ``quad`` (``switch_quad``) in 0.25 to 0.27 s and ``cmim`` (``cmim_array_8cc``) in 0.26 to 0.27 s, each including the centroid measurement it prints.
+.. list-table:: Measured matching, ``make characterise`` on 2026-12-22 (``signoff sim signoff/prims.toml route``)
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - C_A, fF
+     - C_B, fF
+     - capacitance match, %
+   * - ``diff_route_m2``
+     - tt
+     - 33.086
+     - 33.086
+     - 0
+   * - ``diff_route_m2``
+     - ss
+     - 33.086
+     - 33.086
+     - 0
+   * - ``diff_route_m2``
+     - ff
+     - 33.086
+     - 33.086
+     - 0
+
+The extraction gives the same wiring capacitance at every corner, so the three rows are equal.
+
+The fault ``route_shield_a`` of ``signoff/prims.toml`` plants ``tests/faults/route_shield_a.patch`` in a copy of the project, which cuts the bottom shield away under net A except near the two ends of the path, and draws the cells again. On the patched ``diff_route_m2`` the bench reads C_A 31.998 fF and C_B 32.565 fF, a match of 1.757 % at tt, ss and ff against the row's 1 %, so the row catches the fault by a margin of 0.76 percentage points (``signoff run signoff/prims.toml``, 2026-12-22, faults check).
+
+The limits are 1 % for the mirror, 0.5 % for both arrays, 1 % and 2 % for the quad's on-resistance and LO capacitance, and 1 % for the route. These figures come from the extracted nominal netlists, so they hold only the layout's systematic errors, wire resistance and the devices' surroundings. Random mismatch of the devices is not simulated here. Note that a mirror output that runs 0.3 V below the reference's drain is already about 1 % high, which is as large as the row's limit, so a block that needs the ratio must hold its output near the reference's VSD (or use a longer device).
+
+``make bench`` times each command line on one core. Over three runs each on 2026-12-22, ``pair`` wrote both files in 0.29 to 0.38 s, ``mirror`` (``mirror_pmos_1_4``) in 0.27 to 0.35 s, ``rppd`` (``rppd_array_4``) in 0.27 to 0.30 s, ``quad`` (``switch_quad``) in 0.25 to 0.27 s, ``cmim`` (``cmim_array_8cc``) in 0.26 to 0.27 s and ``route`` (``diff_route_m2``) in 0.26 to 0.30 s, each including the centroid measurement (the lengths of both nets for the route) it prints.

@@ -136,6 +136,20 @@ RULES = {
     "MIM.e": 600,     # TopMetal1 space to MIM
     "MIM.f": 1_300_000,        # MIM area per device, minimum
     "MIM.g": 5_625_000_000,    # MIM area per device, maximum
+    "M2.f": 600,      # Metal2 space beside a line wider than 10 um
+    "M3.d": 144_000,  # Metal3 area
+    "M3.e": 240,      # Metal3 space beside a line wider than 390
+    "M3.f": 600,      # Metal3 space beside a line wider than 10 um
+    "V3.a": 190,      # Via3 size
+    "V3.b": 220,      # Via3 space
+    "V3.c": 5,        # Metal3 enclosure of Via3
+    "V3.c1": 50,      # Metal3 end cap over Via3
+    "M4.c": 5,        # Metal4 enclosure of Via3
+    "M4.c1": 50,      # Metal4 end cap over Via3
+    "M4.d": 144_000,  # Metal4 area
+    "M4.e": 240,      # Metal4 space beside a line wider than 390
+    "M4.f": 600,      # Metal4 space beside a line wider than 10 um
+    "M5.d": 144_000,  # Metal5 area
 }
 
 # devices the generators draw: minimum finger width and length in nm

@@ -146,3 +146,25 @@ def mos_lines(path):
     """MOS lines (named XM...) of a netlist: [(name, [drain, gate, source, bulk], model, w nm, l nm, ng)]."""
     return [(name, nets, model, nm(values["w"]), nm(values["l"]), int(values["ng"]))
             for name, nets, model, values in instances(path) if name.startswith("XM")]
+
+
+def wires(path, bridge=False, cut=False, labels=("A1", "A2", "B1", "B2")):
+    """Two Metal3 wires 20 um long, labelled at both ends.
+
+    bridge shorts them with a Metal3 box, and cut opens wire A in the middle."""
+    layout = new_layout()
+    cell = layout.create_cell("small")
+    box(cell, "Metal3", 0, 0, 20000, 300)
+    box(cell, "Metal3", 0, 1000, 20000, 1300)
+    if bridge:
+        box(cell, "Metal3", 10000, 0, 10300, 1300)
+    if cut:
+        cell.shapes(layout.layer(30, 0)).clear()
+        box(cell, "Metal3", 0, 0, 9000, 300)
+        box(cell, "Metal3", 11000, 0, 20000, 300)
+        box(cell, "Metal3", 0, 1000, 20000, 1300)
+    places = {"A1": (150, 150), "A2": (19850, 150), "B1": (150, 1150), "B2": (19850, 1150), "X": (5000, 1150), "Y": (5000, 5000)}
+    for name in labels:
+        label(cell, "Metal3", name, *places[name])
+    layout.write(str(path))
+    return str(path)

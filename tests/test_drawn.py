@@ -6,8 +6,9 @@ import sys
 
 import pytest
 
-from lizard.measure import centroid
+from lizard.measure import centroid, wires
 from lizard.measure.layout import read
+from lizard.prims import route
 from tests.conftest import ROOT
 from tests.small import check_on_grid
 
@@ -77,3 +78,31 @@ def test_halves_centroids(drawn, name):
     passed, distance, lines = centroid.compare(first, second, ratio=counts)
     assert passed, lines
     assert (first.fingers, second.fingers) == counts
+
+
+ROUTES = [name for name, line in LINES.items() if line.startswith("route")]
+
+
+@pytest.mark.parametrize("name", ROUTES)
+def test_route_wires(drawn, capsys, name):
+    print(f"port connectivity of {name} against its ties, in place of signoff's LVS")
+    status = wires.main([os.path.join(drawn, f"{name}.gds"), os.path.join(drawn, f"{name}.spice"), "--cell", name])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 0, output
+
+
+@pytest.mark.parametrize("name", ROUTES)
+def test_route_lengths(drawn, name):
+    print(f"both nets of {name} equal in drawn length, bends and vias")
+    found = route.measure(os.path.join(drawn, f"{name}.gds"), name)
+    first, second = found.values()
+    print(f"  {first.length} and {second.length} nm")
+    assert first.length == second.length
+    assert first.bends == second.bends and first.vias == second.vias
+
+
+def test_pending_names_every_route_lvs():
+    print("signoff/pending holds a tool row for the LVS of every route cell, and no other LVS row")
+    rows = [line.split()[0] for line in open(os.path.join(ROOT, "signoff", "pending")) if line.strip()]
+    assert sorted(row for row in rows if row.startswith("prims:lvs:")) == sorted(f"prims:lvs:{name}" for name in ROUTES)

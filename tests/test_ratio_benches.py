@@ -96,3 +96,14 @@ def test_cmim_ratio(tmp_path, ca, cb, signed):
     assert found["ratio_error_signed_pct"] == pytest.approx(signed, rel=1e-3)
     assert round(found["ratio_error_pct"], 1) == 0.6
     assert found["ratio_error_pct"] > CMIM_MAX
+
+
+# 1.0 % apart by the row's measure, the difference over the mean; 2 fF couple the two nets
+@pytest.mark.parametrize("ca, cb", [(18.1, 17.9), (17.9, 18.1)])
+def test_route_cap(tmp_path, ca, cb):
+    print(f"route stand-in with {ca} and {cb} fF to the shield and 2 fF between the nets")
+    found = run_bench(tmp_path, "route.sp", "route_standin.spice", {"ca": f"{ca}f", "cb": f"{cb}f"})
+    assert found["c_a_ff"] == pytest.approx(ca + 2, rel=1e-3)
+    assert found["c_b_ff"] == pytest.approx(cb + 2, rel=1e-3)
+    assert found["cap_match_signed_pct"] == pytest.approx(100 * (ca - cb) / 20, rel=1e-3)
+    assert found["cap_match_pct"] == pytest.approx(1.0, rel=1e-3)

@@ -26,6 +26,9 @@ SWITCH_QUAD = "quad --w 2.5 --l 0.13 --nf 4 --dummies 2 --name switch_quad"
 # eight 5 um x 5 um units, each the size of one C_IF of the mixer
 CMIM_ARRAY_8CC = "cmim --units 8 --pattern cc --w 5 --l 5 --name cmim_array_8cc"
 
+# about 100 um of Metal3 pair over a Metal2 shield, a U whose two bends need crossing
+DIFF_ROUTE_M2 = "route --path 0,0 40,0 40,20 0,20 --layer Metal3 --shield M2 --name diff_route_m2"
+
 # variants over the options a designer would use, judged for DRC, LVS and extraction
 VARIANTS = [
     "mirror --ratio 1:1 --dev sg13_lv_nmos --w 2 --l 0.5 --nf 4 --name mirror_nmos_1_1",
@@ -55,9 +58,13 @@ VARIANTS = [
     "cmim --units 8 --pattern cc --w 10 --l 4 --name cmim_8cc_wide",
     "cmim --units 8 --pattern cc --w 3 --l 8 --no-dummies --name cmim_8cc_tall",
     "cmim --units 4 --pattern ABBA --w 1.14 --l 1.145 --name cmim_abba_min",
+    "route --path 0,0 40,0 40,20 0,20 --layer Metal3 --no-shield --name diff_route_bare",
+    "route --path 0,0 30,0 30,40 60,40 --layer Metal4 --shield M3 --name diff_route_m4",
+    "route --path 0,0 50,0 50,50 --layer Metal3 --shield M2 --name diff_route_bend",
+    "route --path 0,0 500,0 --layer Metal3 --shield M2 --name diff_route_long",
 ]
 
-SIGNED = [MIRROR_PMOS_1_4, RPPD_ARRAY_4, SWITCH_QUAD, CMIM_ARRAY_8CC]
+SIGNED = [MIRROR_PMOS_1_4, RPPD_ARRAY_4, SWITCH_QUAD, CMIM_ARRAY_8CC, DIFF_ROUTE_M2]
 
 
 def cell_names():

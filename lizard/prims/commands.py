@@ -153,14 +153,55 @@ class CmimCommand:
                           name=args.name, kit=args.kit)
 
 
-COMMANDS = [PairCommand, MirrorCommand, RppdCommand, QuadCommand, CmimCommand]
+# route command
+
+from lizard.prims.route import ROUTE_LAYERS, SPACE, WIDTH, diff_route, measure as measure_route  # noqa: E402
+
+
+class RouteCommand:
+    """The `route` subcommand."""
+
+    @staticmethod
+    def add_command(subparsers):
+        command = subparsers.add_parser("route", help="two nets side by side along a path, equal in length, "
+                                                      "over a grounded shield")
+        command.add_argument("--path", nargs="+", required=True, metavar="X,Y",
+                             help="points of the path in um, each segment along x or y")
+        command.add_argument("--layer", default="Metal3", help=f"route layer: {', '.join(ROUTE_LAYERS)}")
+        command.add_argument("--shield", default="M2", help="metal of the bottom shield, below the route layer")
+        command.add_argument("--no-shield", dest="shield", action="store_const", const=None,
+                             help="draw neither the bottom nor the side shields")
+        command.add_argument("--width", type=float, default=WIDTH / 1000, help="track width, um")
+        command.add_argument("--space", type=float, default=SPACE / 1000, help="space between tracks, um")
+        command.add_argument("--name", default="diff_route", help="cell name and file stem")
+        return command
+
+    @staticmethod
+    def centroid(args):
+        return None
+
+    @staticmethod
+    def lengths(args, gds):
+        """Drawn centre-line length of each net in nm, measured on the GDS: [(net, nm)]."""
+        found = measure_route(gds, args.name, ("A", "B"))
+        return [(net, drawn.length) for net, drawn in found.items()]
+
+    @staticmethod
+    def draw(args):
+        return diff_route(path=args.path, layer=args.layer, width=args.width, space=args.space, shield=args.shield,
+                          name=args.name, kit=args.kit)
+
+
+COMMANDS = [PairCommand, MirrorCommand, RppdCommand, QuadCommand, CmimCommand, RouteCommand]
 
 
 def report(args, gds):
-    """Print the centroid distances of the drawn cell, measured on its GDS.
+    """Print the centroid distances of the drawn cell, measured on its GDS, or a route's net lengths.
 
     Warns on stderr when a reference and another device are more than 1 nm
     apart. Returns 0, or 1 when the file cannot be measured."""
+    if args.module.centroid(args) is None:
+        return report_lengths(args, gds)
     by, nets, what = args.module.centroid(args)
     try:
         groups = centroid.measure(gds, args.name, nets, by)
@@ -174,4 +215,20 @@ def report(args, gds):
         if apart > centroid.TOLERANCE_NM:
             print(f"warning: {what} is not common-centroid: the centroids of {reference.net} and {other.net} "
                   f"lie {apart:.1f} nm apart", file=sys.stderr)
+    return 0
+
+
+def report_lengths(args, gds):
+    """Print the drawn lengths of a route's two nets, measured on its GDS; warn when they differ."""
+    try:
+        lengths = args.module.lengths(args, gds)
+    except MeasureError as error:
+        print(f"error: the nets of {gds} cannot be measured ({error})", file=sys.stderr)
+        return 1
+    for net, length in lengths:
+        print(f"drawn length of {net}: {length / 1000:.3f} um")
+    (first, one), (second, two) = lengths
+    print(f"drawn lengths of {first} and {second}: {abs(one - two)} nm apart")
+    if one != two:
+        print(f"warning: the drawn lengths of {first} and {second} differ by {abs(one - two)} nm", file=sys.stderr)
     return 0

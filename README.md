@@ -2,7 +2,7 @@
 
 lizard-balun is a library of analog and RF layout primitives for the IHP SG13G2 process, drawn in Python with `klayout.db` (never with the kit's PCells), and the receiver front end that proves them: an inductorless noise-cancelling balun LNA and a 25% passive mixer for 3.1 to 5 GHz at 1.2 V. Every primitive is written as a GDS cell together with the SPICE subcircuit that LVS compares it with.
 
-The primitives so far are the common-centroid MOS pair, the guard ring, the ratioed current mirror, the rppd resistor array, the mixer switch quad and the common-centroid MIM array. The receiver front end exists as an xschem schematic with its bias, a gm-boosted balun LNA and the passive mixer, and it meets every binding row on the schematic at every corner, with the mixer switching in the transient benches. The user guides are `doc/prims.rst`, `doc/rx_frontend.rst`, `doc/bias.rst`, `doc/lna.rst`, `doc/mixer.rst` and `doc/flow.rst`, and the review table that tracks the design review's findings is in `doc/design_review.rst`.
+The primitives so far are the common-centroid MOS pair, the guard ring, the ratioed current mirror, the rppd resistor array, the mixer switch quad, the common-centroid MIM array and the shielded differential route, with a check that compares the extracted capacitance of net pairs (`python -m lizard.measure.capmatch`). The receiver front end exists as an xschem schematic with its bias, a gm-boosted balun LNA and the passive mixer, and it meets every binding row on the schematic at every corner, with the mixer switching in the transient benches. The user guides are `doc/prims.rst`, `doc/rx_frontend.rst`, `doc/bias.rst`, `doc/lna.rst`, `doc/mixer.rst` and `doc/flow.rst`, and the review table that tracks the design review's findings is in `doc/design_review.rst`.
 
 ## Sign-off
 
@@ -34,7 +34,7 @@ The Makefile sets `PDK=ihp-sg13g2` whatever the shell has.
 | `make drc`, `make lvs`, `make pex` | `signoff run signoff/prims.toml --only drc` (and `lvs`, `pex`) |
 | `make signoff` | `signoff run` on `signoff/prims.toml` and `signoff/rx_frontend.toml` |
 | `make test` | pytest, then `signoff run` on both configurations, then prints `signoff/pending` and the known test misses in `tests/known_misses` |
-| `make characterise` | `signoff sim` of the pair, mirror, rppd, quad and cmim benches at tt, ss and ff |
+| `make characterise` | `signoff sim` of the pair, mirror, rppd, quad, cmim and route benches at tt, ss and ff |
 | `make sweep` | the bias sweep over 135 corner, temperature and supply points (`doc/bias.rst`) |
 | `make reference-study` | the same sweep with two ideal references in place of the drawn one |
 | `make lna-check` | the LNA equations against the schematic's operating point at three corners |
@@ -53,8 +53,8 @@ The Makefile sets `PDK=ihp-sg13g2` whatever the shell has.
 | `lizard/tech.py` | layers and rule values, each named by its rule in "SG13G2 Layout Rules" |
 | `lizard/device.py` | MOS rows, contacts, vias and taps |
 | `lizard/netlist.py` | SPICE subcircuits of drawn cells |
-| `lizard/prims/` | `pair`, `guard_ring`, `mirror`, `rppd_array`, `switch_quad`, `cmim_array` and the command line `python -m lizard.prims` |
-| `lizard/measure/` | the gate centroid measurement, the guard ring check, the `wake`, `ac`, `noise`, `tran` and `compress` post-processing, the `ac` bound, loop gain and OTA output range |
+| `lizard/prims/` | `pair`, `guard_ring`, `mirror`, `rppd_array`, `switch_quad`, `cmim_array`, `diff_route` and the command line `python -m lizard.prims` |
+| `lizard/measure/` | the centroid measurement, the guard ring check, the capacitance match check, the wires-only connectivity check, the `wake`, `ac`, `noise`, `tran` and `compress` post-processing, the `ac` bound, loop gain and OTA output range |
 | `lizard/sizing/` | the LNA's small-signal equations and the mixer's LTI model from the thesis, and the fit of the mixer termination |
 | `lizard/spice.py` | ngspice runs at one corner for the project's own scripts |
 | `designs/prims/draw.py` | the signed-off primitive instances |
