@@ -1,5 +1,6 @@
 # Mirror and rppd benches against stand-ins with known values
 
+import itertools
 import os
 import subprocess
 
@@ -61,9 +62,9 @@ def test_rppd_ratio(tmp_path, ra, rb, signed):
 RONS = [100, 100.4, 100, 99.8]
 
 
-@pytest.mark.parametrize("shift", range(4))
-def test_quad_ron_spread(tmp_path, shift):
-    rons = RONS[shift:] + RONS[:shift]
+@pytest.mark.parametrize("rons", sorted(set(itertools.permutations(RONS))), ids=str)
+def test_quad_ron_spread(tmp_path, rons):
+    rons = list(rons)
     print(f"quad stand-in with on-resistances {rons} Ohm")
     parameters = {f"r{index + 1}": value for index, value in enumerate(rons)}
     found = run_bench(tmp_path, "quad.sp", "quad_standin.spice", dict(parameters, clop="10f", clon="10f"))
