@@ -8,7 +8,7 @@ import pytest
 
 from lizard.device import TRACK
 from lizard.measure import centroid
-from lizard.measure.layout import find_cell, gates_by_net, labels_at, read, region, trace
+from lizard.measure.layout import find_cell, gate_terminals, gates_by_net, labels_at, read, trace
 from lizard.prims.quad import CROSS, switch_quad
 from lizard.tech import GRID, LAYERS
 from tests.conftest import write
@@ -82,17 +82,9 @@ def spice_devices(path):
 def drawn_devices(gds, name):
     """Drawn gates grouped by gate net and the nets of the diffusions on each side."""
     layout = read(gds)
-    cell = find_cell(layout, name)
-    gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
-    diffusion = region(layout, cell, "Activ") - region(layout, cell, "GatPoly")
-    l2n, made = trace(layout, cell, ("diffusion", diffusion))
     groups = {}
-    for polygon in gates.each():
+    for polygon, gate, sides in gate_terminals(layout, find_cell(layout, name)):
         box = polygon.bbox()
-        assert polygon.area() == box.area()
-        y = box.center().y
-        gate = labels_at(l2n, made["GatPoly"], box.center(), layout.dbu)
-        sides = [labels_at(l2n, made["diffusion"], kdb.Point(x, y), layout.dbu) for x in (box.left - 1, box.right + 1)]
         assert len(gate) == 1 and all(len(side) == 1 for side in sides), (box, gate, sides)
         key = (gate[0], frozenset(side[0] for side in sides))
         groups.setdefault(key, []).append(box)

@@ -117,24 +117,35 @@ def gates_by_net(layout, cell):
     return groups
 
 
-def gates_by_drain(layout, cell, source="S"):
-    """Gate polygons grouped by the labels of their drain net.
+def gate_terminals(layout, cell):
+    """Each gate rectangle with the labels of its gate net and of the diffusions on its left and right.
 
-    Each gate's diffusions on its left and right are traced through Cont and
-    the metals; the side that is not `source` is the drain. A gate with the
-    source on both sides (a dummy) is filed under `source`."""
+    Diffusions are traced through Cont and the metals, so each side is a net
+    of its own even where the Activ runs on under the gate."""
     gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
     diffusion = region(layout, cell, "Activ") - region(layout, cell, "GatPoly")
     l2n, made = trace(layout, cell, ("diffusion", diffusion))
-
-    groups = {}
+    found = []
     for polygon in gates.each():
         box = polygon.bbox()
         if polygon.area() != box.area():
             raise MeasureError(f"gate at {box.center()} is not a rectangle")
         y = box.center().y
+        gate = labels_at(l2n, made["GatPoly"], box.center(), layout.dbu)
         sides = [labels_at(l2n, made["diffusion"], kdb.Point(x, y), layout.dbu)
                  for x in (box.left - 1, box.right + 1)]
+        found.append((polygon, gate, sides))
+    return found
+
+
+def gates_by_drain(layout, cell, source="S"):
+    """Gate polygons grouped by the labels of their drain net.
+
+    The side of a gate that is not `source` is its drain. A gate with the
+    source on both sides (a dummy) is filed under `source`."""
+    groups = {}
+    for polygon, _, sides in gate_terminals(layout, cell):
+        box = polygon.bbox()
         if any(not names for names in sides):
             raise MeasureError(f"gate at {box.center()} has a diffusion with no labelled net beside it")
         drains = [names for names in sides if source not in names]
