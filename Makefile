@@ -89,41 +89,41 @@ netlists:
 
 # bias over every corner, temperature and supply, into build/sweep
 sweep: netlists
-	$(PYTHON) benches/bias_sweep.py
+	$(PYTHON) studies/bias_sweep.py
 
 # the sweep again with two ideal references in place of the drawn one
 reference-study: netlists
-	$(PYTHON) benches/reference_study.py
+	$(PYTHON) studies/reference_study.py
 
 # LNA equations against the schematic's operating point
 lna-check: netlists
-	$(PYTHON) benches/lna_op.py
-	$(PYTHON) benches/lna_op.py --corner ss,wcs,85,1.08
-	$(PYTHON) benches/lna_op.py --corner ff,bcs,85,1.2
+	$(PYTHON) studies/lna_op.py
+	$(PYTHON) studies/lna_op.py --corner ss,wcs,85,1.08
+	$(PYTHON) studies/lna_op.py --corner ff,bcs,85,1.2
 
 # capacitance at RFIN and the LNA outputs, into build/caps
 caps: netlists
-	$(PYTHON) benches/node_caps.py
+	$(PYTHON) studies/node_caps.py
 
 # LNA sizing attempts at every corner, into build/attempts
 attempts: netlists
-	$(PYTHON) benches/lna_attempts.py
+	$(PYTHON) studies/lna_attempts.py
 
 # each device's share of the output noise at the worst NF corner, 5 GHz
 noise-shares: netlists
-	$(PYTHON) benches/noise_shares.py --corner ss,wcs,85,1.08
+	$(PYTHON) studies/noise_shares.py --corner ss,wcs,85,1.08
 
 # the drawn mixer switching against its LTI model
 mixer-study: netlists
-	$(PYTHON) benches/mixer_study.py
+	$(PYTHON) studies/mixer_study.py
 
 # fit the termination's coefficients to the switching mixer, into designs/rx_frontend/termination.toml
 calibrate: netlists
-	$(PYTHON) benches/calibrate_termination.py
+	$(PYTHON) studies/calibrate_termination.py
 
 # ac's gain against the receiver with the mixer switching, at the worst gain point
 ac-bound: netlists
-	$(PYTHON) benches/ac_bound.py
+	$(PYTHON) studies/ac_bound.py
 
 clean:
 	rm -rf build spec

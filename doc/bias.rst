@@ -36,7 +36,7 @@ The OTA is a five-transistor stage with a PMOS input pair (16 um / 1 um) and an 
 Sweep
 -----
 
-You run the sweep with ``make sweep``, which calls ``python3 benches/bias_sweep.py`` on ``build/netlists/rx_frontend.spice``. It simulates 135 points: the five MOS corners, the typ, bcs and wcs corners of rppd and MIM together, 0, 27 and 85 °C and 1.08, 1.2 and 1.32 V. Every point has the real loads, R_S and the mixer with its switches off. It writes ``build/sweep/bias_sweep.csv`` and ``bias_sweep.md``, and takes about 30 s on two cores. The figures below come from the run of 2026-12-22 on the schematic as committed with this document.
+You run the sweep with ``make sweep``, which calls ``python3 studies/bias_sweep.py`` on ``build/netlists/rx_frontend.spice``. It simulates 135 points: the five MOS corners, the typ, bcs and wcs corners of rppd and MIM together, 0, 27 and 85 °C and 1.08, 1.2 and 1.32 V. Every point has the real loads, R_S and the mixer with its switches off. It writes ``build/sweep/bias_sweep.csv`` and ``bias_sweep.md``, and takes about 30 s on two cores. The figures below come from the run of 2026-12-22 on the schematic as committed with this document.
 
 .. list-table:: Supply current at 1.2 V, mA
    :header-rows: 1
@@ -275,7 +275,7 @@ M1 stays in saturation at every point. The least margin is 44 mV at ff, bcs, 85 
 Choice of reference
 -------------------
 
-``make reference-study`` (``python3 benches/reference_study.py``) repeats the sweep with the drawn reference and with two ideal references in its place, which bound what a real one could do. The ideal ones replace the K device, so the reference's PMOS diode carries either a fixed 23.93 uA or 0.4 V over an rppd of 64 um by 1 um. Neither is part of the block. The run of 2026-12-22 gave:
+``make reference-study`` (``python3 studies/reference_study.py``) repeats the sweep with the drawn reference and with two ideal references in its place, which bound what a real one could do. The ideal ones replace the K device, so the reference's PMOS diode carries either a fixed 23.93 uA or 0.4 V over an rppd of 64 um by 1 um. Neither is part of the block. The run of 2026-12-22 gave:
 
 .. list-table:: Reference study over 135 points
    :header-rows: 1

@@ -89,7 +89,7 @@ This table follows each finding of the design review of the first release to the
      - The test that lets ``ac``'s gain read 0.5 dB above the switching gain, at 4.5 GHz only, passes an LNA at 12.5 dB at 5 GHz while the 13 dB row reads 13.0 dB.
      - blocks lna_gain
      - ``ac``'s gain may not exceed the switching gain at all, compared at 3.1, 4.5 and 5 GHz at the worst gain corner; where it reads higher, its termination is made heavier
-     - ``benches/ac_bound.py`` and ``tests/test_tran.py::test_ac_is_a_tight_lower_bound``: at the worst gain point (ss, wcs, 0 °C, 1.08 V) ``ac`` reads 0.02, 0.34 and 0.41 dB under the switching gain at 3.1, 4.5 and 5 GHz (``make ac-bound``); ``lizard/measure/bound.py`` fails 0.01 dB over and 0.51 dB under, in either order of the points (``tests/test_bound.py``)
+     - ``studies/ac_bound.py`` and ``tests/test_tran.py::test_ac_is_a_tight_lower_bound``: at the worst gain point (ss, wcs, 0 °C, 1.08 V) ``ac`` reads 0.02, 0.34 and 0.41 dB under the switching gain at 3.1, 4.5 and 5 GHz (``make ac-bound``); ``lizard/measure/bound.py`` fails 0.01 dB over and 0.51 dB under, in either order of the points (``tests/test_bound.py``)
      - schematic
    * - LR1
      - The VSD at which the triode load's small-signal to DC ratio stays at 1.5 falls to 0.12 V with the gate at 0.3 V (ss, 85 °C, 1.08 V), and a single-stage OTA stops near 0.33 V, so a load sized for a gate at 0 V leaves the loop at its rail and a 20 um load carries 0.49 mA of 1.31 mA.

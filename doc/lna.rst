@@ -86,7 +86,7 @@ The supply current is 4.93 mA at ff, bcs, 85 °C, 1.2 V and 3.63 mA at tt. The g
 Sizing attempts
 ---------------
 
-``make attempts`` runs ``benches/lna_attempts.py``. It applies each attempt's sizes to the drawn netlist, fits the termination again for it with the thesis's coefficients, as the sizing was done before the calibration of the mixer notes, and runs the ``ac``, ``noise`` and ``dc`` testbenches at the five corners, both temperatures and both supplies, and the current at ff, bcs, 85 °C, 1.2 V. The run of 2026-12-22 gave:
+``make attempts`` runs ``studies/lna_attempts.py``. It applies each attempt's sizes to the drawn netlist, fits the termination again for it with the thesis's coefficients, as the sizing was done before the calibration of the mixer notes, and runs the ``ac``, ``noise`` and ``dc`` testbenches at the five corners, both temperatures and both supplies, and the current at ff, bcs, 85 °C, 1.2 V. The run of 2026-12-22 gave:
 
 .. list-table:: Attempts, worst figure of each row and its point
    :header-rows: 1
@@ -208,7 +208,7 @@ Equations
 
 For the drawn circuit the module generalises them. The load resistance r_o3 becomes R3 + 1/gds3, and r_o4 becomes R4 + 1/gds4. Z_in is Z_inCG in parallel with R_S. M2 may be n times M1 with its load n times smaller, so the gain is A_CG + |A_CS|. M2's gate sees ``RFIN`` through the coupling capacitor, so the CS term is multiplied by V(G2)/V(RFIN). M1's gate moves by V(G1)/V(RFIN), so gm1 becomes gm1·(1 - V(G1)/V(RFIN)) in Z_inCG and A_CG. With n = 1, R_S open, no coupling loss and no boost, the generalised forms reproduce 2.18, 2.23 and 2.34 exactly, which a test checks.
 
-``make lna-check`` runs ``benches/lna_op.py`` at three corners. It reads gm, gmb and gds of M1 to M4 and the resistances of R3, R4 and R_S from a schematic ``.op``, and both gate ratios from an AC run at 100 MHz. It then compares the equations with the simulated input impedance and differential gain at 100 MHz, with the LNA outputs unloaded. Agreement within 15 % passes. The run of 2026-12-22 gave:
+``make lna-check`` runs ``studies/lna_op.py`` at three corners. It reads gm, gmb and gds of M1 to M4 and the resistances of R3, R4 and R_S from a schematic ``.op``, and both gate ratios from an AC run at 100 MHz. It then compares the equations with the simulated input impedance and differential gain at 100 MHz, with the LNA outputs unloaded. Agreement within 15 % passes. The run of 2026-12-22 gave:
 
 .. list-table:: Equations against the schematic
    :header-rows: 1
@@ -247,7 +247,7 @@ At 100 MHz with the outputs unloaded, A_CS and with it the boost are larger than
 Noise
 -----
 
-``make noise-shares`` runs ``benches/noise_shares.py`` on the ``noise`` testbench at one frequency and lists each device's share of the output noise power, the 50 Ohm source at 290 K included. Its figure agrees with ``nf_max_db`` of the same point. At the worst NF point, ss, wcs, 85 °C, 1.08 V, at 5 GHz (run of 2026-12-22, NF 4.18 dB):
+``make noise-shares`` runs ``studies/noise_shares.py`` on the ``noise`` testbench at one frequency and lists each device's share of the output noise power, the 50 Ohm source at 290 K included. Its figure agrees with ``nf_max_db`` of the same point. At the worst NF point, ss, wcs, 85 °C, 1.08 V, at 5 GHz (run of 2026-12-22, NF 4.18 dB):
 
 .. list-table:: Shares of the output noise power
    :header-rows: 1
@@ -278,7 +278,7 @@ The PMOS loads give 6.2 % between them and their rppd resistors 10.1 %, so the r
 Capacitance budgets
 -------------------
 
-``make caps`` runs ``benches/node_caps.py``. It reads the capacitance at a node of the schematic at 4 GHz from the imaginary part of its admittance, with an AC current source on the node, at tt, 27 °C and 1.2 V. At ``RFIN`` it couples M1's gate to VSS in place of ``LNAN`` first, because through the boost M1 adds a susceptance of its own and the budget is for the devices' capacitance. A contribution is the drop when its coupling MIM is cut to 1 um by 1 um. R_S's own capacitance comes from the rppd model's area and perimeter terms. The MIM bottom plate and the route are allowances, 20 fF and 30 fF, until the layout is extracted. The run of 2026-12-22 gave:
+``make caps`` runs ``studies/node_caps.py``. It reads the capacitance at a node of the schematic at 4 GHz from the imaginary part of its admittance, with an AC current source on the node, at tt, 27 °C and 1.2 V. At ``RFIN`` it couples M1's gate to VSS in place of ``LNAN`` first, because through the boost M1 adds a susceptance of its own and the budget is for the devices' capacitance. A contribution is the drop when its coupling MIM is cut to 1 um by 1 um. R_S's own capacitance comes from the rppd model's area and perimeter terms. The MIM bottom plate and the route are allowances, 20 fF and 30 fF, until the layout is extracted. The run of 2026-12-22 gave:
 
 .. list-table:: Capacitance at ``RFIN``, aimed at 350 fF and at most 440 fF
    :header-rows: 1

@@ -119,7 +119,7 @@ The termination is noiseless, because its noise is the mixer's and not the LNA's
 Calibration against the switching mixer
 ---------------------------------------
 
-With the thesis's coefficients the termination loaded the LNA far more than the mixer it stands for, and ``ac`` read 2.41, 1.21 and 0.66 dB under the switching gain at 3.1, 4.5 and 5 GHz at the worst gain point (``python3 benches/ac_bound.py`` with the thesis's coefficients and the ``tran`` bench at 2 ps steps, 2026-12-22). ``make calibrate`` (``python3 benches/calibrate_termination.py``) therefore fits the model to the drawn mixer and writes ``designs/rx_frontend/termination.toml``:
+With the thesis's coefficients the termination loaded the LNA far more than the mixer it stands for, and ``ac`` read 2.41, 1.21 and 0.66 dB under the switching gain at 3.1, 4.5 and 5 GHz at the worst gain point (``python3 studies/ac_bound.py`` with the thesis's coefficients and the ``tran`` bench at 2 ps steps, 2026-12-22). ``make calibrate`` (``python3 studies/calibrate_termination.py``) therefore fits the model to the drawn mixer and writes ``designs/rx_frontend/termination.toml``:
 
 1. It drives the mixer alone from two sources of opposite sign through R_LNA, with ideal 25 % LO pulses at 4 GHz (10 ps edges), 0.3 V at ``VB`` and 50 fF on each IF output, at twenty frequencies from 3.1 to 5 GHz. It takes the fundamental at ``LNAP`` from a 20 ns record after 20 ns of settling (``lizard/sizing/switching.py``).
 2. It adds the admittance of the mixer with its switches off, which the benches keep in place, to the model, and fits Z/Z_RF and α by least squares on the logarithm of the impedance ratio.
@@ -173,7 +173,7 @@ The division is |Z/(Z + R_LNA)| of one side. ``make calibrate`` prints the table
 ``ac`` against the switching receiver
 -------------------------------------
 
-``make ac-bound`` (``python3 benches/ac_bound.py``) runs ``ac`` at the five corners, both temperatures and both supplies, takes the point of lowest ``gain_min_db``, and runs the ``tran`` bench there with one tone of 5 mV at 3.1, 4.5 and 5 GHz. It compares ``ac``'s gain with the switching LNA gain, V(``LNAP``, ``LNAN``) over V(``RFIN``) at the tone, and passes only if ``ac`` reads at or below it and no more than 0.5 dB under it at every frequency. A test runs it in CI.
+``make ac-bound`` (``python3 studies/ac_bound.py``) runs ``ac`` at the five corners, both temperatures and both supplies, takes the point of lowest ``gain_min_db``, and runs the ``tran`` bench there with one tone of 5 mV at 3.1, 4.5 and 5 GHz. It compares ``ac``'s gain with the switching LNA gain, V(``LNAP``, ``LNAN``) over V(``RFIN``) at the tone, and passes only if ``ac`` reads at or below it and no more than 0.5 dB under it at every frequency. A test runs it in CI.
 
 .. list-table:: At the worst gain point, ss, wcs, 0 °C, 1.08 V (``make ac-bound``, 2026-12-22)
    :header-rows: 1

@@ -43,9 +43,9 @@ def ringed(folder, **options):
     return cell, wrapped
 
 
-def load_bench(name):
-    """A script of benches/ as a module."""
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
+def load_study(name):
+    """A script of studies/ as a module."""
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "studies", f"{name}.py"))
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

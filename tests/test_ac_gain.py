@@ -8,14 +8,14 @@ import numpy as np
 from lizard.measure import band
 from lizard.sizing import lna
 from lizard.spice import figures, header, prepare, simulate
-from tests.conftest import ROOT, load_bench
+from tests.conftest import ROOT, load_study
 
 NETLIST = os.path.join(ROOT, "build", "netlists", "rx_frontend.spice")
 BENCH = os.path.join(ROOT, "build", "benches", "ac.spice")
 POINT = ("tt", "typ", 27, 1.2)
 SWEEP = "ac lin 181 1e9 10e9"
 # 100 MHz to 5 GHz in 50 MHz steps: (5e9 - 1e8) / 98 = 5e7, so 3.1, 4.5 and 5 GHz are the
-# 61st, 89th and 99th points, and the first sits at the 100 MHz of benches/lna_op.py
+# 61st, 89th and 99th points, and the first sits at the 100 MHz of studies/lna_op.py
 LOW_SWEEP = "ac lin 99 1e8 5e9"
 OPEN = ".subckt mixer_load p1\nR1 p1 0 1G\n.ends\n"
 # 0.5 dB is 6 % in gain. A factor of 2 in either stage's gain is 6 dB at most, and taking the
@@ -25,8 +25,8 @@ TOLERANCE_DB = 0.5
 
 
 def a_lna_db(folder):
-    """20 log10 |A_LNA| from the operating point of benches/lna_op.py at tt, 27 C, 1.2 V."""
-    bench = load_bench("lna_op")
+    """20 log10 |A_LNA| from the operating point of studies/lna_op.py at tt, 27 C, 1.2 V."""
+    bench = load_study("lna_op")
     with open(NETLIST) as handle:
         prepare(str(folder), handle.read())
     found = figures(simulate(str(folder), "lna_op.sp", bench.deck(POINT)), list(bench.POINT) + list(bench.SIMULATED))

@@ -5,11 +5,11 @@ import math
 import pytest
 
 from lizard.measure import band
-from tests.conftest import load_bench
+from tests.conftest import load_study
 
-attempts = load_bench("lna_attempts")
-shares = load_bench("noise_shares")
-caps = load_bench("node_caps")
+attempts = load_study("lna_attempts")
+shares = load_study("noise_shares")
+caps = load_study("node_caps")
 
 NETLIST = """* small
 .subckt balun_lna RFIN LNAP LNAN VB1 VBCS VB2 VDD VSS

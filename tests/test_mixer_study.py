@@ -8,9 +8,9 @@ import pytest
 
 from lizard.spice import SpiceError
 from lizard.sizing import switching
-from tests.conftest import load_bench
+from tests.conftest import load_study
 
-study = load_bench("mixer_study")
+study = load_study("mixer_study")
 
 STEP = 0.5e-12
 START = 20e-9

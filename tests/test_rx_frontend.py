@@ -9,7 +9,7 @@ import pytest
 
 from lizard.measure import wake, wrdata
 from lizard.spice import figures, header, port_bench, prepare, simulate
-from tests.conftest import ROOT, load_bench
+from tests.conftest import ROOT, load_study
 
 NETLIST = os.path.join(ROOT, "build", "netlists", "rx_frontend.spice")
 BENCHES = os.path.join(ROOT, "build", "benches")
@@ -76,7 +76,7 @@ def test_ungated_startup_breaks_power_down(tmp_path):
 def test_lna_equations_against_operating_point(tmp_path, corner):
     print(f"Z_in and A_LNA from the equations against the schematic at {corner}")
     assert os.path.isfile(NETLIST), "run make netlists"
-    status = load_bench("lna_op").main(["--netlist", NETLIST, "--out", str(tmp_path), "--corner", corner])
+    status = load_study("lna_op").main(["--netlist", NETLIST, "--out", str(tmp_path), "--corner", corner])
     assert status == 0
 
 
@@ -84,7 +84,7 @@ def test_lna_equations_against_operating_point(tmp_path, corner):
 def sweep_rows(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sweep")
     assert os.path.isfile(NETLIST), "run make netlists"
-    assert load_bench("bias_sweep").main(["--netlist", NETLIST, "--out", str(folder)]) == 0
+    assert load_study("bias_sweep").main(["--netlist", NETLIST, "--out", str(folder)]) == 0
     with open(folder / "bias_sweep.csv") as handle:
         rows = list(csv.DictReader(handle))
     assert len(rows) == 5 * 3 * 3 * 3

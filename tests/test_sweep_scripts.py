@@ -3,11 +3,11 @@
 
 import pytest
 
-from tests.conftest import load_bench
+from tests.conftest import load_study
 
 
-sweep = load_bench("bias_sweep")
-caps = load_bench("node_caps")
+sweep = load_study("bias_sweep")
+caps = load_study("node_caps")
 
 NETLIST = """* small
 .subckt lna_bias PD VB1 VBCS VB2 VB VDD VSS
@@ -110,7 +110,7 @@ def test_node_capacitance_against_known_capacitor(tmp_path, node, expected):
     assert value == pytest.approx(expected, rel=1e-3)
 
 
-study = load_bench("reference_study")
+study = load_study("reference_study")
 
 
 def test_study_variant_replaces_the_k_device_once():

@@ -7,14 +7,14 @@ import pytest
 
 from lizard.measure import fft
 from lizard.spice import header, prepare, simulate, without_cells
-from tests.conftest import ROOT, load_bench
+from tests.conftest import ROOT, load_study
 
 NETLIST = os.path.join(ROOT, "build", "netlists", "rx_frontend.spice")
 TRAN = os.path.join(ROOT, "build", "benches", "tran.spice")
 TYPICAL = ("tt", "typ", 27, 1.2)
 R_ON = 129.5              # the switch's on-resistance at tt that the termination notes give
 
-bound = load_bench("ac_bound")
+bound = load_study("ac_bound")
 
 
 def text(path):

@@ -29,7 +29,8 @@ CMIM_ARRAY_8CC = "cmim --units 8 --pattern cc --w 5 --l 5 --name cmim_array_8cc"
 # about 100 um of Metal3 pair over a Metal2 shield, a U whose two bends need crossing
 DIFF_ROUTE_M2 = "route --path 0,0 40,0 40,20 0,20 --layer Metal3 --shield M2 --name diff_route_m2"
 
-# variants over the options a designer would use, judged for DRC, LVS and extraction
+# variants over the options a designer would use, judged for DRC, LVS and extraction; the two
+# pairs hold M1's and M2's width and finger count for the layout estimate
 VARIANTS = [
     "mirror --ratio 1:1 --dev sg13_lv_nmos --w 2 --l 0.5 --nf 4 --name mirror_nmos_1_1",
     "mirror --ratio 1:2 --dev sg13_lv_nmos --w 2 --l 1 --nf 2 --name mirror_nmos_1_2",
@@ -49,6 +50,8 @@ VARIANTS = [
     "rppd --units 4 --w 1 --l 10 --pattern ABBA --dummies 0 --name rppd_dum0",
     "rppd --units 4 --w 0.5 --l 0.5 --pattern ABBA --name rppd_min",
     "rppd --units 4 --w 2 --l 4 --pattern BAAB --dummies 2 --join parallel --name rppd_baab_par",
+    "pair --dev sg13_lv_nmos --w 2.5 --l 0.13 --nf 8 --pattern ABBA --dummies 2 --name pair_lna_m1",
+    "pair --dev sg13_lv_nmos --w 2.5 --l 0.13 --nf 24 --pattern ABBA --dummies 2 --name pair_lna_m2",
     "quad --w 1 --l 0.13 --nf 2 --name quad_w1_nf2",
     "quad --w 2 --l 0.13 --nf 8 --name quad_w2_nf8",
     "quad --w 5 --l 0.2 --nf 2 --dummies 1 --name quad_w5_l200",

@@ -132,7 +132,7 @@ def budgets(netlist, base, point, route_ff, plate_ff):
 
 def report(rows, point, route_ff, plate_ff):
     lines = [f"Capacitance at {FREQUENCY / 1e9:g} GHz, {', '.join(str(part) for part in point)}, "
-             f"written by benches/node_caps.py", "",
+             f"written by studies/node_caps.py", "",
              f"RFIN with M1's gate coupled to VSS (aim {AIM_RFIN_FF} fF, at most {MAX_RFIN_FF} fF)", ""]
     lines += [f"  {name}: {value:.1f} fF" for name, value in rows["rfin"]]
     for node in ("lnap", "lnan"):

@@ -68,7 +68,7 @@ def main(argv=None):
         return 1
     path = os.path.join(folder, "point.txt")
     with open(path, "w") as handle:
-        handle.write(f"* LNA operating point at {', '.join(str(part) for part in point)}, written by benches/lna_op.py\n")
+        handle.write(f"* LNA operating point at {', '.join(str(part) for part in point)}, written by studies/lna_op.py\n")
         handle.write("".join(f"{name} = {value:.9g}\n" for name, value in found.items()))
     print(f"lna op: wrote {path}")
 

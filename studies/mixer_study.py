@@ -1,4 +1,4 @@
-# Mixer load study: python3 benches/mixer_study.py
+# Mixer load study: python3 studies/mixer_study.py
 
 import argparse
 import os
@@ -26,7 +26,7 @@ def ohms(z):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 benches/mixer_study.py",
+    parser = argparse.ArgumentParser(prog="python3 studies/mixer_study.py",
                                      description="Compare the mixer's LTI input impedance with a switching run.")
     parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "netlists", "rx_frontend.spice"))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "mixer_study"))

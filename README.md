@@ -59,7 +59,8 @@ The Makefile sets `PDK=ihp-sg13g2` whatever the shell has.
 | `lizard/spice.py` | ngspice runs at one corner for the project's own scripts |
 | `designs/prims/draw.py` | the signed-off primitive instances |
 | `designs/rx_frontend/` | xschem schematics and symbols of the front end, its xschemrc, the netlisting script and `termination.toml`, which `make calibrate` writes |
-| `benches/` | ngspice decks and xschem testbenches that `signoff` runs, and the sweep, budget, attempt, noise and mixer study scripts |
+| `benches/` | ngspice decks and xschem testbenches that `signoff` runs |
+| `studies/` | the sweep, budget, estimate, attempt, noise, mixer and calibration scripts that feed the documents |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted-bug patches |
 
