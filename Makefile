@@ -7,11 +7,12 @@ export OMP_WAIT_POLICY := PASSIVE
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 PYTHON ?= python3
+JOBS ?= 2
 GDS := build/gds
 PRIMS := signoff/prims.toml
 RX := signoff/rx_frontend.toml
 
-.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps attempts noise-shares mixer-study calibrate ac-bound clean
+.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps estimate attempts noise-shares mixer-study calibrate ac-bound clean
 
 all: setup signoff
 
@@ -38,6 +39,7 @@ characterise: gds
 	signoff sim $(PRIMS) mirror
 	signoff sim $(PRIMS) rppd
 	signoff sim $(PRIMS) quad
+	signoff sim $(PRIMS) quad_vss
 	signoff sim $(PRIMS) cmim
 	signoff sim $(PRIMS) route
 
@@ -103,7 +105,13 @@ lna-check: netlists
 
 # capacitance at RFIN and the LNA outputs, into build/caps
 caps: netlists
-	$(PYTHON) studies/node_caps.py
+	$(PYTHON) studies/node_caps.py --jobs $(JOBS)
+
+# layout capacitance of the seven RF nodes added to the schematic, and the rows with it, into build/estimate
+# (ESTIMATE='--cell quad=switch_quad_vss' tries another cell without editing the floorplan)
+estimate: gds netlists
+	signoff extract $(PRIMS) $$($(PYTHON) studies/layout_estimate.py --cells $(ESTIMATE))
+	$(PYTHON) studies/layout_estimate.py --jobs $(JOBS) $(ESTIMATE)
 
 # LNA sizing attempts at every corner, into build/attempts
 attempts: netlists

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the design review of the first release to the test or run that covers it. A finding stays open until the part it guards exists and the named test or run has passed. Rows SR1 to SR3 are the cases of a second review, found by reading the architecture and the specification. Rows LR1 to LR3 are the cases of the review of the load and bench changes, found with short ngspice decks on the kit's models. The runs named below are those of 2026-12-22 on the schematic as committed with this table. The status "schematic" means that the finding is covered on the schematic and the extracted layout does not exist yet.
+This table follows each finding of the design review of the first release to the test or run that covers it. A finding stays open until the part it guards exists and the named test or run has passed. Rows SR1 to SR3 are the cases of a second review, found by reading the architecture and the specification. Rows LR1 to LR3 are the cases of the review of the load and bench changes, found with short ngspice decks on the kit's models. Rows LP1 to LP6 are the cases of the review of the layout plan, found by hand from the kit's extraction and model files and by runs on the schematic. The runs named below are those of 2026-12-22 on the schematic, unless a row names a run of 2026-12-23. The status "schematic" means that the finding is covered on the schematic and the extracted layout does not exist yet, "estimate" that it is covered by the layout estimate before any cell is drawn, and "open" that the part it guards is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ This table follows each finding of the design review of the first release to the
      - A MOS sink of 96 to 210 um at ``RFIN`` adds 60 to 130 fF there, taking S11 at 5 GHz to -8.2 to -9.6 dB, and its noise takes NF to 5.5 to 5.9 dB.
      - blocks s11, lna_nf
      - M1 returns through an rppd R_S; the input level is 0.3 to 0.45 V; the ``RFIN`` capacitance is budgeted at 350 fF, 440 fF at most
-     - ``s11`` (worst -12.04 dB, ff, 0 °C, 1.32 V) and ``lna_nf`` (worst 4.18 dB, ss, 85 °C, 1.08 V) met at every corner with the real R_S (``signoff run signoff/rx_frontend.toml``); the ``RFIN`` capacitance table in ``doc/lna.rst``: 386.1 fF on the schematic with M1's boost opened, 436.1 fF with the 50 fF of allowances, against 440 fF (``make caps``); with 50 fF more on ``RFIN`` and each output, S11 stays at -12.92 dB and NF at 4.23 dB with the thesis's termination (``make attempts``, attempt 9+)
+     - ``s11`` (worst -12.04 dB, ff, 0 °C, 1.32 V) and ``lna_nf`` (worst 4.18 dB, ss, 85 °C, 1.08 V) met at every corner with the real R_S (``signoff run signoff/rx_frontend.toml``); the ``RFIN`` capacitance table in ``doc/lna.rst``: 395.8 fF on the schematic with M1's boost opened (``make caps``, 2026-12-23), and 428.9 fF with the 33.1 fF that the layout estimate puts there, against 440 fF (``make estimate``, 2026-12-23, ``doc/layout.rst``); with 50 fF more on ``RFIN`` and each output, S11 stays at -12.92 dB and NF at 4.23 dB with the thesis's termination (``make attempts``, attempt 9+)
      - schematic
    * - DR2
      - A constant-gm reference raises the current 1.2 to 1.4 times from 27 °C to 85 °C and 1.2 times more at the bcs rppd corner, so a 5.2 mA tt budget reaches 7.4 to 8.2 mA at ff, bcs, 85 °C.
@@ -109,5 +109,41 @@ This table follows each finding of the design review of the first release to the
      - the series rppd carries at least three quarters of each load's small-signal resistance
      - the bias sweep (PMOS share at most 0.24 at any point); ``lna_nf`` met at every corner (worst 4.18 dB); at that point, 5 GHz, the PMOS loads give 6.2 % of the output noise power and their rppd resistors 10.1 % (``make noise-shares``, table in ``doc/lna.rst``)
      - schematic
+   * - LP1
+     - ``switch_quad`` ties each row's dummy fingers, both diffusions, to that row's RF net, and the schematic holds no dummies. The two quads hang 16 dummy fingers of 2.5 um on ``RFP`` and ``RFN`` together, 23 to 34 fF a node, about 1 to 1.45 dB of gain, and LVS drops shorted dummies, so nothing else sees it.
+     - blocks lna_gain
+     - the quad offers ``--dummy-tie rf|vss|none``; with ``vss`` the dummies stand on their own Activ across a diffusion break and are tied to the body; the layout estimate counts the dummies that stay as capacitance on their node
+     - ``make estimate`` (2026-12-23, ``doc/layout.rst``): with today's quad each quad puts 17.12 fF of devices beyond the schematic's on each RF net at ss, wcs, 0 °C, four dummy fingers of 4.2 fF each as post-layout simulation sees them; with ``switch_quad_vss`` 1.02 fF, which raises the gain with the estimate from 10.38 to 11.57 dB; ``switch_quad_vss`` is clean in DRC, LVS and PEX and matches within 0.00033 % in on-resistance and 0.094 % in LO capacitance (``make characterise``); ``tests/test_quad.py`` checks each tie's drawn nets
+     - estimate
+   * - LP2
+     - The wiring-only budget cannot be met: a 36 um Crf's Metal5 plate has 14 fF to the substrate, the quads' RF wiring 2 × 5 fF and M1's drain wiring at least 8 fF, so ``LNAP`` and ``RFP`` hold 32 fF before any route against 30 fF.
+     - blocks the top cell and every row after extraction
+     - the budget is the capacitance to AC ground and to other signal nets, without the coupling between a MIM's own plates, derived from an estimate of the fixed parts added to the schematic; the sizing changes first wherever the gain row keeps less than 0.5 dB
+     - ``make estimate`` and its table in ``doc/layout.rst``: with today's sizing the nodes hold 13.2 to 77.2 fF and the gain row reads 10.38 dB against 13 dB at ss, wcs, 0 °C, 1.08 V, so the sizing must change before any cell is drawn; the budget table for the chosen sizing follows it
+     - open
+   * - LP3
+     - The M1 fault's miss could not be listed: the locked pending list had no ``rx_frontend:faults:*`` key and the project may add only 'tool:' rows, so the ``[[fault]]`` entry would turn CI red for good.
+     - blocks CI
+     - the locked list holds a row for each of the four faults, ``m1_half_width`` with its measured figure; each fault is judged only once the item it must fail passes on the clean copy
+     - the locked list holds ``rx_frontend:faults:m1_half_width``, ``if_short``, ``ring_gap`` and ``lo_shield_cut`` (``signoff lock`` passes); the rows are copied into ``signoff/pending`` when the faults are planted with the layout
+     - open
+   * - LP4
+     - The CI budget assumed 25 s for an extracted ``tran`` run, where at least 286 fingers and about 2,300 wiring elements make it 64 s or more, so the ``tran`` rows and the IF fault take the CI table to 61.6 minutes against 60.
+     - breaks CI's time limit
+     - an extracted run is budgeted at 64 s; the levers are a 5 ps step with the record from 8 ns, each checked against the schematic's figures within 0.2 dB; the count of mismatch samples is never cut
+     - the timed run on the spliced netlist once the LNA is drawn, and the CI table in ``doc/flow.rst``
+     - open
+   * - LP5
+     - M1 at half width is not caught: with M1 voltage-biased from a replica, degenerated by R_S and gm-boosted, S11 at half width was -14.72 dB at worst on the schematic (ff, 0 °C, 1.32 V) against -12.04 dB for the full design.
+     - the fault ``m1_half_width`` is not caught
+     - the fault stays planted as specified and its miss stands in the locked pending list with its figure; the match is not made more sensitive to catch it
+     - the ``faults`` check and the fault's figure after extraction, when the fault is planted with the block
+     - open
+   * - LP6
+     - A metal short between two ports makes ``signoff`` refuse to extract the cell ("the ports DA and DB are shorted"), so an IF short drawn in the layout turns every row of the cell into an error and never counts as caught.
+     - breaks the IF fault
+     - the IF short is a wire between the ``IFIP`` and ``IFIN`` ports in the ``tran`` testbench; a short drawn in the layout is caught by LVS
+     - the ``faults`` check on ``if_short``, when the fault is planted with the block
+     - open
 
 The primitives' matching rows were not a finding of the review. They are met on the extracted ``pair_nmos_abba`` at tt, ss and ff, as ``doc/prims.rst`` records.

@@ -208,39 +208,41 @@ Equations
 
 For the drawn circuit the module generalises them. The load resistance r_o3 becomes R3 + 1/gds3, and r_o4 becomes R4 + 1/gds4. Z_in is Z_inCG in parallel with R_S. M2 may be n times M1 with its load n times smaller, so the gain is A_CG + |A_CS|. M2's gate sees ``RFIN`` through the coupling capacitor, so the CS term is multiplied by V(G2)/V(RFIN). M1's gate moves by V(G1)/V(RFIN), so gm1 becomes gm1·(1 - V(G1)/V(RFIN)) in Z_inCG and A_CG. With n = 1, R_S open, no coupling loss and no boost, the generalised forms reproduce 2.18, 2.23 and 2.34 exactly, which a test checks.
 
-``make lna-check`` runs ``studies/lna_op.py`` at three corners. It reads gm, gmb and gds of M1 to M4 and the resistances of R3, R4 and R_S from a schematic ``.op``, and both gate ratios from an AC run at 100 MHz. It then compares the equations with the simulated input impedance and differential gain at 100 MHz, with the LNA outputs unloaded. Agreement within 15 % passes. The run of 2026-12-22 gave:
+``make lna-check`` runs ``studies/lna_op.py`` at three corners and compares the equations with the schematic at 100 MHz, with the LNA outputs unloaded. From a ``.op`` it reads gm, gmb and gds of M1 to M4, the resistances of R3, R4, R_S and RB1, the capacitance of CB and M1's gate capacitances. PSP reports the overlap capacitances apart from cgg, cgs and cgd, so the study adds them. From an AC run it reads V(G2)/V(RFIN), which scales A_CS, and the simulated input impedance, differential gain and V(G1)/V(RFIN).
+
+The boost is computed, not measured. A_CS with the measured V(G2)/V(RFIN) gives V(LNAN)/V(RFIN), and V(G1)/V(RFIN) follows from the currents into G1 through CB from ``LNAN``, through RB1 to ``VB1`` (taken as AC ground) and through M1's gate capacitance to ``RFIN``, ``LNAP`` and VSS. The part returned to ``LNAP`` must be kept, because ``LNAP`` swings further than ``LNAN`` and in antiphase to it. With it, V(G1)/V(LNAN) comes to 0.78 to 0.82 at the three corners. CB against the whole gate capacitance would give 0.91 to 0.93 and overstate the boost. A_CG rises with the boost, so the gate ratio is solved together with it. Z_in and the gain are then computed with gm1·(1 - V(G1)/V(RFIN)). The simulated V(G1)/V(RFIN) is used only as a check of the prediction, against its real part. Agreement within 15 % on each of the three figures passes. ``make lna-check``, 2026-12-23, gave:
 
 .. list-table:: Equations against the schematic
    :header-rows: 1
 
    * - corner
-     - Z_in simulated, calculated
+     - Z_in simulated, predicted
      - error
-     - gain simulated, calculated
+     - gain simulated, predicted
      - error
-     - V(G2)/V(RFIN)
-     - V(G1)/V(RFIN)
+     - V(G1)/V(RFIN) simulated, predicted
+     - error
    * - tt, typ, 27 °C, 1.2 V
-     - 34.13, 34.50 Ohm
-     - 1.08 %
-     - 20.09, 20.46
-     - 1.85 %
-     - 0.885
-     - -3.41
+     - 35.48, 35.46 Ohm
+     - 0.06 %
+     - 21.93, 22.65
+     - 3.26 %
+     - -3.447, -3.501
+     - 1.59 %
    * - ss, wcs, 85 °C, 1.08 V
-     - 41.33, 41.77 Ohm
-     - 1.06 %
-     - 18.51, 18.86
-     - 1.89 %
-     - 0.902
-     - -3.31
+     - 43.27, 43.32 Ohm
+     - 0.12 %
+     - 19.99, 20.62
+     - 3.13 %
+     - -3.335, -3.386
+     - 1.51 %
    * - ff, bcs, 85 °C, 1.2 V
-     - 36.08, 36.60 Ohm
-     - 1.44 %
-     - 17.23, 17.49
-     - 1.48 %
-     - 0.875
-     - -2.94
+     - 40.25, 40.44 Ohm
+     - 0.45 %
+     - 17.61, 18.08
+     - 2.72 %
+     - -2.945, -2.992
+     - 1.60 %
 
 At 100 MHz with the outputs unloaded, A_CS and with it the boost are larger than in the band, so Z_in sits below 50 Ohm there. In the band, with the mixer's load, S11 reads -14.5 dB or better at tt.
 
@@ -278,7 +280,7 @@ The PMOS loads give 6.2 % between them and their rppd resistors 10.1 %, so the r
 Capacitance budgets
 -------------------
 
-``make caps`` runs ``studies/node_caps.py``. It reads the capacitance at a node of the schematic at 4 GHz from the imaginary part of its admittance, with an AC current source on the node, at tt, 27 °C and 1.2 V. At ``RFIN`` it couples M1's gate to VSS in place of ``LNAN`` first, because through the boost M1 adds a susceptance of its own and the budget is for the devices' capacitance. A contribution is the drop when its coupling MIM is cut to 1 um by 1 um. R_S's own capacitance comes from the rppd model's area and perimeter terms. The MIM bottom plate and the route are allowances, 20 fF and 30 fF, until the layout is extracted. The run of 2026-12-22 gave:
+``make caps`` runs ``studies/node_caps.py``. It reads the capacitance at a node of the schematic at 4 GHz from the imaginary part of its admittance, with an AC current source on the node, at tt, 27 °C and 1.2 V. At ``RFIN`` it couples M1's gate to VSS in place of ``LNAN`` first, because through the boost M1 adds a susceptance of its own and the budget is for the devices' capacitance. A contribution is the drop when its coupling MIM is cut to 1 um by 1 um. R_S's own capacitance comes from the rppd model's area and perimeter terms. The MIM bottom plate and the route were allowances of 20 fF and 30 fF before the layout estimate (``doc/layout.rst``) replaced them. The run of 2026-12-23 gave:
 
 .. list-table:: Capacitance at ``RFIN``, aimed at 350 fF and at most 440 fF
    :header-rows: 1
@@ -286,21 +288,23 @@ Capacitance budgets
    * - contribution
      - fF
    * - M2 branch: coupling MIM, M2's gate with its Miller part, bias resistor
-     - 308.8
+     - 310.4
    * - M1's source and the rest of the simulated node
-     - 75.8
+     - 83.9
    * - R_S, one end
      - 1.4
    * - simulated total
-     - 386.1
-   * - coupling MIM bottom plate, allowance
-     - 20
-   * - route, allowance
-     - 30
-   * - total
-     - 436.1
+     - 395.8
+   * - coupling MIM bottom plate and route, allowances
+     - 50
+   * - total with the allowances
+     - 445.8
+   * - layout estimate at ``RFIN`` (``make estimate``)
+     - 33.1
+   * - total with the estimate
+     - 428.9
    * - effective value with the boost in place, not in the budget
-     - 7.5
+     - 31.9
 
 .. list-table:: Capacitance on each LNA output beyond the LNA's own devices, budget 100 fF
    :header-rows: 1
@@ -321,7 +325,9 @@ Capacitance budgets
      - 76.3
      - 76.3
    * - the LNA's own devices, outside the budget
-     - 37.4
-     - 41.8
+     - 38.6
+     - 50.5
 
-Both budgets hold with their allowances. The ``RFIN`` total is 436.1 fF against 440 fF, so the layout must keep the route at ``RFIN`` within its 30 fF. The value on ``LNAN`` for the LNA's own devices is an effective one, because CB ties the node to M1's gate. With the boost in place the node's susceptance nearly cancels at 4 GHz, which is why S11 gained about 1 dB over the plain stage at the worst corner (attempts 7 and 9).
+With the allowances the ``RFIN`` total is 445.8 fF, over its 440 fF. The allowances put a MIM bottom plate on ``RFIN``, though, and the kit's LVS deck puts the coupling MIM's Metal5 plate on its second node, ``G2``. The estimate, which prices the parts of a drawn layout, puts 33.1 fF on ``RFIN`` and brings the node to 428.9 fF. The value on ``LNAN`` for the LNA's own devices is an effective one, because CB ties the node to M1's gate. With the boost in place the node's susceptance nearly cancels at 4 GHz, which is why S11 gained about 1 dB over the plain stage at the worst corner (attempts 7 and 9).
+
+``make caps`` also gives each node's rate: the fall of the worst gain over the 20 judged points per fF added at that node alone (20 fF, ``ac`` with the fitted termination). The run of 2026-12-23 gave 0.0327 dB/fF at ``LNAP``, 0.0316 at ``RFP``, 0.0188 at ``G1``, 0.0184 at ``LNAN``, 0.0177 at ``RFN``, 0.0019 at ``G2`` and none at ``RFIN``, every worst point at ss, wcs, 0 °C, 1.08 V. ``doc/layout.rst`` uses them.

@@ -365,7 +365,7 @@ You can draw a quad from the command line. It writes ``DIR/NAME.gds`` and ``DIR/
     python -m lizard.prims quad --w 2.5 --l 0.13 --nf 4 --dummies 2 \
         --name switch_quad --out build/gds
 
-From Python, ``switch_quad(w, l, nf, dummies, name)`` returns the cell and the subcircuit.
+From Python, ``switch_quad(w, l, nf, dummies, name, dummy_tie)`` returns the cell and the subcircuit.
 
 .. list-table:: Ports, in the order of the subcircuit
    :header-rows: 1
@@ -402,8 +402,11 @@ From Python, ``switch_quad(w, l, nf, dummies, name)`` returns the cell and the s
      - 4
      - fingers of each switch, even and 2 or more
    * - ``--dummies``
-     - 2
+     - 2, or 0 with ``--dummy-tie none``
      - dummy fingers at each end of each row, 0 or more
+   * - ``--dummy-tie``
+     - ``rf``
+     - what the dummies are tied to: ``rf``, ``vss`` or ``none`` (see Dummy tie); ``none`` refuses ``--dummies`` other than 0
    * - ``--name``
      - ``switch_quad``
      - a SPICE name (letters, digits, ``_``)
@@ -421,15 +424,46 @@ The finger count must be even because each switch begins and ends on an RF diffu
 Drawing
 ~~~~~~~
 
-The row is drawn as in the pair, with a full column of contacts and a Metal1 strip over every diffusion. The RF strips rise into a Metal1 bus 0.6 um tall that runs the length of the row. Each IF strip carries a column of Via1 over the diffusion and continues on Metal2, 0.3 um wide, across the RF bus into a Metal2 IF bus 1 um tall. The IF bus of each half runs out to a Metal2 strap 1 um wide over the end tap, and the strap runs down past the gate channel to the IF bus of the other row. The switch current therefore passes no Via2.
+The row is drawn as in the pair, with a full column of contacts and a Metal1 strip over every diffusion. The RF strips rise into a Metal1 bus 0.6 um tall that runs from the first RF strip of the row to the last. Each IF strip carries a column of Via1 over the diffusion and continues on Metal2, 0.3 um wide, across the RF bus into a Metal2 IF bus 1 um tall. The IF bus of each half runs out to a Metal2 strap 1 um wide over the end tap, and the strap runs down past the gate channel to the IF bus of the other row. The switch current therefore passes no Via2.
 
-Under each row, the two fingers around every IF diffusion share a poly bar with one contact, and a Metal1 stub runs down to a Metal2 LO track. The track is split at the centre. In the upper row the left half is ``LOP`` and the right half ``LON``, and the lower row is mirrored, so its left half is ``LON`` and its right half ``LOP``. Every stub lands on the track half under it, and no stub crosses a track of the other LO. Dummy fingers at both ends of each row have their gates joined to the end taps by Metal1 and their diffusions on the RF net of their row.
+Under each row, the two fingers around every IF diffusion share a poly bar with one contact, and a Metal1 stub runs down to a Metal2 LO track. The track is split at the centre. In the upper row the left half is ``LOP`` and the right half ``LON``, and the lower row is mirrored, so its left half is ``LON`` and its right half ``LOP``. Every stub lands on the track half under it, and no stub crosses a track of the other LO. Dummy fingers at both ends of each row have their gates joined to the end taps by Metal1. With the default tie their diffusions are on the RF net of their row (see Dummy tie).
 
 At the centre, ``LOP`` joins its upper-left track half to its lower-right half with a Z of Metal3, 0.3 um wide, with one Via2 at each end. ``LON`` joins its upper-right half to its lower-left half with the same Z drawn on Metal2. The two Z shapes are mirror images and cross once, over the body bus. The crossover is the only part of the cell that is not symmetric.
 
 Every other shape is symmetric about both centre lines. The mirror about the vertical line exchanges ``LOP`` with ``LON`` and ``IFP`` with ``IFN``, and the mirror about the horizontal line exchanges ``LOP`` with ``LON`` and ``RFP`` with ``RFN``. The RF, IF and body labels sit on these lines. The four switches therefore see the same RF and IF wiring from their ports, and ``LOP`` and ``LON`` have the same gate area, the same length of metal and the same crossings with the RF, IF and body wiring. The only difference between the LO nets is that ``LOP`` crosses on Metal3 through two Via2 where ``LON`` stays on Metal2.
 
 The body tap runs down both ends of both rows and along the middle between the two LO tracks, as in the two-row pair.
+
+Dummy tie
+~~~~~~~~~
+
+``--dummy-tie`` (``dummy_tie`` from Python) chooses what the dummy fingers are tied to.
+
+.. list-table:: Dummy ties
+   :header-rows: 1
+
+   * - tie
+     - dummy fingers
+     - dummy diffusions
+     - used in
+   * - ``rf`` (default)
+     - share the Activ of their row, so the switches' end RF diffusions are shared with a dummy
+     - on the RF net of their row
+     - the signed-off ``switch_quad``
+   * - ``vss``
+     - on an Activ island of their own at each row end, 0.21 um (Act.b) from the switches' Activ
+     - on ``B``, with the gates
+     - ``switch_quad_vss``, the variant for ``rx_frontend``
+   * - ``none``
+     - not drawn; ``--dummies`` defaults to 0, and any other count is refused
+     - none
+     - ``quad_none``
+
+Use ``vss`` in the block. With the ``rf`` tie, every dummy junction lies on an RF net, where it loads the LNA. In ``rx_frontend`` the two quads put 20 um of dummy device on each of ``RFP`` and ``RFN``, which is 23 to 34 fF a node at ss and 0 °C and costs 1.0 to 1.45 dB of LNA gain. Post-layout simulation overstates even that. Magic gives an extracted dummy whose source and drain are one net ``as=0``, and the kit's MOS wrapper reads that as "not given" and recomputes both ``as`` and ``ad`` from its own defaults, so on ``switch_quad`` each RF net simulates with about 4.5 fF more than is drawn. With ``vss`` the switches' RF diffusion at each row end carries only the switch's own junction, and the dummies load ``B``, which the block ties to VSS.
+
+With ``vss``, each island holds the dummies with a contacted diffusion on both sides of every finger. Every island strip runs down to a Metal1 bar at the level of the gate pads, which joins the dummy gate pad to the end tap. The RF bus ends over the switches' outer RF strips, so the island strips stand 0.3 um from the RF strips and end at least 0.22 um (M1.e) under the level of the bus. Each row grows by 0.51 um at each end against ``rf``, and the cell stays symmetric about both centre lines. ``none`` draws the same cell as ``--dummies 0``.
+
+The extracted wiring capacitance of each RF net, summed by ``lizard.measure.capmatch`` from ``signoff extract signoff/prims.toml CELL``, is 5.05 fF in ``switch_quad``, 4.12 fF in ``switch_quad_vss`` and 4.32 fF in ``quad_none``, the same on ``RFP`` and ``RFN``. This excludes the junctions, which are what the tie moves. In ``switch_quad``, four dummy fingers stand on each RF net, and in the other two none do.
 
 Netlist
 ~~~~~~~
@@ -441,7 +475,7 @@ The subcircuit lists one device for each switch, with the IF net as drain and th
     XM3 IFN LON RFP B sg13_lv_nmos w=10u l=0.13u ng=4 m=1
     XM4 IFP LON RFN B sg13_lv_nmos w=10u l=0.13u ng=4 m=1
 
-Each switch has a total width of ``w*nf`` and ``ng = nf``. The dummies of the upper row are listed as ``XMDUMP`` with every terminal but the body on ``RFP``, and those of the lower row as ``XMDUMN`` on ``RFN``, each with ``2*dummies`` fingers. Their source and drain are shorted, so LVS drops them.
+Each switch has a total width of ``w*nf`` and ``ng = nf``. With the ``rf`` tie, the dummies of the upper row are listed as ``XMDUMP`` with every terminal but the body on ``RFP``, and those of the lower row as ``XMDUMN`` on ``RFN``, each with ``2*dummies`` fingers. With ``vss`` all dummies are one device, ``XMDUM B B B B`` with ``4*dummies`` fingers, and with ``none`` there is no dummy line. A dummy's source and drain are shorted, so LVS drops it on both sides, and only ``tests/test_quad.py`` checks the net that each dummy diffusion is drawn on.
 
 The gate areas of ``LOP`` and ``LON`` are equal and their centroids coincide, which ``python -m lizard.measure.centroid GDS --nets LOP LON`` reports. Note that one finger moved out of place shifts the centroid of its LO net by the move divided by ``2*nf``, so with the 1 nm tolerance a 5 nm error in a single finger is seen at ``--nf 2`` but not at ``--nf 4`` (0.63 nm). This is listed as a known miss in ``tests/known_misses``.
 
@@ -801,6 +835,12 @@ Signed-off instances
    * - ``rppd_baab_par``
      - ``rppd --units 4 --w 2 --l 4 --pattern BAAB --dummies 2 --join parallel``
      - 170.5
+   * - ``pair_lna_m1``
+     - ``pair --w 2.5 --l 0.13 --nf 8 --pattern ABBA --dummies 2``, M1's 40 um for the layout estimate
+     - 80.0
+   * - ``pair_lna_m2``
+     - ``pair --w 2.5 --l 0.13 --nf 24 --pattern ABBA --dummies 2``, M2's 120 um for the layout estimate
+     - 190.1
    * - ``quad_w1_nf2``
      - ``quad --w 1 --l 0.13 --nf 2``
      - 56.0
@@ -813,6 +853,15 @@ Signed-off instances
    * - ``quad_long``
      - ``quad --w 1.5 --l 1 --nf 6 --dummies 0``
      - 172.6
+   * - ``switch_quad_vss``
+     - ``quad --w 2.5 --l 0.13 --nf 4 --dummies 2 --dummy-tie vss``
+     - 108.2
+   * - ``quad_vss_w1_nf2``
+     - ``quad --w 1 --l 0.13 --nf 2 --dummies 1 --dummy-tie vss``
+     - 56.0
+   * - ``quad_none``
+     - ``quad --w 2.5 --l 0.13 --nf 4 --dummy-tie none``
+     - 74.6
    * - ``cmim_4cc``
      - ``cmim --units 4 --pattern cc --w 5 --l 5``
      - 859.0
@@ -841,7 +890,7 @@ Signed-off instances
      - ``route --path 0,0 500,0 --layer Metal3 --shield M2``
      - 1050.0
 
-The areas are the figures ``CELL.area_um2`` of that run. Options left out take their defaults (two dummy fingers for a mirror or a quad, one dummy strip and a series join for an rppd array, a dummy ring for a MIM array).
+The areas are the figures ``CELL.area_um2`` of that run, except for ``pair_lna_m1``, ``pair_lna_m2`` and the three quads after ``quad_long``, which were added later. Theirs come from a run on 2026-12-23 (``signoff run signoff/prims.toml``), in which all 46 cells pass DRC and PEX, all but the same five route cells pass LVS, and every other area is unchanged. Options left out take their defaults (two dummy fingers for a mirror or a quad, none for a quad with ``--dummy-tie none``, one dummy strip and a series join for an rppd array, a dummy ring for a MIM array).
 
 Matching
 --------
@@ -933,6 +982,34 @@ The bench ``benches/cmim.sp`` drives the bottom plate of one half of ``cmim_arra
      - C_A 149.92 fF, C_B 149.92 fF
      - 0.0002
      -
+
+The bench ``benches/quad_vss.sp`` is ``quad.sp`` with ``switch_quad_vss`` in place of ``switch_quad``. The locked rows name ``switch_quad`` alone, so ``signoff run`` notes the bench as not run, and ``make characterise`` runs it with ``signoff sim signoff/prims.toml quad_vss`` after ``quad``. Its figures must be held against the limits of ``quad_ron_match`` (1 %) and ``quad_lo_cap_match`` (2 %) by reading them, because no row judges them.
+
+.. list-table:: Measured matching of the VSS-tied quad, ``make characterise`` on 2026-12-23 (``signoff sim signoff/prims.toml quad_vss``)
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - figures
+     - on-resistance spread, %
+     - LO capacitance match, %
+   * - ``switch_quad_vss``
+     - tt
+     - R_on 69.83 Ohm, C_LOP 26.847 fF, C_LON 26.823 fF
+     - 0.0003
+     - 0.090
+   * - ``switch_quad_vss``
+     - ss
+     - R_on 95.87 Ohm, C_LOP 25.831 fF, C_LON 25.806 fF
+     - 0.0002
+     - 0.094
+   * - ``switch_quad_vss``
+     - ff
+     - R_on 60.12 Ohm, C_LOP 27.726 fF, C_LON 27.702 fF
+     - 0.0003
+     - 0.086
+
+Each switch of ``switch_quad_vss`` reads 0.14 to 0.17 Ohm more than in ``switch_quad``, and each LO input about 0.01 fF less. The four on-resistances agree to the fourth digit, where those of ``switch_quad`` spread by 0.03 Ohm.
 
 The bench ``benches/route.sp`` drives the first end of each net of ``diff_route_m2`` with 1 V at 4 GHz, with the other net and ``SH`` at AC ground and both nets at mid-supply, and takes the net's total capacitance from the imaginary part of its admittance. ``cap_match_pct`` is 100 times the magnitude of C_A − C_B over their mean, and ``cap_match_signed_pct`` is the signed value. The capacitance match check gives the same totals from the extracted capacitors alone, which ``tests/test_route_caps.py`` compares at tt. On ``diff_route_m2`` both give 33.086 fF on each net, and on ``diff_route_bend``, whose nets differ, 33.315 and 33.385 fF with the same sign and a difference of 0.212 % from both (the bench run there by ngspice alone).
 

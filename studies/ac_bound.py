@@ -8,8 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from lizard import rows as benches  # noqa: E402
 from lizard.measure import band, bound, fft  # noqa: E402
-from lizard.spice import JUDGED, SpiceError, bench_deck, header, prepare, simulate  # noqa: E402
+from lizard.spice import JUDGED, SpiceError, bench_deck  # noqa: E402
 
 SPOTS = {frequency: f"gain_{name}_db" for name, frequency in band.SPOTS.items()}
 TONE_V = 5e-3
@@ -30,21 +31,13 @@ def single_tone(deck, frequency):
     return deck.replace(SECOND_TONE, "V2 S1 GND 0")
 
 
-def run(folder, netlist, deck, point, includes=()):
-    prepare(folder, netlist)
-    lines = [header("ac bound", *point), ".include rx_frontend.spice"] + [f".include {name}" for name in includes]
-    simulate(folder, "bench.sp", "\n".join(lines + [deck]))
-
-
 def ac_figures(folder, netlist, load, point):
-    run(folder, netlist, bench_deck(ROOT, "ac"), point, [os.path.abspath(load)])
-    return dict((name, float(value)) for name, value in
-                (line.split(" = ") for line in band.ac(os.path.join(folder, "ac.txt"))))
+    return benches.run(folder, netlist, "ac", point, includes=[os.path.abspath(load)])
 
 
 def switching_gain(folder, netlist, point, frequency):
     """LNA gain at frequency, V(LNAP, LNAN) over V(RFIN), with the mixer switching."""
-    run(folder, netlist, single_tone(bench_deck(ROOT, "tran"), frequency), point)
+    benches.run(folder, netlist, "tran", point, deck=single_tone(bench_deck(ROOT, "tran"), frequency))
     record = fft.read_record(os.path.join(folder, "tran.txt"), [frequency, fft.F_LO, abs(frequency - fft.F_LO)])
     return fft.ratio_db(fft.tone(record["time"], record["v_lna"], frequency),
                         fft.tone(record["time"], record["v_rfin"], frequency))
@@ -59,7 +52,7 @@ def measure(netlist, load, out, jobs):
     with ThreadPoolExecutor(jobs) as pool:
         figures = dict(zip(JUDGED, pool.map(lambda point: ac_figures(os.path.join(out, "ac_" + label(point)),
                                                                      netlist, load, point), JUDGED)))
-        worst = min(JUDGED, key=lambda point: figures[point]["gain_min_db"])
+        _, worst = benches.worst(figures, "gain_min_db", "least")
         switching = dict(zip(SPOTS, pool.map(
             lambda frequency: switching_gain(os.path.join(out, f"tran_{frequency / 1e9:g}"), netlist, worst,
                                              frequency), SPOTS)))

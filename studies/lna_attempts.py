@@ -9,9 +9,10 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from lizard import rows as benches  # noqa: E402
 from lizard.measure import band  # noqa: E402
 from lizard.sizing import termination  # noqa: E402
-from lizard.spice import JUDGED, SpiceError, bench_deck, figures, header, prepare, simulate  # noqa: E402
+from lizard.spice import JUDGED, SpiceError  # noqa: E402
 
 WORST_CURRENT = ("ff", "bcs", 85, 1.2)
 TYPICAL = ("tt", "typ", 27, 1.2)
@@ -98,25 +99,6 @@ def modify(netlist, changes):
     return netlist
 
 
-def run(folder, netlist, load, extra, bench, point):
-    prepare(folder, netlist)
-    with open(os.path.join(folder, "mixer_load.spice"), "w") as handle:
-        handle.write(load)
-    body = bench_deck(ROOT, bench)
-    if bench != "dc":
-        body = body.replace("\n.control", f"\n{extra}\n.control", 1)
-    deck = "\n".join([header(f"{bench} attempt", *point), ".include rx_frontend.spice",
-                      ".include mixer_load.spice", body])
-    output = simulate(folder, f"{bench}.sp", deck)
-    if bench == "ac":
-        lines = band.ac(os.path.join(folder, "ac.txt"))
-    elif bench == "noise":
-        lines = band.noise(os.path.join(folder, "noise.txt"))
-    else:
-        return figures(output, ["idd_active_ma"])
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
-
-
 def attempt(name, changes, extra, base, out, jobs):
     """Worst figure of each row, with its point, for one set of sizes."""
     folder = os.path.join(out, f"attempt_{name}")
@@ -125,31 +107,24 @@ def attempt(name, changes, extra, base, out, jobs):
     mixer = termination.mixer_from(values)
     load_path = os.path.join(folder, "mixer_load.spice")
     termination.write(termination.fit(mixer), mixer, values, load_path)
-    with open(load_path) as handle:
-        load = handle.read()
 
     # Run both benches at every point and the current at two
     tasks = [(bench, point) for bench in ("ac", "noise") for point in JUDGED]
     tasks += [("dc", WORST_CURRENT), ("dc", TYPICAL)]
     with ThreadPoolExecutor(jobs) as pool:
-        futures = {task: pool.submit(run, os.path.join(folder, task[0] + "_" + "_".join(map(str, task[1]))),
-                                     netlist, load, extra, *task) for task in tasks}
+        futures = {task: pool.submit(benches.run, os.path.join(folder, task[0] + "_" + "_".join(map(str, task[1]))),
+                                     netlist, *task, includes=[os.path.abspath(load_path)],
+                                     extra=extra if task[0] != "dc" else "") for task in tasks}
         results = {task: future.result() for task, future in futures.items()}
 
-    def worst(bench, figure, pick):
-        point = pick(JUDGED, key=lambda item: results[(bench, item)][figure])
-        return results[(bench, point)][figure], point
+    def worst(bench, figure, sense):
+        return benches.worst({point: results[(bench, point)] for point in JUDGED}, figure, sense)
 
-    return {"gain": worst("ac", "gain_min_db", min), "s11": worst("ac", "s11_max_db", max),
-            "nf": worst("noise", "nf_max_db", max),
+    return {"gain": worst("ac", "gain_min_db", "least"), "s11": worst("ac", "s11_max_db", "greatest"),
+            "nf": worst("noise", "nf_max_db", "greatest"),
             "idd_worst": results[("dc", WORST_CURRENT)]["idd_active_ma"],
             "idd_tt": results[("dc", TYPICAL)]["idd_active_ma"],
             "r_on": values["r_on"], "r_lna": mixer.r_lna}
-
-
-def where(point):
-    process, passive, temperature, supply = point
-    return f"{process}/{passive}/{temperature:g}/{supply:g}"
 
 
 def main(argv=None):
@@ -177,7 +152,7 @@ def main(argv=None):
         except (SpiceError, AttemptError, termination.FitError, band.BandError) as error:
             print(f"attempts: {name}: {error}", file=sys.stderr)
             return 1
-        cells = [f"{result[row][0]:.2f} ({where(result[row][1])})" for row in ("gain", "s11", "nf")]
+        cells = [f"{result[row][0]:.2f} ({benches.label(result[row][1])})" for row in ("gain", "s11", "nf")]
         rows.append(f"| {name} | {text} | " + " | ".join(cells)
                     + f" | {result['idd_worst']:.2f} | {result['idd_tt']:.2f} |")
         print(rows[-1])

@@ -17,6 +17,8 @@ BENCH = port_bench(source="dc 0 ac 1", block="1")
 
 NMOS = "@n.x1.xlna.{device}.nsg13_lv_nmos[{parameter}]"
 PMOS = "@n.x1.xlna.{device}.nsg13_lv_pmos[{parameter}]"
+GATE = {parameter: NMOS.format(device="xm1", parameter=parameter)
+        for parameter in ("cgg", "cgs", "cgd", "cgsol", "cgdol")}
 
 POINT = {
     "m1_gm": NMOS.format(device="xm1", parameter="gm"),
@@ -29,12 +31,19 @@ POINT = {
     "r3": "(v(x1.xlna.a3) - v(lnap)) / {i1}".format(i1=NMOS.format(device="xm1", parameter="ids")),
     "r4": "(v(x1.xlna.a4) - v(lnan)) / {i2}".format(i2=NMOS.format(device="xm2", parameter="ids")),
     "rs": "v(rfin) / {i1}".format(i1=NMOS.format(device="xm1", parameter="ids")),
+    "cb": "@c.x1.xlna.xcb.c1[capacitance]",
+    "rb1": "@n.x1.xlna.xrb1.nr1[r_ac]",
+    # PSP gives the overlaps apart from its intrinsic cgg, cgs and cgd
+    "m1_cgg": "{cgg} + {cgsol} + {cgdol}".format(**GATE),
+    "m1_cgs": "{cgs} + {cgsol}".format(**GATE),
+    "m1_cgd": "{cgd} + {cgdol}".format(**GATE),
 }
 SIMULATED = {
     "sim_zin_ohm": "mag(v(rfin) / (-i(vsrc)))",
     "sim_gain": "mag((v(lnap) - v(lnan)) / v(rfin))",
     "m2_coupling": "mag(v(x1.xlna.g2) / v(rfin))",
     "m1_gate": "real(v(x1.xlna.g1) / v(rfin))",
+    "ac_frequency": "real(frequency)",
 }
 
 

@@ -9,7 +9,12 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from lizard.spice import SpiceError, corner, figures, header, prepare, simulate  # noqa: E402
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
+
+from lizard import estimate  # noqa: E402
+from lizard import rows as benches  # noqa: E402
+from lizard.measure import band  # noqa: E402
+from lizard.spice import JUDGED, SpiceError, corner, figures, header, prepare, simulate  # noqa: E402
 
 FREQUENCY = 4e9
 AIM_RFIN_FF = 350
@@ -143,6 +148,32 @@ def report(rows, point, route_ff, plate_ff):
     return "\n".join(lines) + "\n"
 
 
+def rates(netlist, load, out, jobs, step_ff):
+    """Worst gain and S11 over the judged points with step_ff more at one node at a time, and the rate of each."""
+    cases = {"none": netlist}
+    for node in estimate.NODES:
+        cases[node] = estimate.with_estimate(netlist, {node: step_ff * 1e-15})
+    tasks = [(case, point) for case in cases for point in JUDGED]
+    with ThreadPoolExecutor(jobs) as pool:
+        results = dict(zip(tasks, pool.map(
+            lambda task: benches.run(os.path.join(out, "rates", task[0].lower(), "_".join(map(str, task[1]))),
+                                     cases[task[0]], "ac", task[1], includes=[load]), tasks)))
+    found = {}
+    for case in cases:
+        by_point = {point: results[(case, point)] for point in JUDGED}
+        found[case] = (benches.worst(by_point, "gain_min_db", "least"), benches.worst(by_point, "s11_max_db", "greatest"))
+    base_gain, base_s11 = found["none"][0][0], found["none"][1][0]
+    lines = [f"Rates with {step_ff:g} fF more at one node, worst over {len(JUDGED)} points "
+             f"(no node: gain {base_gain:.2f} dB, S11 {base_s11:.2f} dB)", "",
+             "| node | worst gain dB | gain rate dB/fF | worst S11 dB |", "|---|---|---|---|"]
+    for node in estimate.NODES:
+        (gain, point), (s11, _) = found[node]
+        lines.append(f"| {node} | {gain:.2f} ({benches.label(point)}) | {(base_gain - gain) / step_ff:.4f} | {s11:.2f} |")
+    lines += [f"{node.lower()}_gain_rate_db_per_ff = {(base_gain - found[node][0][0]) / step_ff:.5f}"
+              for node in estimate.NODES]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Capacitance at RFIN and the LNA outputs, contribution by contribution.")
     parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "netlists", "rx_frontend.spice"))
@@ -150,16 +181,23 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt,typ,27,1.2", help="process,passives,temperature,supply")
     parser.add_argument("--route-ff", type=float, default=30.0, help="route allowance on each node")
     parser.add_argument("--plate-ff", type=float, default=20.0, help="MIM bottom-plate allowance")
+    parser.add_argument("--load", default=os.path.join(ROOT, "build", "netlists", "mixer_load.spice"))
+    parser.add_argument("--step-ff", type=float, default=20.0, help="capacitance added at one node for its rate")
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     try:
         point = corner(args.corner)
         with open(args.netlist) as handle:
             netlist = handle.read()
         rows = budgets(netlist, args.out, point, args.route_ff, args.plate_ff)
-    except (OSError, SpiceError, BudgetError) as error:
+        print(f"node caps: ac at {len(JUDGED)} points with {args.step_ff:g} fF at each of {len(estimate.NODES)} nodes")
+        if not os.path.isfile(args.load):
+            raise BudgetError(f"{args.load} is missing: run make netlists")
+        node_rates = rates(netlist, os.path.abspath(args.load), args.out, args.jobs, args.step_ff)
+    except (OSError, SpiceError, BudgetError, estimate.EstimateError, band.BandError) as error:
         print(f"node caps: {error}", file=sys.stderr)
         return 1
-    text = report(rows, point, args.route_ff, args.plate_ff)
+    text = report(rows, point, args.route_ff, args.plate_ff) + "\n" + node_rates
     with open(os.path.join(args.out, "node_caps.txt"), "w") as handle:
         handle.write(text)
     print(text, end="")

@@ -8,11 +8,13 @@ import sys
 import pytest
 
 from lizard.sizing.lna import (OperatingPoint, SizingError, a_cg, a_cs, a_lna, a_lna_thesis, cancellation_error,
-                               check, compare, main, read_point, scaled, worst, z_in, z_in_cg)
+                               check, compare, gate_divider, gate_ratio, main, read_point, scaled, worst, z_in,
+                               z_in_cg)
 from tests.conftest import ROOT
 
 EXACT = 1e-9
 GOOD = os.path.join(ROOT, "tests", "cases", "lna", "hand_point.txt")
+BOOSTED = os.path.join(ROOT, "tests", "cases", "lna", "tt_point.txt")
 
 
 def hand_point(**changes):
@@ -92,13 +94,50 @@ def test_coupling_scales_common_source_only():
     assert z_in(point) == pytest.approx(140 / 3, rel=EXACT)
 
 
+def gate_network(**changes):
+    # omega = 1e9 rad/s, so 1 pF is 1 mS
+    values = dict(cb=600e-15, rb1=20e3, cgg1=50e-15, cgs1=15e-15, cgd1=35e-15, frequency=1e9 / (2 * math.pi))
+    values.update(changes)
+    return hand_point(**values)
+
+
+def test_hand_gate_ratio():
+    print("V(G1)/V(RFIN) from CB, M1's gate capacitance and RB1 against a hand value")
+    # In mS, with A_CS = -4.8 and A_CG = 46/7 - (40/7) g:
+    # drive = j (0.6 * -4.8 + 0.015 + 0.035 * 46/7) = -2.635j
+    # load = 0.05 + j (0.6 + 0.05 + 0.035 * 40/7) = 0.05 + 0.85j
+    # g = -2.635j (0.05 - 0.85j) / 0.725 = (-2.23975 - 0.13175j) / 0.725
+    point = gate_network()
+    expected = complex(-2.23975, -0.13175) / 0.725
+    assert gate_ratio(point) == pytest.approx(expected, rel=EXACT)
+    assert gate_divider(point) == pytest.approx(expected / -4.8, rel=EXACT)
+
+
+def test_hand_gate_ratio_capacitive_divider():
+    print("V(G1)/V(RFIN) with RB1 open and the gate capacitance to ground: CB / (CB + Cgg) times A_CS")
+    point = gate_network(rb1=math.inf, cgs1=0.0, cgd1=0.0)
+    # 600 / 650 * -4.8 = -4.4308
+    assert gate_ratio(point) == pytest.approx(-4.8 * 12 / 13, rel=EXACT)
+
+
+def test_gate_still_without_network_or_at_dc():
+    print("no CB, or DC, leaves M1's gate at AC ground")
+    assert gate_ratio(hand_point()) == 0.0
+    assert gate_ratio(gate_network(frequency=0.0)) == 0.0
+    assert z_in(gate_network(frequency=0.0)) == pytest.approx(140 / 3, rel=EXACT)
+
+
 def test_boosted_gate_scales_common_gate_only():
-    print("M1's gate driven at -1 times RFIN doubles gm1 in Z_in and A_CG, and leaves A_CS alone")
-    point = hand_point(m1_gate=-1.0)
-    # Z_inCG = (1 + 1m * 400) / (1m + 20m * 2 + 2m) = 1400/43 ohm, || 200 ohm = 28 ohm
-    assert z_in(point) == pytest.approx(28.0, rel=EXACT)
-    # A_CG = (40m + 2m + 1m) / (1m + 2.5m) = 86/7, A_CS = 4.8 as before
-    assert a_lna(point) == pytest.approx(86 / 7 + 4.8, rel=EXACT)
+    print("the predicted boost raises gm1 in Z_in and A_CG, and leaves A_CS alone")
+    point = gate_network()
+    boost = 1 - complex(-2.23975, -0.13175) / 0.725
+    # Z_inCG = (1 + 1m * 400) / (1m + 20m * boost + 2m), || 200 ohm
+    common_gate = 1.4 / (3e-3 + 20e-3 * boost)
+    assert z_in(point) == pytest.approx(common_gate * 200 / (common_gate + 200), rel=EXACT)
+    assert abs(z_in(point)) < 140 / 3 / 2
+    # A_CG = (20m * boost + 2m + 1m) / (1m + 2.5m), A_CS = 4.8 as before
+    assert a_lna(point) == pytest.approx((20e-3 * boost + 3e-3) / 3.5e-3 + 4.8, rel=EXACT)
+    assert abs(a_lna(point)) > 2 * 46 / 7 + 4.8
 
 
 def test_input_impedance_with_source_resistor():
@@ -205,6 +244,54 @@ def test_check_reports_worst(tmp_path, capsys, case, zin_miss, gain_miss, name, 
     assert output.rstrip().endswith(f"lna equations: {'PASS' if passed else 'FAIL'}")
 
 
+# Calculated values on the committed tt point, which the misses below are taken from
+def boosted_with_simulated(tmp_path, zin_miss, gain_miss, gate_miss):
+    point = read_point(BOOSTED)
+    values = {"sim_zin_ohm": abs(z_in(point)) / (1 + zin_miss), "sim_gain": abs(a_lna(point)) / (1 - gain_miss),
+              "m1_gate": gate_ratio(point).real / (1 + gate_miss)}
+    lines = [line for line in open(BOOSTED).read().splitlines() if line.partition(" =")[0] not in values]
+    path = tmp_path / "point.txt"
+    path.write_text("\n".join(lines + [f"{name} = {value!r}" for name, value in values.items()]) + "\n")
+    return str(path)
+
+
+BOOSTED_CHECKS = [
+    ("m1_gate worse than Z_in, past the limit", 0.05, 0.02, 0.20, "m1_gate", False),
+    ("Z_in worse than m1_gate, past the limit", 0.20, 0.02, 0.05, "zin", False),
+    ("gain worse than m1_gate, inside the limit", 0.02, 0.12, 0.05, "gain", True),
+    ("m1_gate worse than gain, inside the limit", 0.02, 0.05, 0.12, "m1_gate", True),
+]
+
+
+@pytest.mark.parametrize("case, zin_miss, gain_miss, gate_miss, name, passed", BOOSTED_CHECKS,
+                         ids=[c[0] for c in BOOSTED_CHECKS])
+def test_boosted_check_reports_worst(tmp_path, capsys, case, zin_miss, gain_miss, gate_miss, name, passed):
+    print(f"boosted check: {case}")
+    path = boosted_with_simulated(tmp_path, zin_miss, gain_miss, gate_miss)
+    rows = check(path)
+    errors = {row.name: row.error for row in rows}
+    assert errors == pytest.approx({"zin": zin_miss, "gain": gain_miss, "m1_gate": gate_miss}, rel=1e-9)
+    assert worst(rows).name == name and worst(rows).passed is passed
+
+    status = main(["check", path])
+    output = capsys.readouterr().out
+    assert status == (0 if passed else 1)
+    assert f"m1_gate_error_pct = {100 * gate_miss:.3f}" in output
+    assert output.rstrip().endswith(f"lna equations: {'PASS' if passed else 'FAIL'}")
+
+
+def test_check_boosted_file(capsys):
+    print("command line on the committed tt point: predicted m1_gate beside the simulated one")
+    rows = {row.name: row for row in check(BOOSTED)}
+    assert rows["m1_gate"].simulated == -3.44652
+    assert rows["m1_gate"].calculated == pytest.approx(-3.50139, rel=1e-5)
+    assert all(row.passed for row in rows.values())
+    assert main(["check", BOOSTED]) == 0
+    output = capsys.readouterr().out
+    assert "m1_gate: simulated -3.44652, calculated -3.50139" in output
+    assert output.rstrip().endswith("lna equations: PASS")
+
+
 def test_read_good_file():
     print("reading the committed hand point")
     point = read_point(GOOD)
@@ -257,15 +344,56 @@ def test_read_bad_file(tmp_path, case, old, new, extra, message):
         read_point(edited(tmp_path, old, new, extra))
 
 
+BAD_BOOSTED = [
+    ("missing cb", "cb = 6.032e-13\n", "", "missing cb, which predicting m1_gate needs"),
+    ("missing frequency", "ac_frequency = 100000000\n", "", "missing ac_frequency, which predicting m1_gate needs"),
+    ("garbled cgd", "m1_cgd = 1.72466e-14", "m1_cgd = 17.2fF", "m1_cgd = '17.2fF' is not a number"),
+    ("garbled line", "rb1 = 20312.6", "rb1 20312.6", "expected name = value"),
+    ("negative rb1", "rb1 = 20312.6", "rb1 = -20312.6", "rb1 = -20312.6 must be greater than zero"),
+    ("zero cgg", "m1_cgg = 4.95808e-14", "m1_cgg = 0", "m1_cgg = 0 must be greater than zero"),
+]
+
+
+@pytest.mark.parametrize("case, old, new, message", BAD_BOOSTED, ids=[c[0] for c in BAD_BOOSTED])
+def test_read_bad_boosted_file(tmp_path, case, old, new, message):
+    print(f"bad boosted point file: {case}")
+    text = open(BOOSTED).read()
+    assert old in text
+    path = tmp_path / "point.txt"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(SizingError, match=message):
+        read_point(str(path))
+
+
+def test_check_needs_simulated_gate(tmp_path):
+    print("check on a boosted point without m1_gate")
+    text = open(BOOSTED).read()
+    assert "m1_gate = -3.44652\n" in text
+    path = tmp_path / "point.txt"
+    path.write_text(text.replace("m1_gate = -3.44652\n", ""))
+    assert read_point(str(path)).sim_m1_gate is None
+    with pytest.raises(SizingError, match="missing m1_gate, which a check needs"):
+        check(str(path))
+
+
+def test_gate_ratio_without_network(tmp_path):
+    print("m1_gate on a point without M1's gate network")
+    with pytest.raises(SizingError, match="missing cb, rb1, m1_cgg, m1_cgs, m1_cgd, ac_frequency"):
+        read_point(edited(tmp_path, None, None, "m1_gate = -3.4"))
+
+
 def test_read_missing_file(tmp_path):
     print("point file that does not exist")
     with pytest.raises(SizingError, match="cannot be read"):
         read_point(str(tmp_path / "absent.txt"))
 
 
-def test_negative_gate_ratio_read(tmp_path):
-    print("m1_gate = -3.4 (boosted) is read as given")
-    assert read_point(edited(tmp_path, None, None, "m1_gate = -3.4")).m1_gate == -3.4
+def test_boosted_file_read():
+    print("the committed tt point is read as given")
+    point = read_point(BOOSTED)
+    assert point.sim_m1_gate == -3.44652 and point.m2_coupling == 0.883409
+    assert (point.cb, point.rb1, point.cgg1, point.cgs1, point.cgd1, point.frequency) == (
+        6.032e-13, 20312.6, 4.95808e-14, 3.09858e-14, 1.72466e-14, 1e8)
 
 
 def test_zero_body_transconductance_allowed(tmp_path):

@@ -1,5 +1,6 @@
-# Switch quads: command line, netlist, grid, centroids and wires
+# Switch quads: command line, netlist, dummy ties, grid, centroids and wires
 
+import hashlib
 import os
 from collections import Counter
 
@@ -8,11 +9,12 @@ import pytest
 
 from lizard.device import TRACK
 from lizard.measure import centroid
-from lizard.measure.layout import find_cell, gate_terminals, gates_by_net, labels_at, read, trace
+from lizard.measure.layout import find_cell, gate_terminals, gates_by_net, labels_at, read, region, trace
+from lizard.prims import PrimError
 from lizard.prims.quad import CROSS, switch_quad
-from lizard.tech import GRID, LAYERS
-from tests.conftest import write
-from tests.prims_cli import bad_input_test, drawing_test, folder_test, overwrite_test, with_option
+from lizard.tech import GRID, LAYERS, RULES
+from tests.conftest import ROOT, write
+from tests.prims_cli import bad_input_test, drawing_test, folder_test, overwrite_test, run, with_option
 from tests.small import check_on_grid, mos_lines
 
 GOOD = ["--w", "2.5", "--l", "0.13", "--nf", "4", "--dummies", "2", "--name", "switch_quad"]
@@ -27,6 +29,10 @@ VARIANTS = {
     "dummies1": dict(w=1, l=0.13, nf=2, dummies=1),
     "narrowest": dict(w=0.3, l=0.13, nf=2, dummies=1),
     "long": dict(w=1.5, l=1, nf=6, dummies=3),
+    "vss": dict(w=2.5, l=0.13, nf=4, dummies=2, dummy_tie="vss"),
+    "vss_dummies1": dict(w=1, l=0.13, nf=2, dummies=1, dummy_tie="vss"),
+    "vss_l200": dict(w=5, l=0.2, nf=2, dummies=3, dummy_tie="vss"),
+    "none": dict(w=2.5, l=0.13, nf=4, dummy_tie="none"),
 }
 
 METALS = ["Metal1", "Metal2", "Metal3"]
@@ -60,12 +66,46 @@ BAD = [
     ("negative dummies", with_option(GOOD, "--dummies", "-1"),
      "dummies: -1 must be a whole number of fingers, 0 or more"),
     ("kit not on this machine", GOOD + ["--kit", "nokit"], "kit: 'nokit' is not on this machine"),
+    ("unknown dummy tie", GOOD + ["--dummy-tie", "gnd"], "dummy_tie: 'gnd' is not a tie; use one of rf, vss, none"),
+    ("dummies with no dummy tie", GOOD + ["--dummy-tie", "none"],
+     "dummies: 2 dummy fingers cannot be drawn with dummy_tie 'none'"),
 ]
 
 
 test_bad_input_writes_nothing = bad_input_test("quad", BAD)
 test_bad_input_overwrites_nothing = overwrite_test("quad", GOOD, with_option(GOOD, "--nf", "3"))
 test_folder_that_cannot_be_written = folder_test("quad", GOOD)
+
+VSS = with_option(GOOD, "--name", "switch_quad_vss") + ["--dummy-tie", "vss"]
+NONE = ["--w", "2.5", "--l", "0.13", "--nf", "4", "--dummy-tie", "none", "--name", "quad_none"]
+
+test_vss_writes_both_files = drawing_test("quad", VSS, "switch_quad_vss", ("LOP", "LON"))
+test_none_without_dummies_writes_both_files = drawing_test("quad", NONE, "quad_none", ("LOP", "LON"))
+
+
+def test_help_offers_every_tie(tmp_path):
+    print("quad --help lists the three dummy ties, each with a few words")
+    result = run("quad", ["--help"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    words = " ".join(result.stdout.split())
+    print(f"  {words[words.index('--dummy-tie {'):]}")
+    assert "--dummy-tie {rf,vss,none}" in words
+    for text in ("rf, the RF net of their row (default)", "vss, every terminal on B, on Activ apart from the switches",
+                 "none, no dummies"):
+        assert text in words
+
+
+@pytest.mark.parametrize("options, message", [
+    (dict(dummy_tie="gnd"), "dummy_tie: 'gnd' is not a tie"),
+    (dict(dummy_tie="RF"), "dummy_tie: 'RF' is not a tie"),
+    (dict(dummies=1, dummy_tie="none"), "dummies: 1 dummy fingers cannot be drawn with dummy_tie 'none'"),
+], ids=["unknown tie", "tie in capitals", "dummies with none"])
+def test_tie_refusals_name_the_argument(options, message):
+    print(f"switch_quad({options}) is refused")
+    with pytest.raises(PrimError) as error:
+        switch_quad(name="quad", **options)
+    print(f"  {error.value}")
+    assert str(error.value).startswith(message)
 
 
 # netlist against the drawing
@@ -96,12 +136,15 @@ def test_netlist_matches_drawing(tmp_path, variant):
     print(f"netlist W, L and fingers against the drawn gates of the {variant} quad, by gate and diffusion nets")
     gds = drawn(tmp_path, variant)
     options = VARIANTS[variant]
+    tie = options.get("dummy_tie", "rf")
     netlist = spice_devices(os.path.join(tmp_path, "quad.spice"))
     groups = drawn_devices(gds, "quad")
     switches = {("LOP", frozenset(("IFP", "RFP"))): "XM1", ("LOP", frozenset(("IFN", "RFN"))): "XM2",
                 ("LON", frozenset(("IFN", "RFP"))): "XM3", ("LON", frozenset(("IFP", "RFN"))): "XM4"}
     dummies = {("B", frozenset(["RFP"])): "XMDUMP", ("B", frozenset(["RFN"])): "XMDUMN"}
-    expected = {**switches, **(dummies if options["dummies"] else {})}
+    if tie == "vss":
+        dummies = {("B", frozenset(["B"])): "XMDUM"}
+    expected = {**switches, **(dummies if options.get("dummies") else {})}
     assert {key: line[0] for key, line in netlist.items()} == expected
     assert set(groups) == set(expected)
     for key, (name, w, l, ng) in netlist.items():
@@ -111,9 +154,97 @@ def test_netlist_matches_drawing(tmp_path, variant):
         assert {box.width() for box in boxes} == {l}
         assert sum(box.height() for box in boxes) == w
         if name.startswith("XMDUM"):
-            assert ng == 2 * options["dummies"]
+            assert ng == (4 if tie == "vss" else 2) * options["dummies"]
         else:
             assert ng == options["nf"] and w == round(options["w"] * 1000) * options["nf"]
+
+
+# dummy ties
+
+# every merged layer and label of the signed-off switch_quad, drawn before the dummy tie existed
+SIGNED_OFF = "6bbecd6fd19e79f715f6956c3aa78c065a869464675f9afde408a5e487df3848"
+
+
+def fingerprint(gds, name="quad"):
+    """sha256 over the integer points of every merged layer and every label of the flattened cell."""
+    layout = read(gds)
+    cell = find_cell(layout, name)
+    cell.flatten(True)
+    digest = hashlib.sha256()
+    for index in sorted(layout.layer_indexes(), key=lambda index: (layout.get_info(index).layer,
+                                                                     layout.get_info(index).datatype)):
+        shapes = cell.shapes(index)
+        polygons = sorted([[(point.x, point.y) for point in polygon.each_point_hull()]]
+                          + [[(point.x, point.y) for point in polygon.each_point_hole(hole)]
+                             for hole in range(polygon.holes())]
+                          for polygon in kdb.Region(shapes).merged().each())
+        texts = sorted((shape.text.string, shape.text.x, shape.text.y) for shape in shapes.each() if shape.is_text())
+        info = layout.get_info(index)
+        digest.update(f"{info.layer}/{info.datatype} {polygons} {texts}\n".encode())
+    return digest.hexdigest()
+
+
+def gates_and_activ(gds):
+    """Dummy gates (gate on B) as [(box, diffusion nets)], the switches' gates, and the merged Activ."""
+    layout = read(gds)
+    cell = find_cell(layout, "quad")
+    dummies, switches = [], kdb.Region()
+    for polygon, gate, sides in gate_terminals(layout, cell):
+        if gate == ("B",):
+            dummies.append((polygon.bbox(), {net for side in sides for net in side}))
+        else:
+            switches.insert(polygon)
+    return dummies, switches, region(layout, cell, "Activ")
+
+
+@pytest.mark.parametrize("options", [dict(), dict(dummy_tie="rf"), dict(dummies=2, dummy_tie="rf")],
+                         ids=["defaults", "tie rf", "dummies 2 tie rf"])
+def test_rf_tie_unchanged(tmp_path, options):
+    print(f"switch_quad({options}) draws the signed-off switch_quad shape for shape")
+    cell, circuit = switch_quad(name="quad", **options)
+    assert fingerprint(write(cell, circuit, tmp_path)) == SIGNED_OFF
+
+
+def test_rf_tie_puts_dummies_on_their_row(tmp_path):
+    print("with the tie rf, the dummies of each row share its Activ and stand on its RF net")
+    dummies, switches, activ = gates_and_activ(drawn(tmp_path, "switch_quad"))
+    assert len(dummies) == 8
+    for box, nets in dummies:
+        assert nets == {"RFP" if box.center().y > 0 else "RFN"}, (box, nets)
+        island = activ.interacting(kdb.Region(box))
+        assert not island.interacting(switches).is_empty(), box
+
+
+@pytest.mark.parametrize("variant", [name for name, options in VARIANTS.items()
+                                     if options.get("dummy_tie") == "vss"])
+def test_vss_tie_keeps_dummies_off_the_rf_nets(tmp_path, variant):
+    print(f"with the tie vss, every dummy diffusion of the {variant} quad is on B, on Activ at least "
+          f"{RULES['Act.b']} nm from the switches'")
+    dummies, switches, activ = gates_and_activ(drawn(tmp_path, variant))
+    assert len(dummies) == 4 * VARIANTS[variant]["dummies"]
+    assert all(nets == {"B"} for _, nets in dummies), dummies
+    islands = activ.interacting(kdb.Region([box for box, _ in dummies]))
+    rows = activ.interacting(switches)
+    assert (islands & rows).is_empty()
+    assert islands.separation_check(rows, RULES["Act.b"]).is_empty()
+    print(f"  {islands.count()} dummy islands, {rows.count()} switch rows")
+    assert islands.count() == 4 and rows.count() == 2
+
+
+def test_none_tie_draws_no_dummy(tmp_path):
+    print("with the tie none, no gate is on B and the quad is the one drawn with no dummies")
+    dummies, switches, _ = gates_and_activ(drawn(tmp_path, "none"))
+    assert dummies == [] and switches.count() == 4 * VARIANTS["none"]["nf"]
+    none = fingerprint(drawn(tmp_path, "none"))
+    cell, circuit = switch_quad(name="quad", **dict(VARIANTS["none"], dummies=0, dummy_tie="rf"))
+    assert fingerprint(write(cell, circuit, tmp_path)) == none
+
+
+def test_vss_bench_is_the_quad_bench():
+    print("benches/quad_vss.sp is benches/quad.sp with switch_quad_vss for switch_quad")
+    quad = open(os.path.join(ROOT, "benches", "quad.sp")).read()
+    expected = quad.replace("switch_quad", "switch_quad_vss").replace("* quad bench", "* quad_vss bench", 1)
+    assert open(os.path.join(ROOT, "benches", "quad_vss.sp")).read() == expected
 
 
 # grid

@@ -110,7 +110,11 @@ class QuadCommand:
         command.add_argument("--w", type=float, default=2.5, help="finger width, um")
         command.add_argument("--l", type=float, default=0.13, help="gate length, um")
         command.add_argument("--nf", type=int, default=4, help="fingers of each switch")
-        command.add_argument("--dummies", type=int, default=2, help="dummy fingers at each end")
+        command.add_argument("--dummies", type=int, default=None,
+                             help="dummy fingers at each end (default 2, or 0 with --dummy-tie none)")
+        command.add_argument("--dummy-tie", default="rf", metavar="{rf,vss,none}",
+                             help="what the dummies are tied to: rf, the RF net of their row (default); "
+                                  "vss, every terminal on B, on Activ apart from the switches; none, no dummies")
         command.add_argument("--name", default="switch_quad", help="cell name and file stem")
         return command
 
@@ -120,7 +124,8 @@ class QuadCommand:
 
     @staticmethod
     def draw(args):
-        return switch_quad(w=args.w, l=args.l, nf=args.nf, dummies=args.dummies, name=args.name, kit=args.kit)
+        return switch_quad(w=args.w, l=args.l, nf=args.nf, dummies=args.dummies, name=args.name, kit=args.kit,
+                           dummy_tie=args.dummy_tie)
 
 
 # cmim command

@@ -33,6 +33,9 @@ IF_STRIP = 300
 # x of the LO crossover legs, either side of the centre
 CROSS = 300
 
+# what the dummy fingers are tied to
+TIES = ("rf", "vss", "none")
+
 
 @dataclass
 class QuadSpec:
@@ -40,6 +43,7 @@ class QuadSpec:
     l: int
     nf: int
     dummies: int
+    tie: str = "rf"
 
 
 @dataclass
@@ -52,14 +56,23 @@ class RowPlaces:
     strap_x: int       # centre of the left IF strap (the right one is at -strap_x)
 
 
-def check_quad(w, l, nf, dummies, kit=KIT):
-    """Validate the arguments (um for w and l) and return a QuadSpec in nm."""
+def check_quad(w, l, nf, dummies=None, kit=KIT, tie="rf"):
+    """Validate the arguments (um for w and l) and return a QuadSpec in nm.
+
+    dummies left as None takes 2, or 0 with the tie 'none'."""
     check_kit(kit)
+    if tie not in TIES:
+        raise PrimError(f"dummy_tie: {tie!r} is not a tie; use one of {', '.join(TIES)}")
+    if dummies is None:
+        dummies = 0 if tie == "none" else 2
     if isinstance(nf, bool) or not isinstance(nf, int) or nf < 2 or nf % 2:
         raise PrimError(f"nf: {nf} must be an even number of fingers, 2 or more, so that each switch "
                         "begins and ends on an RF diffusion and the two switches of a row share the middle one")
     w_nm, l_nm = check_mos(DEV, w, l, nf, dummies, kit)
-    return QuadSpec(w_nm, l_nm, nf, dummies)
+    if tie == "none" and dummies:
+        raise PrimError(f"dummies: {dummies} dummy fingers cannot be drawn with dummy_tie 'none'; "
+                        "give 0 or leave dummies out")
+    return QuadSpec(w_nm, l_nm, nf, dummies, tie)
 
 
 def via_column(cell, x, y0, y1):
@@ -76,12 +89,45 @@ def via_column(cell, x, y0, y1):
     return centres
 
 
-def diffusion_side(spec, index):
-    """'RF', or the switch ('A' left, 'B' right) whose IF diffusion this is."""
-    offset = index - spec.dummies
-    if 0 < offset < 2 * spec.nf and offset % 2:
-        return "A" if offset < spec.nf else "B"
+def diffusion_side(nf, offset):
+    """'RF', or the switch ('A' left, 'B' right) whose IF diffusion this is.
+
+    offset counts diffusions from the left end of the first switch finger."""
+    if 0 < offset < 2 * nf and offset % 2:
+        return "A" if offset < nf else "B"
     return "RF"
+
+
+def row_length(fingers, l):
+    """Activ length of one row of contacted fingers, nm."""
+    return 2 * device.outer_diffusion() + fingers * l + (fingers - 1) * device.inner_diffusion()
+
+
+def place_row(cell, spec):
+    """Draw the row's Activ, gates and contacts centred on x = 0; return the Row and each diffusion's side.
+
+    A side is 'RF', 'A', 'B' or 'dummy', the last only for dummies on islands
+    of their own (tie 'vss'). The Row's Activ box spans every island."""
+    k, nf, w, l = spec.dummies, spec.nf, spec.w, spec.l
+
+    # one Activ, dummies sharing the RF diffusions at the ends
+    if spec.tie != "vss" or not k:
+        fingers = 2 * k + 2 * nf
+        row = device.mos_row(cell, DEV, w, l, fingers, x0=-row_length(fingers, l) // 2)
+        return row, [diffusion_side(nf, index - k) for index in range(fingers + 1)]
+
+    # switches in the middle, each end's dummies on an island past an Activ break
+    middle = row_length(2 * nf, l)
+    island = row_length(k, l)
+    left = device.mos_row(cell, DEV, w, l, k, x0=-middle // 2 - R["Act.b"] - island)
+    switches = device.mos_row(cell, DEV, w, l, 2 * nf, x0=-middle // 2)
+    right = device.mos_row(cell, DEV, w, l, k, x0=middle // 2 + R["Act.b"])
+    sides = ["dummy"] * (k + 1) + [diffusion_side(nf, index) for index in range(2 * nf + 1)] + ["dummy"] * (k + 1)
+    diff_x = left.diff_x + switches.diff_x + right.diff_x
+    gate_x = left.gate_x + switches.gate_x + right.gate_x
+    activ = kdb.Box(left.activ.left, 0, right.activ.right, w)
+    row = device.Row(DEV, w, l, diff_x, gate_x, activ, switches.strip_bottom, switches.strip_top)
+    return row, sides
 
 
 def draw_row(cell, spec):
@@ -91,9 +137,7 @@ def draw_row(cell, spec):
     diffusion at x = 0. The cell is symmetric about x = 0 in shapes."""
     k, nf, w, l = spec.dummies, spec.nf, spec.w, spec.l
     fingers = 2 * k + 2 * nf
-    length = 2 * device.outer_diffusion() + fingers * l + (fingers - 1) * device.inner_diffusion()
-    row = device.mos_row(cell, DEV, w, l, fingers, x0=-length // 2)
-    sides = [diffusion_side(spec, index) for index in range(fingers + 1)]
+    row, sides = place_row(cell, spec)
 
     # stretch short IF strips
     # On narrow fingers the IF strip runs past its contacts, so that one Via1 fits and M1.d holds.
@@ -104,10 +148,13 @@ def draw_row(cell, spec):
     rf_bottom = if_strip_top + R["M1.e"]
     rf_top = rf_bottom + RF_BUS
     if_top = rf_top + IF_BUS
-    box(cell, "Metal1", row.diff_x[0] - STRIP // 2, rf_bottom, row.diff_x[-1] + STRIP // 2, rf_top)
+    rf_x = [x for x, side in zip(row.diff_x, sides) if side == "RF"]
+    box(cell, "Metal1", rf_x[0] - STRIP // 2, rf_bottom, rf_x[-1] + STRIP // 2, rf_top)
 
     # run RF strips into the bus and IF strips up on Metal2
     for x, side in zip(row.diff_x, sides):
+        if side == "dummy":
+            continue
         if side == "RF":
             strip(cell, x, row.strip_bottom, rf_top)
             continue
@@ -158,17 +205,24 @@ def draw_row(cell, spec):
         device.tap(cell, "ptap", tap_box.left, tap_box.bottom, tap_box.right, tap_box.top, from_bottom=True)
 
     # tie the dummy gates to the taps
+    # On islands the bar runs on under every dummy diffusion, whose strips come down onto it.
+    island_x = [x for x, side in zip(row.diff_x, sides) if side == "dummy"]
     for side, x, pad in pads:
         if side != "dummy":
             continue
         if x < 0:
-            box(cell, "Metal1", tap_x[0][1] - 10, pad.bottom, pad.right, pad.top)
+            reach = max([pad.right] + [strip_x + STRIP // 2 for strip_x in island_x if strip_x < 0])
+            box(cell, "Metal1", tap_x[0][1] - 10, pad.bottom, reach, pad.top)
         else:
-            box(cell, "Metal1", pad.left, pad.bottom, tap_x[1][0] + 10, pad.top)
+            reach = min([pad.left] + [strip_x - STRIP // 2 for strip_x in island_x if strip_x > 0])
+            box(cell, "Metal1", reach, pad.bottom, tap_x[1][0] + 10, pad.top)
+        for strip_x in island_x:
+            if (strip_x < 0) == (x < 0):
+                strip(cell, strip_x, pad.bottom, row.strip_top)
 
     # carry the IF buses to straps over the end taps
     mirror_y = (bus_top + bus_bottom) // 2
-    inner = row.diff_x[k + nf - 1] + IF_STRIP // 2
+    inner = max(x for x, side in zip(row.diff_x, sides) if side == "A") + IF_STRIP // 2
     box(cell, "Metal2", tap_right - IF_STRAP, rf_top, inner, if_top)
     box(cell, "Metal2", -inner, rf_top, -tap_right + IF_STRAP, if_top)
     box(cell, "Metal2", tap_right - IF_STRAP, mirror_y, tap_right, if_top)
@@ -192,9 +246,13 @@ def crossover(cell, track_y):
     via2(cell, CROSS, -track_y)
 
 
-def switch_quad(w=2.5, l=0.13, nf=4, dummies=2, name="switch_quad", kit=KIT, layout=None):
-    """Draw the four switches of a double-balanced passive mixer and return (cell, subckt)."""
-    spec = check_quad(w, l, nf, dummies, kit)
+def switch_quad(w=2.5, l=0.13, nf=4, dummies=None, name="switch_quad", kit=KIT, layout=None, dummy_tie="rf"):
+    """Draw the four switches of a double-balanced passive mixer and return (cell, subckt).
+
+    dummy_tie 'rf' puts each row's dummies on its RF net, 'vss' draws them
+    on Activ islands of their own with every terminal on B, and 'none'
+    leaves them out. dummies defaults to 2, or 0 with 'none'."""
+    spec = check_quad(w, l, nf, dummies, kit, dummy_tie)
     layout = layout or device.new_layout()
     cell = layout.create_cell(name)
     cell.owner = layout
@@ -217,14 +275,25 @@ def switch_quad(w=2.5, l=0.13, nf=4, dummies=2, name="switch_quad", kit=KIT, lay
     label(cell, "Metal2", "IFN", -places.strap_x, 0)
     label(cell, "Metal1", "B", 0, 0)
 
+    ends = f"{spec.dummies} dummies each end"
+    if spec.tie == "vss" and spec.dummies:
+        ends += " on Activ of their own, tied to B"
+    elif spec.tie != "rf":
+        ends = "no dummies"
     title = (f"{name}: {DEV} mixer switch quad, w={spec.w / 1000:g} l={spec.l / 1000:g} nf={spec.nf} "
-             f"per switch, {spec.dummies} dummies each end")
+             f"per switch, {ends}")
     circuit = Subckt(name, PORTS, title=title)
     for switch, lo, rf, if_net in SWITCHES:
         circuit.add(Mos(switch, if_net, lo, rf, "B", DEV, spec.w * spec.nf, spec.l, spec.nf))
-    # list each row's dummies on its own RF net
-    if spec.dummies:
-        count = 2 * spec.dummies
-        for suffix, rf in (("P", "RFP"), ("N", "RFN")):
-            circuit.add(Mos(f"MDUM{suffix}", rf, "B", rf, "B", DEV, spec.w * count, spec.l, count))
+    if not spec.dummies:
+        return cell, circuit
+
+    # list each row's dummies on its own RF net, or all of them on B
+    if spec.tie == "vss":
+        count = 4 * spec.dummies
+        circuit.add(Mos("MDUM", "B", "B", "B", "B", DEV, spec.w * count, spec.l, count))
+        return cell, circuit
+    count = 2 * spec.dummies
+    for suffix, rf in (("P", "RFP"), ("N", "RFN")):
+        circuit.add(Mos(f"MDUM{suffix}", rf, "B", rf, "B", DEV, spec.w * count, spec.l, count))
     return cell, circuit

@@ -10,6 +10,7 @@ TOLERANCE = 0.15
 
 POSITIVE_KEYS = ("m1_gm", "m1_gds", "m2_gm", "m2_gds", "m3_gds", "m4_gds", "r3", "r4", "rs")
 SIMULATED_KEYS = ("sim_zin_ohm", "sim_gain")
+GATE_KEYS = ("cb", "rb1", "m1_cgg", "m1_cgs", "m1_cgd", "ac_frequency")
 OPTIONAL_KEYS = ("m2_coupling", "m1_gate")
 
 Row = namedtuple("Row", "name simulated calculated error passed")
@@ -70,8 +71,16 @@ class OperatingPoint:
     rs: float         # RFIN to ground, may be math.inf
     sim_zin_ohm: float | None = None
     sim_gain: float | None = None
+    sim_m1_gate: float | None = None  # real part of V(G1) / V(RFIN)
     m2_coupling: float = 1.0  # V(gate of M2) / V(RFIN) through the coupling capacitor
-    m1_gate: float = 0.0      # V(gate of M1) / V(RFIN), negative when LNAN boosts the CG stage
+
+    # M1's gate network, with cb = 0 for a gate at AC ground
+    cb: float = 0.0           # LNAN to G1, F
+    rb1: float = math.inf     # VB1 to G1, ohm
+    cgg1: float = 0.0         # G1 to every node, overlaps included
+    cgs1: float = 0.0         # G1 to RFIN
+    cgd1: float = 0.0         # G1 to LNAP
+    frequency: float = 0.0    # Hz
 
     @property
     def load3(self):
@@ -85,12 +94,42 @@ class OperatingPoint:
 def scaled(point, n):
     """The point with its CS side rebuilt as n times the CG side."""
     return replace(point, gm2=n * point.gm1, gds2=n * point.gds1, gds4=n * point.gds3, r4=point.r3 / n,
-                   sim_zin_ohm=None, sim_gain=None)
+                   sim_zin_ohm=None, sim_gain=None, sim_m1_gate=None)
+
+
+def common_source_gain(point):
+    """V(LNAN) / V(RFIN), negative."""
+    return -point.m2_coupling * point.gm2 / (point.gds2 + 1 / point.load4)
+
+
+def common_gate_gain(point, gate):
+    """V(LNAP) / V(RFIN) with M1's gate at gate times V(RFIN)."""
+    return (point.gm1 * (1 - gate) + point.gmb1 + point.gds1) / (point.gds1 + 1 / point.load3)
+
+
+def gate_ratio(point):
+    """V(G1) / V(RFIN), complex: CB drives the gate from LNAN against M1's gate capacitance and RB1."""
+    omega = 2 * math.pi * point.frequency
+    if point.cb == 0 or omega == 0:
+        return 0.0
+
+    # Sum the currents into G1. Keep cgd1's return to LNAP, which swings against LNAN and cuts
+    # the boost by about a seventh. A_CG rises with the boost, so that term is solved with the gate.
+    still = common_gate_gain(point, 0.0)
+    slope = still - common_gate_gain(point, 1.0)
+    drive = 1j * omega * (point.cb * common_source_gain(point) + point.cgs1 + point.cgd1 * still)
+    load = 1j * omega * (point.cb + point.cgg1 + point.cgd1 * slope) + 1 / point.rb1
+    return drive / load
+
+
+def gate_divider(point):
+    """V(G1) / V(LNAN), complex."""
+    return gate_ratio(point) / common_source_gain(point)
 
 
 def boosted_gm1(point):
-    """gm1 as the source sees it: the gate moves by m1_gate times the source, so vgs = (m1_gate - 1) v_in."""
-    return point.gm1 * (1 - point.m1_gate)
+    """gm1 as the source sees it: vgs = (V(G1) / V(RFIN) - 1) v_in."""
+    return point.gm1 * (1 - gate_ratio(point))
 
 
 def z_in(point):
@@ -105,9 +144,7 @@ def z_in(point):
 
 def a_lna(point):
     """Differential gain (V(LNAP) - V(LNAN)) / V(RFIN) at low frequency."""
-    common_gate = (boosted_gm1(point) + point.gmb1 + point.gds1) / (point.gds1 + 1 / point.load3)
-    common_source = -point.m2_coupling * point.gm2 / (point.gds2 + 1 / point.load4)
-    return common_gate - common_source
+    return common_gate_gain(point, gate_ratio(point)) - common_source_gain(point)
 
 
 def cancellation_error(point):
@@ -153,7 +190,7 @@ def read_point(path):
         name, separator, value = (part.strip() for part in text.partition("="))
         if not separator or not name or not value:
             raise SizingError(f"{where}: expected name = value, found {text!r}")
-        if name not in POSITIVE_KEYS + SIMULATED_KEYS + OPTIONAL_KEYS + ("m1_gmb",):
+        if name not in POSITIVE_KEYS + SIMULATED_KEYS + GATE_KEYS + OPTIONAL_KEYS + ("m1_gmb",):
             raise SizingError(f"{where}: unknown name {name!r}")
         if name in values:
             raise SizingError(f"{where}: {name} is given twice")
@@ -164,11 +201,22 @@ def read_point(path):
     if missing:
         raise SizingError(f"{path}: missing {', '.join(missing)}")
 
+    # Require the whole gate network once any of it, or the gate ratio it predicts, is given
+    if any(key in values for key in GATE_KEYS + ("m1_gate",)):
+        missing = [key for key in GATE_KEYS if key not in values]
+        if missing:
+            raise SizingError(f"{path}: missing {', '.join(missing)}, which predicting m1_gate needs")
+
+    gate = {}
+    if "cb" in values:
+        gate = dict(cb=values["cb"], rb1=values["rb1"], cgg1=values["m1_cgg"], cgs1=values["m1_cgs"],
+                    cgd1=values["m1_cgd"], frequency=values["ac_frequency"])
+
     return OperatingPoint(gm1=values["m1_gm"], gmb1=values["m1_gmb"], gds1=values["m1_gds"],
                           gm2=values["m2_gm"], gds2=values["m2_gds"], gds3=values["m3_gds"],
                           gds4=values["m4_gds"], r3=values["r3"], r4=values["r4"], rs=values["rs"],
                           sim_zin_ohm=values.get("sim_zin_ohm"), sim_gain=values.get("sim_gain"),
-                          m2_coupling=values.get("m2_coupling", 1.0), m1_gate=values.get("m1_gate", 0.0))
+                          sim_m1_gate=values.get("m1_gate"), m2_coupling=values.get("m2_coupling", 1.0), **gate)
 
 
 # Compare simulation with the equations
@@ -182,15 +230,19 @@ def compare(simulated, calculated, tolerance=TOLERANCE):
 
 
 def check(path, tolerance=TOLERANCE):
-    """Rows of simulated against calculated Z_in and A_LNA for one point file."""
+    """Rows of simulated against calculated Z_in, A_LNA and, on a boosted point, V(G1)/V(RFIN)."""
     point = read_point(path)
     absent = [key for key in SIMULATED_KEYS if getattr(point, key) is None]
+    if point.cb and point.sim_m1_gate is None:
+        absent.append("m1_gate")
     if absent:
         raise SizingError(f"{path}: missing {', '.join(absent)}, which a check needs")
 
+    figures = [("zin", point.sim_zin_ohm, abs(z_in(point))), ("gain", point.sim_gain, abs(a_lna(point)))]
+    if point.cb:
+        figures.append(("m1_gate", point.sim_m1_gate, gate_ratio(point).real))
     rows = []
-    for name, simulated, calculated in (("zin", point.sim_zin_ohm, abs(z_in(point))),
-                                        ("gain", point.sim_gain, abs(a_lna(point)))):
+    for name, simulated, calculated in figures:
         passed, error = compare(simulated, calculated, tolerance)
         rows.append(Row(name, simulated, calculated, error, passed))
     return rows
@@ -211,6 +263,7 @@ def main(argv=None):
 
     try:
         rows = check(args.file, args.tolerance)
+        point = read_point(args.file)
     except SizingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -220,6 +273,9 @@ def main(argv=None):
         verdict = "PASS" if row.passed else "FAIL"
         print(f"{row.name}: simulated {row.simulated:.6g}, calculated {row.calculated:.6g}, "
               f"error {100 * row.error:.3f} % {verdict}")
+    if point.cb:
+        print(f"gate divider V(G1)/V(LNAN): calculated {abs(gate_divider(point)):.4f}, "
+              f"CB against M1's gate capacitance alone {point.cb / (point.cb + point.cgg1):.4f}")
     for row in rows:
         print(f"{row.name}_error_pct = {100 * row.error:.3f}")
     passed = worst(rows).passed

@@ -2,7 +2,7 @@
 
 lizard-balun is a library of analog and RF layout primitives for the IHP SG13G2 process, drawn in Python with `klayout.db` (never with the kit's PCells), and the receiver front end that proves them: an inductorless noise-cancelling balun LNA and a 25% passive mixer for 3.1 to 5 GHz at 1.2 V. Every primitive is written as a GDS cell together with the SPICE subcircuit that LVS compares it with.
 
-The primitives so far are the common-centroid MOS pair, the guard ring, the ratioed current mirror, the rppd resistor array, the mixer switch quad, the common-centroid MIM array and the shielded differential route, with a check that compares the extracted capacitance of net pairs (`python -m lizard.measure.capmatch`). The receiver front end exists as an xschem schematic with its bias, a gm-boosted balun LNA and the passive mixer, and it meets every binding row on the schematic at every corner, with the mixer switching in the transient benches. The user guides are `doc/prims.rst`, `doc/rx_frontend.rst`, `doc/bias.rst`, `doc/lna.rst`, `doc/mixer.rst` and `doc/flow.rst`, and the review table that tracks the design review's findings is in `doc/design_review.rst`.
+The primitives so far are the common-centroid MOS pair, the guard ring, the ratioed current mirror, the rppd resistor array, the mixer switch quad, the common-centroid MIM array and the shielded differential route, with a check that compares the extracted capacitance of net pairs (`python -m lizard.measure.capmatch`). The receiver front end exists as an xschem schematic with its bias, a gm-boosted balun LNA and the passive mixer, and it meets every binding row on the schematic at every corner, with the mixer switching in the transient benches. Its layout is not drawn yet. A layout estimate of the seven RF nodes (`make estimate`, `doc/layout.rst`) puts the gain row 2.62 dB under its limit with today's sizing, so the sizing must change before the cells are drawn. The user guides are `doc/prims.rst`, `doc/rx_frontend.rst`, `doc/bias.rst`, `doc/lna.rst`, `doc/mixer.rst`, `doc/layout.rst` and `doc/flow.rst`, and the review table that tracks the design review's findings is in `doc/design_review.rst`.
 
 ## Sign-off
 
@@ -38,7 +38,8 @@ The Makefile sets `PDK=ihp-sg13g2` whatever the shell has.
 | `make sweep` | the bias sweep over 135 corner, temperature and supply points (`doc/bias.rst`) |
 | `make reference-study` | the same sweep with two ideal references in place of the drawn one |
 | `make lna-check` | the LNA equations against the schematic's operating point at three corners |
-| `make caps` | the capacitance budgets at `RFIN` and the LNA outputs |
+| `make caps` | the capacitance budgets at `RFIN` and the LNA outputs, and each RF node's gain rate in dB per fF |
+| `make estimate` | the layout's capacitance at the seven RF nodes from extracted primitives and the floorplan, and the rows with it added (`doc/layout.rst`) |
 | `make attempts` | the recorded LNA sizing attempts at every corner (`doc/lna.rst`) |
 | `make noise-shares` | each device's share of the output noise at the worst NF point |
 | `make mixer-study` | the drawn mixer switching against its LTI model (`doc/mixer.rst`) |
@@ -56,7 +57,8 @@ The Makefile sets `PDK=ihp-sg13g2` whatever the shell has.
 | `lizard/prims/` | `pair`, `guard_ring`, `mirror`, `rppd_array`, `switch_quad`, `cmim_array`, `diff_route` and the command line `python -m lizard.prims` |
 | `lizard/measure/` | the centroid measurement, the guard ring check, the capacitance match check, the wires-only connectivity check, the `wake`, `ac`, `noise`, `tran` and `compress` post-processing, the `ac` bound, loop gain and OTA output range |
 | `lizard/sizing/` | the LNA's small-signal equations and the mixer's LTI model from the thesis, and the fit of the mixer termination |
-| `lizard/spice.py` | ngspice runs at one corner for the project's own scripts |
+| `lizard/spice.py`, `lizard/rows.py` | ngspice runs at one corner for the project's own scripts, and the row benches run and judged at a point |
+| `lizard/estimate.py` | the parts of the layout estimate: MIM plates, extracted wiring and devices, routes |
 | `designs/prims/draw.py` | the signed-off primitive instances |
 | `designs/rx_frontend/` | xschem schematics and symbols of the front end, its xschemrc, the netlisting script and `termination.toml`, which `make calibrate` writes |
 | `benches/` | ngspice decks and xschem testbenches that `signoff` runs |
