@@ -12,7 +12,7 @@ GDS := build/gds
 PRIMS := signoff/prims.toml
 RX := signoff/rx_frontend.toml
 
-.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps estimate attempts noise-shares mixer-study calibrate ac-bound clean
+.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps estimate layout-attempts attempts noise-shares mixer-study calibrate ac-bound clean
 
 all: setup signoff
 
@@ -39,7 +39,7 @@ characterise: gds
 	signoff sim $(PRIMS) mirror
 	signoff sim $(PRIMS) rppd
 	signoff sim $(PRIMS) quad
-	signoff sim $(PRIMS) quad_vss
+	signoff sim $(PRIMS) quad_block
 	signoff sim $(PRIMS) cmim
 	signoff sim $(PRIMS) route
 
@@ -108,10 +108,15 @@ caps: netlists
 	$(PYTHON) studies/node_caps.py --jobs $(JOBS)
 
 # layout capacitance of the seven RF nodes added to the schematic, and the rows with it, into build/estimate
-# (ESTIMATE='--cell quad=switch_quad_vss' tries another cell without editing the floorplan)
+# (ESTIMATE='--cell quad=switch_quad_vss' tries another cell without editing studies/floorplans/block.toml)
 estimate: gds netlists
 	signoff extract $(PRIMS) $$($(PYTHON) studies/layout_estimate.py --cells $(ESTIMATE))
 	$(PYTHON) studies/layout_estimate.py --jobs $(JOBS) $(ESTIMATE)
+
+# sizing attempts with and without the layout estimate, into build/layout_attempts and doc/layout_attempts.rst
+layout-attempts: gds netlists
+	signoff extract $(PRIMS) $$($(PYTHON) studies/layout_attempts.py --cells)
+	$(PYTHON) studies/layout_attempts.py --jobs $(JOBS)
 
 # LNA sizing attempts at every corner, into build/attempts
 attempts: netlists

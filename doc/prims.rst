@@ -453,7 +453,7 @@ Dummy tie
    * - ``vss``
      - on an Activ island of their own at each row end, 0.21 um (Act.b) from the switches' Activ
      - on ``B``, with the gates
-     - ``switch_quad_vss``, the variant for ``rx_frontend``
+     - ``switch_quad_vss`` and ``switch_quad_vss_8``, the block's quad
    * - ``none``
      - not drawn; ``--dummies`` defaults to 0, and any other count is refused
      - none
@@ -841,6 +841,12 @@ Signed-off instances
    * - ``pair_lna_m2``
      - ``pair --w 2.5 --l 0.13 --nf 24 --pattern ABBA --dummies 2``, M2's 120 um for the layout estimate
      - 190.1
+   * - ``pair_lna_m1_w5``
+     - ``pair --w 5 --l 0.13 --nf 4 --pattern ABBA --dummies 2``, M1 in fingers of 5 um
+     - 71.9
+   * - ``pair_lna_m2_w5``
+     - ``pair --w 5 --l 0.13 --nf 12 --pattern ABBA --dummies 2``, M2 in fingers of 5 um
+     - 147.4
    * - ``quad_w1_nf2``
      - ``quad --w 1 --l 0.13 --nf 2``
      - 56.0
@@ -862,6 +868,9 @@ Signed-off instances
    * - ``quad_none``
      - ``quad --w 2.5 --l 0.13 --nf 4 --dummy-tie none``
      - 74.6
+   * - ``switch_quad_vss_8``
+     - ``quad --w 2 --l 0.13 --nf 4 --dummies 2 --dummy-tie vss``, the block's quad
+     - 101.3
    * - ``cmim_4cc``
      - ``cmim --units 4 --pattern cc --w 5 --l 5``
      - 859.0
@@ -889,8 +898,14 @@ Signed-off instances
    * - ``diff_route_long``
      - ``route --path 0,0 500,0 --layer Metal3 --shield M2``
      - 1050.0
+   * - ``diff_route_spaced``
+     - ``route --path 0,0 40,0 40,20 0,20 --layer Metal3 --no-shield --space 2``
+     - 933.4
+   * - ``diff_route_m4_spaced``
+     - ``route --path 0,0 40,0 40,20 0,20 --layer Metal4 --no-shield --space 2``
+     - 933.4
 
-The areas are the figures ``CELL.area_um2`` of that run, except for ``pair_lna_m1``, ``pair_lna_m2`` and the three quads after ``quad_long``, which were added later. Theirs come from a run on 2026-12-23 (``signoff run signoff/prims.toml``), in which all 46 cells pass DRC and PEX, all but the same five route cells pass LVS, and every other area is unchanged. Options left out take their defaults (two dummy fingers for a mirror or a quad, none for a quad with ``--dummy-tie none``, one dummy strip and a series join for an rppd array, a dummy ring for a MIM array).
+The areas are the figures ``CELL.area_um2`` of that run, except for the four LNA pairs, the four quads after ``quad_long`` and the two spaced routes, which were added later. Theirs come from runs on 2026-12-23 (``signoff run signoff/prims.toml``), in which all 51 cells pass DRC and PEX, all but the seven route cells pass LVS, and every other area is unchanged. Options left out take their defaults (two dummy fingers for a mirror or a quad, none for a quad with ``--dummy-tie none``, one dummy strip and a series join for an rppd array, a dummy ring for a MIM array).
 
 Matching
 --------
@@ -983,9 +998,9 @@ The bench ``benches/cmim.sp`` drives the bottom plate of one half of ``cmim_arra
      - 0.0002
      -
 
-The bench ``benches/quad_vss.sp`` is ``quad.sp`` with ``switch_quad_vss`` in place of ``switch_quad``. The locked rows name ``switch_quad`` alone, so ``signoff run`` notes the bench as not run, and ``make characterise`` runs it with ``signoff sim signoff/prims.toml quad_vss`` after ``quad``. Its figures must be held against the limits of ``quad_ron_match`` (1 %) and ``quad_lo_cap_match`` (2 %) by reading them, because no row judges them.
+The bench ``benches/quad_block.sp`` is ``quad.sp`` with ``switch_quad_vss_8`` in place of ``switch_quad``. That is the quad of the block's sizing, four fingers of 2 um with its dummies on VSS (``doc/layout.rst``). The locked rows name ``switch_quad`` alone, so ``signoff run`` notes the bench as not run, and ``make characterise`` runs it with ``signoff sim signoff/prims.toml quad_block`` after ``quad``. Its figures must be held against the limits of ``quad_ron_match`` (1 %) and ``quad_lo_cap_match`` (2 %) by reading them, because no row judges them.
 
-.. list-table:: Measured matching of the VSS-tied quad, ``make characterise`` on 2026-12-23 (``signoff sim signoff/prims.toml quad_vss``)
+.. list-table:: Measured matching of the block's quad, ``make characterise`` on 2026-12-23 (``signoff sim signoff/prims.toml quad_block``)
    :header-rows: 1
 
    * - cell
@@ -993,23 +1008,23 @@ The bench ``benches/quad_vss.sp`` is ``quad.sp`` with ``switch_quad_vss`` in pla
      - figures
      - on-resistance spread, %
      - LO capacitance match, %
-   * - ``switch_quad_vss``
+   * - ``switch_quad_vss_8``
      - tt
-     - R_on 69.83 Ohm, C_LOP 26.847 fF, C_LON 26.823 fF
-     - 0.0003
-     - 0.090
-   * - ``switch_quad_vss``
+     - R_on 87.82 Ohm, C_LOP 21.942 fF, C_LON 21.916 fF
+     - 0.0001
+     - 0.120
+   * - ``switch_quad_vss_8``
      - ss
-     - R_on 95.87 Ohm, C_LOP 25.831 fF, C_LON 25.806 fF
-     - 0.0002
-     - 0.094
-   * - ``switch_quad_vss``
+     - R_on 121.34 Ohm, C_LOP 21.125 fF, C_LON 21.098 fF
+     - 0.0000
+     - 0.125
+   * - ``switch_quad_vss_8``
      - ff
-     - R_on 60.12 Ohm, C_LOP 27.726 fF, C_LON 27.702 fF
+     - R_on 75.19 Ohm, C_LOP 22.648 fF, C_LON 22.622 fF
      - 0.0003
-     - 0.086
+     - 0.115
 
-Each switch of ``switch_quad_vss`` reads 0.14 to 0.17 Ohm more than in ``switch_quad``, and each LO input about 0.01 fF less. The four on-resistances agree to the fourth digit, where those of ``switch_quad`` spread by 0.03 Ohm.
+The 10 um ``switch_quad_vss`` gave 0.0003 % and 0.094 % at worst by the same bench before the block moved to 8 um switches (``signoff sim`` of 2026-12-23). Its switches read 0.14 to 0.17 Ohm more than those of ``switch_quad``, and its four on-resistances agree to the fourth digit, where those of ``switch_quad`` spread by 0.03 Ohm.
 
 The bench ``benches/route.sp`` drives the first end of each net of ``diff_route_m2`` with 1 V at 4 GHz, with the other net and ``SH`` at AC ground and both nets at mid-supply, and takes the net's total capacitance from the imaginary part of its admittance. ``cap_match_pct`` is 100 times the magnitude of C_A − C_B over their mean, and ``cap_match_signed_pct`` is the signed value. The capacitance match check gives the same totals from the extracted capacitors alone, which ``tests/test_route_caps.py`` compares at tt. On ``diff_route_m2`` both give 33.086 fF on each net, and on ``diff_route_bend``, whose nets differ, 33.315 and 33.385 fF with the same sign and a difference of 0.212 % from both (the bench run there by ngspice alone).
 

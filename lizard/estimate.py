@@ -271,13 +271,15 @@ def device_parts(folder, extracted, cell, ports, schematic_lines, levels, point)
     return found
 
 
-def schematic_devices(netlist, subckt, names):
-    """Lines of named devices of a subcircuit, as the schematic has them."""
+def schematic_devices(netlist, subckt, names, optional=()):
+    """Lines of named devices of a subcircuit, as the schematic has them; optional names may be absent."""
     text = subcircuit(netlist, subckt).group(0)
     lines = []
-    for name in names:
+    for name in list(names) + list(optional):
         line = re.search(rf"^{name} .*$", text, re.M)
         if line is None:
+            if name in optional:
+                continue
             raise EstimateError(f"{subckt} has no device {name}")
         lines.append(line.group(0))
     return lines

@@ -39,7 +39,7 @@ def run(folder, netlist, bench, point, includes=(), extra="", deck=None):
     elif bench == "tran":
         printed = fft.tran(os.path.join(folder, "tran.txt"))
     elif bench == "dc":
-        return figures(output, ["idd_active_ma"])
+        return figures(output, ["idd_active_ma", "idd_pd_ua"])
     else:
         raise SpiceError(f"no reader for the bench {bench!r}")
     return {name: float(value) for name, value in (line.split(" = ") for line in printed)}

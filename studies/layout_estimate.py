@@ -13,21 +13,25 @@ from lizard import estimate, rows  # noqa: E402
 from lizard.measure import band, fft  # noqa: E402
 from lizard.spice import JUDGED, SpiceError, corner, port_bench  # noqa: E402
 
-FLOORPLAN = os.path.join(ROOT, "studies", "floorplan.toml")
+FLOORPLAN = os.path.join(ROOT, "studies", "floorplans", "block.toml")
+GAIN_POINT = ("ss", "wcs", 0.0, 1.08)
 LIMITS = os.path.join(ROOT, "signoff", "rx_frontend.limits.toml")
+CONFIG = os.path.join(ROOT, "signoff", "rx_frontend.toml")
+SCHEMATIC = "build/netlists/rx_frontend.spice"
 EXTRACTED = os.path.join(ROOT, "build", "extracted")
 GDS = os.path.join(ROOT, "build", "gds")
 
-# extracted cell, its ports on the block's nets, and the schematic devices it stands for
+# extracted cell, its ports on the block's nets, the schematic devices it stands for, and the
+# schematic's dummies of the same cell where it holds them
 PARTS = [
     ("M1", "m1", {"DA": "LNAP", "DB": "LNAP", "GA": "G1", "GB": "G1", "S": "RFIN", "B": "VSS"},
-     "balun_lna", ["XM1"]),
+     "balun_lna", ["XM1"], ["XMD1"]),
     ("M2", "m2", {"DA": "LNAN", "DB": "LNAN", "GA": "G2", "GB": "G2", "S": "VSS", "B": "VSS"},
-     "balun_lna", ["XM2"]),
+     "balun_lna", ["XM2"], ["XMD2"]),
     ("I quad", "quad", {"LOP": "LOIP", "LON": "LOIN", "RFP": "RFP", "RFN": "RFN", "IFP": "IFIP", "IFN": "IFIN",
-                        "B": "VSS"}, "passive_mixer", ["XSI1", "XSI2", "XSI3", "XSI4"]),
+                        "B": "VSS"}, "passive_mixer", ["XSI1", "XSI2", "XSI3", "XSI4"], ["XMDI"]),
     ("Q quad", "quad", {"LOP": "LOQP", "LON": "LOQN", "RFP": "RFP", "RFN": "RFN", "IFP": "IFQP", "IFN": "IFQN",
-                        "B": "VSS"}, "passive_mixer", ["XSQ1", "XSQ2", "XSQ3", "XSQ4"]),
+                        "B": "VSS"}, "passive_mixer", ["XSQ1", "XSQ2", "XSQ3", "XSQ4"], ["XMDQ"]),
 ]
 
 
@@ -74,17 +78,17 @@ def layout_parts(netlist, floorplan, point, out, jobs):
     levels = estimate.operating_levels(os.path.join(out, "levels"), netlist, point, port_bench())
 
     def cell_parts(item):
-        name, key, ports, subckt, devices = item
+        name, key, ports, subckt, devices, dummies = item
         cell = cells[key]
         path = extracted(cell)
         found = []
         for node, farad in estimate.wiring(path, ports).items():
             found.append(estimate.Part(node, f"{name} wiring", f"{cell} extracted, wiring capacitors", farad))
-        lines = estimate.schematic_devices(netlist, subckt, devices)
+        lines = estimate.schematic_devices(netlist, subckt, devices, dummies)
         folder = os.path.join(out, "devices", name.replace(" ", "_").lower())
         for node, farad in estimate.device_parts(folder, path, cell, ports, lines, levels, point).items():
             found.append(estimate.Part(node, f"{name} devices beyond the schematic's",
-                                       f"{cell} devices against {', '.join(devices)}, {rows.label(point)}", farad))
+                                       f"{cell} devices against the schematic's, {rows.label(point)}", farad))
         return found
 
     print(f"estimate: wiring and devices of {len(PARTS)} extracted cells")
@@ -161,7 +165,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "netlists", "rx_frontend.spice"))
     parser.add_argument("--load", default=os.path.join(ROOT, "build", "netlists", "mixer_load.spice"))
     parser.add_argument("--floorplan", default=FLOORPLAN)
-    parser.add_argument("--corner", default="ss,wcs,0,1.08",
+    parser.add_argument("--corner", default=",".join(str(part) for part in GAIN_POINT),
                         help="point of the device parts, process,passives,temperature,supply")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "estimate"))
     parser.add_argument("--jobs", type=int, default=2)
@@ -205,6 +209,16 @@ def main(argv=None):
     os.makedirs(args.out, exist_ok=True)
     with open(os.path.join(args.out, "estimate.spice"), "w") as handle:
         handle.write(estimated_netlist)
+
+    # a copy of the sign-off configuration on the estimated netlist, for signoff sim --schematic
+    with open(CONFIG) as handle:
+        config = handle.read()
+    relative = os.path.relpath(os.path.join(args.out, "estimate.spice"), ROOT)
+    if config.count(SCHEMATIC) != 1 or relative.startswith(".."):
+        print(f"estimate: cannot point {CONFIG} at {relative}", file=sys.stderr)
+        return 1
+    with open(os.path.join(args.out, "rx_frontend.toml"), "w") as handle:
+        handle.write(config.replace(SCHEMATIC, relative))
     with open(os.path.join(args.out, "estimate.md"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"estimate: wrote {os.path.join(args.out, 'estimate.md')}")

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -10,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from lizard import rows as benches  # noqa: E402
+from lizard.sizes import SizeError as AttemptError, modify  # noqa: E402
 from lizard.measure import band  # noqa: E402
 from lizard.sizing import termination  # noqa: E402
 from lizard.spice import JUDGED, SpiceError  # noqa: E402
@@ -67,36 +67,6 @@ ATTEMPTS = [
     ("9+", "9 with the allowances of 7+", {}, ALLOWANCES),
     ("9m", "9 with the first-cut mixer of 1", FIRST_MIXER, ""),
 ]
-
-
-class AttemptError(RuntimeError):
-    """An attempt that could not be built or simulated."""
-
-
-def modify(netlist, changes):
-    """The netlist with named parameters of some instances replaced; "line ..." replaces the line, "" drops it."""
-    for (subckt, instance), values in changes.items():
-        block = re.search(rf"^\.subckt {subckt} .*?^\.ends", netlist, re.M | re.S | re.I)
-        if block is None:
-            raise AttemptError(f"no subcircuit {subckt}")
-        text = block.group(0)
-        line = re.search(rf"^{instance} .*$", text, re.M)
-        if line is None:
-            raise AttemptError(f"{subckt} has no instance {instance}")
-        changed = line.group(0)
-        if not values or values.startswith("line "):
-            changed = values[len("line "):]
-            text = text[:line.start()] + changed + text[line.end() + (0 if changed else 1):]
-            netlist = netlist[:block.start()] + text + netlist[block.end():]
-            continue
-        for pair in values.split():
-            key, value = pair.split("=")
-            changed, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", changed)
-            if count != 1:
-                raise AttemptError(f"{instance} has no single {key}")
-        text = text[:line.start()] + changed + text[line.end():]
-        netlist = netlist[:block.start()] + text + netlist[block.end():]
-    return netlist
 
 
 def attempt(name, changes, extra, base, out, jobs):

@@ -29,29 +29,29 @@ def test_limit_edges(capsys, name, passed, order):
 def test_hand_values():
     print("the figure against a hand calculation: 102.6 and 97.5 fF")
     first, second, difference = capmatch.match(capmatch.Netlist(case("apart_5p1")), "P", "N")
-    assert first == pytest.approx(102.6e-15) and second == pytest.approx(97.5e-15)
+    assert first == pytest.approx(102.6e-15, rel=1e-9, abs=0) and second == pytest.approx(97.5e-15, rel=1e-9, abs=0)
     assert difference == pytest.approx(100 * 5.1 / 100.05)
 
 
 def test_pieces_summed_whole():
     print("a net in three pieces joined by wire resistors is summed whole, less a capacitor inside it")
     netlist = capmatch.Netlist(case("pieces"))
-    assert netlist.total("P") == pytest.approx(60e-15)
-    assert netlist.total("P__2") == pytest.approx(60e-15)
+    assert netlist.total("P") == pytest.approx(60e-15, rel=1e-9, abs=0)
+    assert netlist.total("P__2") == pytest.approx(60e-15, rel=1e-9, abs=0)
     assert capmatch.match(netlist, "P", "N")[2] == pytest.approx(0)
 
 
 def test_coupling_counts_on_both():
     print("a capacitor between the pair counts on both nets")
     first, second, _ = capmatch.match(capmatch.Netlist(case("coupling")), "P", "N")
-    assert first == pytest.approx(14e-15) and second == pytest.approx(16e-15)
+    assert first == pytest.approx(14e-15, rel=1e-9, abs=0) and second == pytest.approx(16e-15, rel=1e-9, abs=0)
 
 
 def test_two_ends_of_one_net():
     print("A1 and A2 joined by a tie are one net, and a pair of them is refused")
     netlist = capmatch.Netlist(case("tied"))
     first, second, _ = capmatch.match(netlist, "A2", "B1")
-    assert first == pytest.approx(1.88e-15) and second == pytest.approx(1.88e-15)
+    assert first == pytest.approx(1.88e-15, rel=1e-9, abs=0) and second == pytest.approx(1.88e-15, rel=1e-9, abs=0)
     with pytest.raises(MeasureError, match="one net"):
         capmatch.match(netlist, "A1", "A2")
     assert capmatch.main([case("tied"), "--pair", "A1", "A2"]) == 2
@@ -90,4 +90,4 @@ def test_garbled_value_and_net_without_capacitance(tmp_path):
                                          ("4M", 4e-3), (".5u", 0.5e-6)])
 def test_values(text, farad):
     print(f"SPICE number {text}")
-    assert capmatch.value(text, "here") == pytest.approx(farad)
+    assert capmatch.value(text, "here") == pytest.approx(farad, rel=1e-9, abs=0)

@@ -240,11 +240,11 @@ def test_none_tie_draws_no_dummy(tmp_path):
     assert fingerprint(write(cell, circuit, tmp_path)) == none
 
 
-def test_vss_bench_is_the_quad_bench():
-    print("benches/quad_vss.sp is benches/quad.sp with switch_quad_vss for switch_quad")
+def test_block_bench_is_the_quad_bench():
+    print("benches/quad_block.sp is benches/quad.sp with switch_quad_vss_8 for switch_quad")
     quad = open(os.path.join(ROOT, "benches", "quad.sp")).read()
-    expected = quad.replace("switch_quad", "switch_quad_vss").replace("* quad bench", "* quad_vss bench", 1)
-    assert open(os.path.join(ROOT, "benches", "quad_vss.sp")).read() == expected
+    expected = quad.replace("switch_quad", "switch_quad_vss_8").replace("* quad bench", "* quad_block bench", 1)
+    assert open(os.path.join(ROOT, "benches", "quad_block.sp")).read() == expected
 
 
 # grid

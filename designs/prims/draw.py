@@ -52,6 +52,8 @@ VARIANTS = [
     "rppd --units 4 --w 2 --l 4 --pattern BAAB --dummies 2 --join parallel --name rppd_baab_par",
     "pair --dev sg13_lv_nmos --w 2.5 --l 0.13 --nf 8 --pattern ABBA --dummies 2 --name pair_lna_m1",
     "pair --dev sg13_lv_nmos --w 2.5 --l 0.13 --nf 24 --pattern ABBA --dummies 2 --name pair_lna_m2",
+    "pair --dev sg13_lv_nmos --w 5 --l 0.13 --nf 4 --pattern ABBA --dummies 2 --name pair_lna_m1_w5",
+    "pair --dev sg13_lv_nmos --w 5 --l 0.13 --nf 12 --pattern ABBA --dummies 2 --name pair_lna_m2_w5",
     "quad --w 1 --l 0.13 --nf 2 --name quad_w1_nf2",
     "quad --w 2 --l 0.13 --nf 8 --name quad_w2_nf8",
     "quad --w 5 --l 0.2 --nf 2 --dummies 1 --name quad_w5_l200",
@@ -59,6 +61,7 @@ VARIANTS = [
     "quad --w 2.5 --l 0.13 --nf 4 --dummies 2 --dummy-tie vss --name switch_quad_vss",
     "quad --w 1 --l 0.13 --nf 2 --dummies 1 --dummy-tie vss --name quad_vss_w1_nf2",
     "quad --w 2.5 --l 0.13 --nf 4 --dummy-tie none --name quad_none",
+    "quad --w 2 --l 0.13 --nf 4 --dummies 2 --dummy-tie vss --name switch_quad_vss_8",
     "cmim --units 4 --pattern cc --w 5 --l 5 --name cmim_4cc",
     "cmim --units 16 --pattern cc --w 5 --l 5 --name cmim_16cc",
     "cmim --units 8 --pattern cc --w 10 --l 4 --name cmim_8cc_wide",
@@ -68,6 +71,8 @@ VARIANTS = [
     "route --path 0,0 30,0 30,40 60,40 --layer Metal4 --shield M3 --name diff_route_m4",
     "route --path 0,0 50,0 50,50 --layer Metal3 --shield M2 --name diff_route_bend",
     "route --path 0,0 500,0 --layer Metal3 --shield M2 --name diff_route_long",
+    "route --path 0,0 40,0 40,20 0,20 --layer Metal3 --no-shield --space 2 --name diff_route_spaced",
+    "route --path 0,0 40,0 40,20 0,20 --layer Metal4 --no-shield --space 2 --name diff_route_m4_spaced",
 ]
 
 SIGNED = [MIRROR_PMOS_1_4, RPPD_ARRAY_4, SWITCH_QUAD, CMIM_ARRAY_8CC, DIFF_ROUTE_M2]

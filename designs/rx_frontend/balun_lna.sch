@@ -67,7 +67,7 @@ m=1
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -380 0 0 {name=M1
 l=0.13u
 w=40u
-ng=16
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -156,3 +156,27 @@ C {lab_pin.sym} 120 -480 0 0 {name=p15 lab=VB1}
 C {lab_pin.sym} 120 -420 0 0 {name=p16 lab=G1}
 C {lab_pin.sym} 520 -530 0 0 {name=p17 lab=LNAN}
 C {lab_pin.sym} 520 -470 0 0 {name=p18 lab=G1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -380 0 0 {name=MD1
+l=0.13u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -410 0 1 {name=p19 lab=RFIN}
+C {lab_pin.sym} 880 -380 0 0 {name=p20 lab=VSS}
+C {lab_pin.sym} 920 -350 0 1 {name=p21 lab=RFIN}
+C {lab_pin.sym} 920 -380 0 1 {name=p22 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -380 0 0 {name=MD2
+l=0.13u
+w=10u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -410 0 1 {name=p23 lab=VSS}
+C {lab_pin.sym} 980 -380 0 0 {name=p24 lab=VSS}
+C {lab_pin.sym} 1020 -350 0 1 {name=p25 lab=VSS}
+C {lab_pin.sym} 1020 -380 0 1 {name=p26 lab=VSS}

@@ -83,15 +83,15 @@ N 3040 -310 3040 -290 {lab=VSS}
 N 3180 -310 3180 -290 {lab=VB}
 C {sg13g2_pr/cap_cmim.sym} 230 -300 3 0 {name=CRFP
 model=cap_cmim
-w=36u
-l=36u
+w=28u
+l=28u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 230 -200 3 0 {name=CRFN
 model=cap_cmim
-w=36u
-l=36u
+w=28u
+l=28u
 m=1
 spiceprefix=X
 }
@@ -115,64 +115,64 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 -480 0 0 {name=SI1
 l=0.13u
-w=10u
-ng=5
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -480 0 0 {name=SI2
 l=0.13u
-w=10u
-ng=5
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -480 0 0 {name=SI3
 l=0.13u
-w=10u
-ng=5
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -480 0 0 {name=SI4
 l=0.13u
-w=10u
-ng=5
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -480 0 0 {name=SQ1
 l=0.13u
-w=10u
-ng=5
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -480 0 0 {name=SQ2
 l=0.13u
-w=10u
-ng=5
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 -480 0 0 {name=SQ3
 l=0.13u
-w=10u
-ng=5
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -480 0 0 {name=SQ4
 l=0.13u
-w=10u
-ng=5
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -289,3 +289,27 @@ C {lab_pin.sym} 2760 -290 0 1 {name=p45 lab=VSS}
 C {lab_pin.sym} 2900 -290 0 1 {name=p46 lab=VB}
 C {lab_pin.sym} 3040 -290 0 1 {name=p47 lab=VSS}
 C {lab_pin.sym} 3180 -290 0 1 {name=p48 lab=VB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -480 0 0 {name=MDI
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 -510 0 1 {name=p49 lab=VSS}
+C {lab_pin.sym} 3280 -480 0 0 {name=p50 lab=VSS}
+C {lab_pin.sym} 3320 -450 0 1 {name=p51 lab=VSS}
+C {lab_pin.sym} 3320 -480 0 1 {name=p52 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -480 0 0 {name=MDQ
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 -510 0 1 {name=p53 lab=VSS}
+C {lab_pin.sym} 3380 -480 0 0 {name=p54 lab=VSS}
+C {lab_pin.sym} 3420 -450 0 1 {name=p55 lab=VSS}
+C {lab_pin.sym} 3420 -480 0 1 {name=p56 lab=VSS}

@@ -1,4 +1,4 @@
-* quad_vss bench: on-resistance spread and LO input capacitance match of switch_quad_vss
+* quad_block bench: on-resistance spread and LO input capacitance match of switch_quad_vss_8
 * ports: LOP LON RFP RFN IFP IFN B
 
 * supply and the mixer's common-mode level on RF and IF
@@ -6,24 +6,24 @@
 Vdd vdd 0 dc {vdd}
 
 * on-resistance: one switch driven at VGS = VDD with its RF side at 0 V and 10 mV on its IF side
-Xr1 vdd 0 0 0 ip1 0 0 switch_quad_vss
+Xr1 vdd 0 0 0 ip1 0 0 switch_quad_vss_8
 Vr1 ip1 0 dc 10m
-Xr2 vdd 0 0 0 0 in2 0 switch_quad_vss
+Xr2 vdd 0 0 0 0 in2 0 switch_quad_vss_8
 Vr2 in2 0 dc 10m
-Xr3 0 vdd 0 0 0 in3 0 switch_quad_vss
+Xr3 0 vdd 0 0 0 in3 0 switch_quad_vss_8
 Vr3 in3 0 dc 10m
-Xr4 0 vdd 0 0 ip4 0 0 switch_quad_vss
+Xr4 0 vdd 0 0 ip4 0 0 switch_quad_vss_8
 Vr4 ip4 0 dc 10m
 
 * LO input capacitance at 4 GHz, RF and IF at VB, the other LO input low, each LO at both rails
 Vrf rf 0 dc {vb}
-Xcp0 cp0 0 rf rf rf rf 0 switch_quad_vss
+Xcp0 cp0 0 rf rf rf rf 0 switch_quad_vss_8
 Vcp0 cp0 0 dc 0 ac 1
-Xcp1 cp1 0 rf rf rf rf 0 switch_quad_vss
+Xcp1 cp1 0 rf rf rf rf 0 switch_quad_vss_8
 Vcp1 cp1 vdd dc 0 ac 1
-Xcn0 0 cn0 rf rf rf rf 0 switch_quad_vss
+Xcn0 0 cn0 rf rf rf rf 0 switch_quad_vss_8
 Vcn0 cn0 0 dc 0 ac 1
-Xcn1 0 cn1 rf rf rf rf 0 switch_quad_vss
+Xcn1 0 cn1 rf rf rf rf 0 switch_quad_vss_8
 Vcn1 cn1 vdd dc 0 ac 1
 
 .control
