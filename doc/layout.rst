@@ -16,11 +16,11 @@ The estimate adds up, for each of the seven nodes, the capacitance that the draw
    * - MIM bottom plate
      - the Metal5 plate, which encloses the MIM by 0.6 um (MIM.c), priced with the Metal5 area and perimeter coefficients of the nominal variant of the kit's Magic extraction rules (7.136 aF/um² and 27.527 aF/um). The kit's LVS deck connects the second terminal of ``cap_cmim`` to Metal5, so the plate faces the instance's second node. The capacitance between a MIM's own two plates is left out, because it only adds to the MIM's value.
    * - M1 and M2 wiring
-     - the wiring capacitors of the extracted ``pair_lna_m1`` (two devices of 8 fingers of 2.5 um, M1's 40 um) and ``pair_lna_m2`` (two of 24 fingers, M2's 120 um), with the two drains and the two gates of each pair joined into one node. A pair draws a track for each drain and each gate, so this is an upper figure for a single device of the same size.
+     - the wiring capacitors of an extracted pair of the device's width and finger count that the floorplan names (``pair_lna_m1_w5`` is two devices of 4 fingers of 5 um, M1's 40 um, and ``pair_lna_m2`` two of 24 fingers of 2.5 um, M2's 120 um), with the two drains and the two gates of each pair joined into one node. A pair draws a track for each drain and each gate, so this is an upper figure for a single device of the same size.
    * - quad wiring
-     - the wiring capacitors on ``RFP`` and ``RFN`` of the extracted quad that the floorplan names, once for the I quad and once for the Q quad. The quad draws the schematic's 10 um switch (5 fingers of 2 um) as 4 fingers of 2.5 um, the nearest size it can draw.
+     - the wiring capacitors on ``RFP`` and ``RFN`` of the extracted quad that the floorplan names, once for the I quad and once for the Q quad. The quad draws an even finger count, so a schematic switch of an odd count is priced with the nearest quad it can draw (the first sizing's 10 um switch in 5 fingers of 2 um with 4 fingers of 2.5 um).
    * - devices beyond the schematic's
-     - the extracted cell's devices against the schematic's devices they stand for, both simulated by ngspice with every terminal at the block's operating level at ss, wcs, 0 °C and 1.08 V, the worst gain point. The difference holds the dummy fingers on the node, the finger split and the drawn diffusion areas.
+     - the extracted cell's devices against the schematic's devices they stand for (with the schematic's dummies of that cell, where it holds them), both simulated by ngspice with every terminal at the block's operating level at ss, wcs, 0 °C and 1.08 V, the worst gain point. The difference holds the dummy fingers on the node that the schematic lacks, the finger split and the drawn diffusion areas.
    * - routes
      - the extracted route cells per um, ``diff_route_bare`` (Metal3 pair, 100 um) and ``diff_route_m2`` (the same over a Metal2 shield), times the length that the floorplan gives. Two nets that swing in antiphase count their coupling twice. A single net counts one net of the pair with its partner at AC ground.
 
@@ -29,34 +29,46 @@ Couplings between a cell's nets (a drain to its gate, a switch's RF wire to its 
 Running it
 ~~~~~~~~~~
 
-You run the estimate with ``make estimate``. It draws the layouts and netlists, extracts every cell that the floorplan names with ``signoff extract signoff/prims.toml``, and runs ``studies/layout_estimate.py``. The script writes the per-node table, adds each node's total as a grounded capacitor inside the subcircuit that holds the node, in a copy of ``build/netlists/rx_frontend.spice``, and runs ``ac`` and ``noise`` at the 20 judged points (five corners, 0 and 85 °C, 1.08 and 1.32 V) and ``tran`` at the worst gain point, on the schematic and on the copy. It prints each row's worst figure and its point for both. The results go into ``build/estimate/`` (``estimate.md``, ``estimate.spice`` and the run folders). ``JOBS=N`` sets how many ngspice runs go at once, each on one thread. The whole run takes about 25 s with three jobs.
+You run the estimate with ``make estimate``. It draws the layouts and netlists, extracts every cell that the floorplan names with ``signoff extract signoff/prims.toml``, and runs ``studies/layout_estimate.py``. The script writes the per-node table, adds each node's total as a grounded capacitor inside the subcircuit that holds the node, in a copy of ``build/netlists/rx_frontend.spice``, and runs ``ac`` and ``noise`` at the 20 judged points (five corners, 0 and 85 °C, 1.08 and 1.32 V) and ``tran`` at the worst gain point, on the schematic and on the copy. It prints each row's worst figure and its point for both. The results go into ``build/estimate/``: ``estimate.md``, ``estimate.spice``, the run folders and ``rx_frontend.toml``, a copy of the sign-off configuration that points at ``estimate.spice``. With that copy you can run any bench on the estimate, for example ``signoff sim build/estimate/rx_frontend.toml tran --schematic --samples 40 --corner tt``. ``JOBS=N`` sets how many ngspice runs go at once, each on one thread. The whole run takes about 25 s with three jobs.
 
-The floorplan is an input, ``studies/floorplan.toml``, so that a placement can be tried without new code. ``make estimate ESTIMATE='--cell quad=switch_quad_vss'`` swaps one cell for the run without editing the file, and ``--out`` sends the run to another folder.
+The floorplan is an input, a file of ``studies/floorplans/``, so that a placement can be tried without new code. ``make estimate`` reads ``block.toml``, the floorplan of today's sizing. ``make estimate ESTIMATE='--floorplan studies/floorplans/first.toml'`` reads another, ``ESTIMATE='--cell quad=switch_quad_vss'`` swaps one cell for the run without editing the file, and ``--out`` sends the run to another folder.
 
 .. list-table:: Floorplan inputs
    :header-rows: 1
 
    * - key
      - meaning
-     - today
    * - ``cells.m1``, ``cells.m2``
      - extracted cells that stand for M1 and M2
-     - ``pair_lna_m1``, ``pair_lna_m2``
    * - ``cells.quad``
      - extracted cell that stands for each of the two quads
-     - ``switch_quad`` (dummies on the RF nets)
    * - ``[[route]]``
      - ``nets`` (one node, or two), ``cell`` (the route cell that prices it), ``length_um``, and ``antiphase`` for a pair whose nets swing against each other
+
+.. list-table:: Floorplans
+   :header-rows: 1
+
+   * - file
+     - cells
+     - routes
+   * - ``first.toml``
+     - ``pair_lna_m1``, ``pair_lna_m2``, ``switch_quad`` (dummies on the RF nets)
      - ``LNAP``/``LNAN`` 50 um bare, ``RFP``/``RFN`` 40 um over the Metal2 shield, ``RFIN``, ``G1`` and ``G2`` 20 um each
+   * - ``compact.toml``
+     - ``pair_lna_m1``, ``pair_lna_m2``, ``switch_quad_vss``
+     - the quads against the Crf MIMs, ``RFP``/``RFN`` 20 um and ``LNAP``/``LNAN`` 50 um, both on Metal3 spaced 2 um (``diff_route_spaced``), ``RFIN``, ``G1`` and ``G2`` 20 um each
+   * - ``block.toml``
+     - ``pair_lna_m1_w5``, ``pair_lna_m2``, ``switch_quad_vss_8``
+     - as ``compact.toml``
 
-The route lengths are those of the floorplan in ``../shared/architecture.md`` (the LNA in the centre, the Crf MIMs and the quads to the east, about 300 um by 250 um), read as distances, not measured on a drawing.
+The route lengths are those of the floorplan in ``../shared/architecture.md`` (the LNA in the centre, the Crf MIMs and the quads to the east, about 300 um by 250 um), read as distances, not measured on a drawing. A spaced pair has a quarter of the tight pair's capacitance in antiphase: 0.083 fF/um against 0.323 fF/um a net (``diff_route_spaced`` and ``diff_route_bare`` extracted, ``make estimate`` of 2026-12-23).
 
-Today's sizing
+First estimate
 ~~~~~~~~~~~~~~
 
-The schematic as committed with this document, with today's quad (``switch_quad``, whose dummy fingers are tied to the RF nets), gave the parts below (``make estimate``, 2026-12-23). The rate of each node is the fall of the worst gain over the 20 points per fF added at that node alone, from ``make caps`` of the same day (20 fF at each node). The cost is the rate times the node's total, which adds up linearly only as a guide.
+The schematic before the sizing below, in the first floorplan with the quad of that time (``switch_quad``, whose dummy fingers are tied to the RF nets), gave the parts below (``make estimate``, 2026-12-23, on that schematic; attempt L0 of ``make layout-attempts`` runs it again). The rate of each node is the fall of the worst gain over the 20 points per fF added at that node alone, from ``make caps`` of the same day on that schematic (20 fF at each node). The cost is the rate times the node's total, which adds up linearly only as a guide.
 
-.. list-table:: Estimate per node, today's sizing
+.. list-table:: Estimate per node, first sizing
    :header-rows: 1
 
    * - node
@@ -100,9 +112,9 @@ The schematic as committed with this document, with today's quad (``switch_quad`
      - 0.0177
      - 1.37
 
-``RFIN`` costs no gain, since the port drives it, and its total stays inside the S11 budget: the schematic holds 395.8 fF there with M1's boost opened (``make caps``, tt, 27 °C), so the node reaches 428.9 fF against 440 fF. The coupling MIM's bottom plate faces ``G2``, not ``RFIN``, which is where the rate is lowest.
+``RFIN`` costs no gain, since the port drives it, and its total stayed inside the S11 budget: that schematic held 395.8 fF there with M1's boost opened (``make caps``, tt, 27 °C), so the node reached 428.9 fF against 440 fF. The coupling MIM's bottom plate faces ``G2``, not ``RFIN``, which is where the rate is lowest.
 
-.. list-table:: Rows with today's estimate (``make estimate``, 2026-12-23)
+.. list-table:: Rows with the first estimate (``make estimate``, 2026-12-23)
    :header-rows: 1
 
    * - row
@@ -131,12 +143,12 @@ The schematic as committed with this document, with today's quad (``switch_quad`
      - 10.91 dB
      - 0.91 dB
 
-The gain row misses by 2.62 dB with today's sizing. The rates alone predict a fall of 6.4 dB where the simulation gives 5.45 dB, so the parts add up a little better than linearly here. ``RFP`` carries the largest cost, and two thirds of it is the quads' dummy fingers and the shielded route. The conversion gain is judged here at the worst gain point, not at the five ``tran`` corners of its row. With the estimate, ``ac`` reads 12.12 dB at 4.5 GHz at that point and the receiver with the mixer switching 12.21 dB, so the fitted termination still reads under the switching gain.
+The gain row missed by 2.62 dB with the first sizing. The rates alone predict a fall of 6.4 dB where the simulation gives 5.45 dB, so the parts add up a little better than linearly here. ``RFP`` carries the largest cost, and two thirds of it is the quads' dummy fingers and the shielded route. The conversion gain is judged here at the worst gain point, not at the five ``tran`` corners of its row. With the estimate, ``ac`` reads 12.12 dB at 4.5 GHz at that point and the receiver with the mixer switching 12.21 dB, so the fitted termination still reads under the switching gain.
 
 Quad dummies on VSS
 ~~~~~~~~~~~~~~~~~~~
 
-With the quad's dummy fingers tied to VSS across a diffusion break (``switch_quad_vss``, ``doc/prims.rst``), each quad adds 4.12 fF of wiring and 1.02 fF of devices to each RF net, so ``RFP`` and ``RFN`` fall from 77.24 fF to 43.18 fF and nothing else moves (``make estimate ESTIMATE='--cell quad=switch_quad_vss --out build/estimate_vss'``, 2026-12-23).
+On the same schematic, with the quad's dummy fingers tied to VSS across a diffusion break (``switch_quad_vss``, ``doc/prims.rst``), each quad adds 4.12 fF of wiring and 1.02 fF of devices to each RF net, so ``RFP`` and ``RFN`` fall from 77.24 fF to 43.18 fF and nothing else moves (``make estimate ESTIMATE='--cell quad=switch_quad_vss --out build/estimate_vss'``, 2026-12-23).
 
 .. list-table:: Rows with the quad's dummies on VSS
    :header-rows: 1
@@ -157,4 +169,155 @@ With the quad's dummy fingers tied to VSS across a diffusion break (``switch_qua
      - 12.28 dB
      - 2.28 dB
 
-The tie alone gains 1.19 dB and leaves the gain row 1.43 dB short, so the other levers of the parasitic budget (the ``RFP``/``RFN`` route without a shield, the ``LNAP``/``LNAN`` pair spaced, a smaller Crf, the current headroom) must be used together. The sizing that closes the rows is the subject of the next step, and every attempt will be recorded here.
+The tie alone gains 1.19 dB and leaves the gain row 1.43 dB short, so the other levers of the parasitic budget had to be used together, as the attempts below record.
+
+Sizing attempts
+---------------
+
+Each attempt changes the schematic, where the sizes live, and names a floorplan. ``make layout-attempts`` runs ``studies/layout_attempts.py``, which for every attempt applies its changes to the drawn netlist, calibrates the fitted termination of ``ac`` and ``noise`` again for that sizing (``studies/calibrate_termination.py`` into the attempt's folder), builds the estimate with the attempt's floorplan, and runs ``ac`` and ``noise`` at the 20 judged points, ``tran`` at the five corners and ``dc`` at every point of the current rows, on the schematic and with the estimate. It then holds ``ac`` against the receiver with the mixer switching at the schematic's worst gain point, as ``make ac-bound`` does. Each attempt's figures go into ``build/layout_attempts/NAME/figures.txt``, and the table below is written from those files alone (``doc/layout_attempts.rst``, generated, never edited by hand). The attempts are changes to today's drawn schematic, so the first sizing is itself a set of changes (``FIRST`` in ``studies/lna_attempts.py``). The run of 2026-12-23 took 12 minutes on eight jobs.
+
+.. include:: layout_attempts.rst
+
+The levers gave, on the gain row with the estimate:
+
+- The compact floorplan (L1) gained 2.38 dB. The quad's dummies on VSS took 34 fF off each RF net, and spacing the ``LNAP``/``LNAN`` and ``RFP``/``RFN`` pairs 2 um apart cut their antiphase coupling, which was most of each route's capacitance, by three quarters.
+- Switches in the even finger count that the quad draws (L2) cost 0.04 dB, and a Crf of 28 um instead of 36 um (L3) gained 0.33 dB, because its Metal5 plate falls from 14.0 to 9.3 fF and its reactance stays small against the mixer's input.
+- 8 um switches (L4) gained 0.14 dB, or 0.45 dB once the quad is drawn at the same size (L6 against L5), and cost 1.0 dB of IIP3 on the schematic (-7.68 to -8.69 dBm from L3 to L4).
+- M1 and M2 in fingers of 5 um (L5) gained 0.64 dB, because half as many drain diffusions and strips take ``LNAP`` from 20.4 to 16.6 fF and ``LNAN`` from 52.4 to 42.0 fF. M2's wider fingers moved the worst gain point to ss, wcs, 85 °C, where the termination, calibrated at its own worst point (ff, bcs, 85 °C), reads up to 1.0 dB under the switching gain, outside the 0.5 dB window that ``make ac-bound`` and its test hold (L5 and L6). They also raised the worst supply current from 4.93 to 5.23 mA, because M2's bias diode (``XM2R``) keeps its 2.1 um finger. M2 therefore went back to fingers of 2.5 um (L7), which kept the window and the current and left 0.89 dB on the gain row.
+- The dummies that the layout draws, put into the schematic (L8), change nothing but where their capacitance is counted. M1's four dummy fingers on ``RFIN`` move from the estimate to the schematic.
+
+Today's sizing
+--------------
+
+Today's schematic is attempt L8: M1 is 40 um in 8 fingers of 5 um, M2 120 um in 48 fingers of 2.5 um, the switches 8 um in 4 fingers of 2 um, and Crf 28 um by 28 um. ``XMD1`` (M1's row-end dummies, 20 um in 4 fingers on ``RFIN``), ``XMD2`` (M2's, on VSS) and ``XMDI`` and ``XMDQ`` (each quad's, on VSS) stand for the dummies that the layout draws. The layout will use ``switch_quad_vss_8`` for each quad (``doc/prims.rst``), and the routes of ``block.toml``. The termination was calibrated again for it (``make calibrate``, 2026-12-23), and ``ac`` reads 0.02, 0.26 and 0.39 dB under the switching gain at 3.1, 4.5 and 5 GHz at the worst gain point, ss, wcs, 0 °C, 1.08 V (``make ac-bound``, 2026-12-23).
+
+.. list-table:: Rows of today's sizing (``signoff run signoff/rx_frontend.toml`` on the schematic and ``make estimate``, 2026-12-23)
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic
+     - with the estimate
+     - margin with the estimate
+     - margin asked
+   * - ``lna_gain``
+     - 13 dB min
+     - 16.54 dB (ss, wcs, 0 °C, 1.08 V)
+     - 13.89 dB (ss, wcs, 0 °C, 1.08 V)
+     - 0.89 dB
+     - 0.5 dB
+   * - ``s11``
+     - -10 dB max
+     - -11.81 dB (ff, bcs, 0 °C, 1.32 V)
+     - -13.26 dB (ff, bcs, 0 °C, 1.32 V)
+     - 3.26 dB
+     - 0.5 dB
+   * - ``lna_nf``
+     - 5.5 dB max
+     - 4.21 dB (ss, wcs, 85 °C, 1.08 V)
+     - 4.34 dB (ss, wcs, 85 °C, 1.08 V)
+     - 1.16 dB
+     - 0.5 dB
+   * - ``conversion_gain``, five corners
+     - 10 dB min
+     - 17.34 dB (ss)
+     - 14.61 dB (ss)
+     - 4.61 dB
+     - 1 dB
+   * - ``active_current``
+     - 6 mA max
+     - 4.96 mA (ff, bcs, 85 °C, 1.2 V)
+     - the same
+     - 1.04 mA
+     -
+   * - ``powerdown_current``
+     - 2 uA max
+     - 0.80 uA (ff, bcs, 85 °C, 1.32 V)
+     - the same
+     - 1.20 uA
+     -
+   * - ``startup``
+     - 1000 ns max
+     - 677 ns (ss, 0 °C, 1.08 V)
+     - not run, the estimate adds no DC path
+     -
+     -
+
+The figures with the estimate are those of attempt L8 (``make layout-attempts``), which ``make estimate`` repeats for the AC rows. The currents do not depend on capacitance, so they are the schematic's.
+
+The stretch rows gate nothing, and they are recorded here because two levers moved them. The 8 um switches and M1's wider fingers cost IIP3 1.14 dB on the schematic (-7.88 dBm with the first sizing, attempt L0) and the worst IIP2 sample 4.35 dB (32.09 dBm in ``signoff run`` of 2026-12-22).
+
+.. list-table:: Stretch rows of today's sizing
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic
+     - with the estimate
+   * - ``iip3``
+     - -10 dBm min
+     - -9.02 dBm (ss)
+     - -7.07 dBm (ss)
+   * - ``iip2_mc``, 40 mismatch samples at tt
+     - 20 dBm min
+     - 27.74 dBm (sample 29)
+     - 30.60 dBm (sample 29)
+   * - ``lo_rf_feedthrough``
+     - -50 dB max
+     - -91.23 dB (ff)
+     - -99.67 dB (ff)
+
+The schematic's figures come from ``signoff run signoff/rx_frontend.toml`` and the estimate's IIP3 and feedthrough from attempt L8, all of 2026-12-23. The estimate's IIP2 comes from ``signoff sim build/estimate/rx_frontend.toml tran --schematic --samples 40 --corner tt`` after ``make estimate`` of the same day, 40 samples from 30.60 to 72.84 dBm. The estimate lowers the LNA's gain, so it raises the intercepts referred to the input.
+
+Layout budget
+-------------
+
+The estimate of today's sizing is the budget that the cells drawn next are held against (``make estimate``, 2026-12-23, floorplan ``block.toml``). Each node's extracted capacitance beyond the schematic's devices must stay at or under its total, or the node is mended before the block is assembled. The rates are those of ``make caps`` on today's schematic (2026-12-23, 20 fF at one node at a time, worst gain over the 20 points).
+
+.. list-table:: Layout budget per node
+   :header-rows: 1
+
+   * - node
+     - parts, fF
+     - budget fF
+     - rate dB/fF
+     - cost dB
+   * - ``RFIN``
+     - M1 source wiring 12.12, M1 devices 1.08, route 3.60
+     - 16.8
+     - 0.0000
+     - 0.00
+   * - ``G1``
+     - CB plate 5.54, M1 gate wiring 2.70, M1 devices -1.01, route 3.60
+     - 10.8
+     - 0.0190
+     - 0.21
+   * - ``G2``
+     - CC plate 20.32, M2 gate wiring 11.44, M2 devices 0.46, route 3.60
+     - 35.8
+     - 0.0019
+     - 0.07
+   * - ``LNAP``
+     - M1 drain wiring 9.63, M1 devices 2.79, route 4.15
+     - 16.6
+     - 0.0345
+     - 0.57
+   * - ``LNAN``
+     - M2 drain wiring 37.91, M2 devices 10.32, route 4.15
+     - 52.4
+     - 0.0187
+     - 0.98
+   * - ``RFP``
+     - Crf plate 9.30, quad wiring 2 x 3.67, quad devices 2 x -0.15, route 1.66
+     - 18.0
+     - 0.0328
+     - 0.59
+   * - ``RFN``
+     - Crf plate 9.30, quad wiring 2 x 3.67, quad devices 2 x -0.15, route 1.66
+     - 18.0
+     - 0.0177
+     - 0.32
+
+The costs add up to 2.73 dB, and the simulation with all seven nodes loaded gives 2.65 dB (16.54 to 13.89 dB). ``LNAN`` is the largest, and most of it is M2's drain wiring and diffusions as the pair primitive draws them. A single row of M2, which the LNA layout draws, needs fewer tracks than the pair that prices it, so the budget there is expected to hold.
+
+``RFIN`` costs no gain but carries the S11 budget. The schematic holds 428.3 fF there with M1's boost opened (``make caps``, tt, 27 °C, 2026-12-23), 30 fF more than the first sizing, because M1's wider fingers and its dummy fingers on ``RFIN`` are now in the schematic. With the estimate the node reaches 445.1 fF, 5 fF over the 440 fF of the architecture's S11 budget. The ``s11`` row itself keeps 3.26 dB with the estimate, because the boost cancels most of the susceptance at ``RFIN``, so nothing fails. ``XMD1`` alone puts 27.0 fF on ``RFIN`` at tt, 27 °C with the node at 0.3 V (a one-device ngspice run, 2026-12-23), so M1's dummies tied to VSS across a diffusion break, as the quads' are, would bring the node back under 440 fF. The LNA layout is the place to do it, with ``XMD1`` moved to VSS in the schematic.

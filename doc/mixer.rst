@@ -29,11 +29,11 @@ The mixer is the 25% double-balanced voltage-mode passive mixer of "Contribution
      - size
      - value at tt, 27 °C
    * - switches (8)
-     - sg13_lv_nmos, 10 um / 0.13 um, 5 fingers
-     - 129.5 Ohm on, gate at 1.2 V, source at 0.3 V
-   * - Crf (2)
-     - cap_cmim 36 um by 36 um
-     - 1.95 pF
+     - sg13_lv_nmos, 8 um / 0.13 um, 4 fingers of 2 um
+     - 161.8 Ohm on, gate at 1.2 V, source at 0.3 V
+   * - Crf (``XCRFP``, ``XCRFN``)
+     - cap_cmim 28 um by 28 um
+     - 1.18 pF
    * - C_IF (4)
      - cap_cmim 5 um by 5 um
      - 38.3 fF, 88.3 fF with the 50 fF load of the next stage
@@ -43,8 +43,13 @@ The mixer is the 25% double-balanced voltage-mode passive mixer of "Contribution
    * - RF-side bias (2)
      - rppd 0.5 um by 40 um
      - 20.5 kOhm
+   * - quad dummies (``XMDI``, ``XMDQ``)
+     - sg13_lv_nmos, 16 um / 0.13 um, 8 fingers, every terminal on VSS
+     -
 
-The first cut had 16 um switches, 10 um by 10 um C_IF and 0.5 um by 20 um R_IF. The smaller switches and C_IF and the larger R_IF lighten the load on the LNA by 3.2 dB at the worst gain corner (attempts 9 and 9m in the LNA notes).
+The switch, Crf, C_IF and R_IF values are those that ``python3 -m lizard.sizing.termination`` measures on the netlisted mixer (2026-12-23), and the RF-side bias resistor has R_IF's size. Each quad's dummies stand on their own diffusion beside the quad, tied to VSS across a diffusion break, as the layout draws them.
+
+The first cut had 16 um switches, 10 um by 10 um C_IF and 0.5 um by 20 um R_IF. On the schematic before the layout estimate, which had 10 um switches and 36 um Crf, the smaller switches and C_IF and the larger R_IF lightened the load on the LNA by 3.2 dB at the worst gain corner (attempts 9 and 9m in the LNA notes). The 8 um switches and the 28 um Crf were chosen against the layout estimate (``doc/layout.rst``).
 
 LTI model
 ---------
@@ -75,7 +80,7 @@ LTI model
 
 The thesis prints UP = 0.3686, 1.11 and α = 0.33205, which come from π = 3.14. The module keeps the exact values (0.36837, 1.1107, 0.33165), because only they give α = UP/1.1107, which makes equations 3.36 and 3.38 the same impedance. A test checks that identity at f = f_LO and a hand calculation of ``z_in`` at 4.5 GHz.
 
-Z_in is the impedance of one side to the differential ground, since every term of Z_RF (R_LNA, R_on, Crf) belongs to one side. The IF of an RF frequency is |f - 4 GHz|, so Z_IF passes through R_IF at 4 GHz. With the values above the model gives, at tt:
+Z_in is the impedance of one side to the differential ground, since every term of Z_RF (R_LNA, R_on, Crf) belongs to one side. The IF of an RF frequency is \|f - 4 GHz\|, so Z_IF passes through R_IF at 4 GHz. With the values above the model gives, at tt (``lizard/sizing/mixer.py`` with the values of 2026-12-23):
 
 .. list-table:: Model at tt, from ``lizard/sizing/mixer.py`` with the values above and the thesis's coefficients
    :header-rows: 1
@@ -85,32 +90,32 @@ Z_in is the impedance of one side to the differential ground, since every term o
      - Z_in with the IF at f - f_LO, Ohm
      - conversion gain, dB
    * - 3.1
-     - 428.9 - j256.8
-     - 459.9 + j193.7
-     - -2.72
+     - 458.4 - j294.5
+     - 507.9 + j194.0
+     - -2.89
    * - 4.0
-     - 605.0 - j39.6
-     - 605.0 - j39.6
-     - -2.05
+     - 667.5 - j65.1
+     - 667.5 - j65.1
+     - -2.07
    * - 4.5
-     - 530.1 - j192.1
-     - 530.1 - j192.1
-     - -2.28
+     - 574.2 - j227.7
+     - 574.2 - j227.7
+     - -2.36
    * - 5.0
-     - 411.7 - j250.2
-     - 411.7 - j250.2
-     - -2.78
+     - 442.5 - j278.9
+     - 442.5 - j278.9
+     - -2.94
 
 Fitted termination
 ------------------
 
 The ``ac`` and ``noise`` benches hold every switch off and terminate ``LNAP`` and ``LNAN`` each with the subcircuit ``mixer_load`` through an ideal 10 nF DC block. ``make netlists`` writes it into ``build/netlists/mixer_load.spice`` with ``python3 -m lizard.sizing.termination``, which does three things:
 
-1. It measures the values above on the netlisted mixer at tt, 27 °C and 1.2 V. R_LNA is the mean of the two LNA outputs' real output impedance at 200 MHz (581 and 100 Ohm at tt, so 340.7 Ohm), because the model has one R_LNA and the harmonics it sends back flow through both sides.
+1. It measures the values above on the netlisted mixer at tt, 27 °C and 1.2 V. R_LNA is the mean of the two LNA outputs' real output impedance at 200 MHz (581 and 100 Ohm at tt, so 340.5 Ohm), because the model has one R_LNA and the harmonics it sends back flow through both sides.
 2. It fits s·Z_in over 3.1 to 5 GHz (191 points) with scikit-rf's vector fitting and keeps the first passive fit within 2 % and 2°. Z_in is eq. 3.46 with the baseband impedance at f - f_LO, and with the shunt factor Z/Z_RF, α and the scale s read from ``designs/rx_frontend/termination.toml``.
 3. It writes the scikit-rf subcircuit, whose resistors carry ``noisy=0``.
 
-With the calibration below, the fit is 1.71 % and 1.07° at worst from its target over the band (``make netlists``, 2026-12-22), and the subcircuit's header states both.
+With the calibration below, the fit is 0.305 % and 0.311° at worst from its target over the band (``make netlists``, 2026-12-23), and the subcircuit's header states both.
 
 The fit follows the baseband impedance at f - f_LO, not at \|f - f_LO\|. The folded form has a kink at 4 GHz. Its real part peaks there while its reactance stays capacitive on both sides, which no causal network follows, and a test shows that no passive fit of it comes within the limits. The translated form equals the folded one above 4 GHz, and below 4 GHz its reactance turns inductive, as the switching mixer's does.
 
@@ -119,14 +124,14 @@ The termination is noiseless, because its noise is the mixer's and not the LNA's
 Calibration against the switching mixer
 ---------------------------------------
 
-With the thesis's coefficients the termination loaded the LNA far more than the mixer it stands for, and ``ac`` read 2.41, 1.21 and 0.66 dB under the switching gain at 3.1, 4.5 and 5 GHz at the worst gain point (``python3 studies/ac_bound.py`` with the thesis's coefficients and the ``tran`` bench at 2 ps steps, 2026-12-22). ``make calibrate`` (``python3 studies/calibrate_termination.py``) therefore fits the model to the drawn mixer and writes ``designs/rx_frontend/termination.toml``:
+With the thesis's coefficients the termination loaded the LNA far more than the mixer it stands for. On the schematic before the layout estimate, ``ac`` read 2.41, 1.21 and 0.66 dB under the switching gain at 3.1, 4.5 and 5 GHz at the worst gain point (``python3 studies/ac_bound.py`` with the thesis's coefficients and the ``tran`` bench at 2 ps steps, 2026-12-22). ``make calibrate`` (``python3 studies/calibrate_termination.py``) therefore fits the model to the drawn mixer and writes ``designs/rx_frontend/termination.toml``:
 
 1. It drives the mixer alone from two sources of opposite sign through R_LNA, with ideal 25 % LO pulses at 4 GHz (10 ps edges), 0.3 V at ``VB`` and 50 fF on each IF output, at twenty frequencies from 3.1 to 5 GHz. It takes the fundamental at ``LNAP`` from a 20 ns record after 20 ns of settling (``lizard/sizing/switching.py``).
 2. It adds the admittance of the mixer with its switches off, which the benches keep in place, to the model, and fits Z/Z_RF and α by least squares on the logarithm of the impedance ratio.
 3. It finds the worst gain point of ``ac`` and runs the receiver there with the mixer switching and one small tone at 3.1, 4.5 and 5 GHz.
 4. It halves the range of s until ``ac`` reads at least 0.02 dB under the switching gain at all three frequencies.
 
-.. list-table:: Calibration (``make calibrate``, 2026-12-22)
+.. list-table:: Calibration (``make calibrate``, 2026-12-23)
    :header-rows: 1
 
    * - coefficient
@@ -134,15 +139,15 @@ With the thesis's coefficients the termination loaded the LNA far more than the 
      - fitted
    * - Z/Z_RF
      - 1.087 (eq. 3.40 at 45°)
-     - 3.506
+     - 3.702
    * - α
      - 0.3316 (eq. 3.39)
-     - 0.416
+     - 0.427
    * - s
      -
-     - 0.7552
+     - 0.7992
 
-The fitted α is close to 4/π² (0.405), the baseband weight of a double-balanced mixer in which each IF node is connected for half of the LO period. With the fitted Z/Z_RF and α, the model and the off-state mixer follow the switching mixer within 0.236 in the logarithm of the impedance, against 0.774 with the thesis's values. Unscaled, the fitted termination read up to 0.60 dB above the switching gain, because the LNA's outputs are unequal (581 and 100 Ohm) where the model takes their mean, so s = 0.7552 makes it heavier.
+The fitted α is close to 4/π² (0.405), the baseband weight of a double-balanced mixer in which each IF node is connected for half of the LO period. With the fitted Z/Z_RF and α, the model and the off-state mixer follow the switching mixer within 0.230 in the logarithm of the impedance, against 0.809 with the thesis's values. Unscaled, the fitted termination read up to 0.42 dB above the switching gain, because the LNA's outputs are unequal (581 and 100 Ohm) where the model takes their mean, so s = 0.7992 makes it heavier.
 
 .. list-table:: One side of the mixer alone, driven through R_LNA at tt, with the off-state mixer added to the model
    :header-rows: 1
@@ -153,29 +158,29 @@ The fitted α is close to 4/π² (0.405), the baseband weight of a double-balanc
      - fitted model, Ohm
      - division: switching, thesis, fitted, dB
    * - 3.1
-     - 788.6 + j179.5
-     - 519.8 + j64.1
-     - 924.6 + j440.2
-     - -3.01, -4.34, -2.33
+     - 829.8 + j205.5
+     - 560.5 + j57.5
+     - 942.8 + j482.0
+     - -2.86, -4.10, -2.24
    * - 4.5
-     - 177.0 - j589.9
-     - 351.0 - j285.2
-     - 307.0 - j565.3
-     - -2.11, -4.37, -2.52
+     - 206.3 - j657.7
+     - 381.8 - j316.5
+     - 335.2 - j622.8
+     - -1.87, -4.03, -2.27
    * - 5.0
-     - 105.6 - j423.7
-     - 255.0 - j273.7
-     - 185.2 - j426.3
-     - -2.98, -4.87, -3.27
+     - 129.7 - j469.0
+     - 279.3 - j299.6
+     - 205.5 - j464.5
+     - -2.70, -4.51, -2.99
 
-The division is |Z/(Z + R_LNA)| of one side. ``make calibrate`` prints the table at all twenty frequencies.
+The division is \|Z/(Z + R_LNA)\| of one side. ``make calibrate`` prints the table at all twenty frequencies, and the figures above are those of its run of 2026-12-23.
 
 ``ac`` against the switching receiver
 -------------------------------------
 
 ``make ac-bound`` (``python3 studies/ac_bound.py``) runs ``ac`` at the five corners, both temperatures and both supplies, takes the point of lowest ``gain_min_db``, and runs the ``tran`` bench there with one tone of 5 mV at 3.1, 4.5 and 5 GHz. It compares ``ac``'s gain with the switching LNA gain, V(``LNAP``, ``LNAN``) over V(``RFIN``) at the tone, and passes only if ``ac`` reads at or below it and no more than 0.5 dB under it at every frequency. A test runs it in CI.
 
-.. list-table:: At the worst gain point, ss, wcs, 0 °C, 1.08 V (``make ac-bound``, 2026-12-22)
+.. list-table:: At the worst gain point, ss, wcs, 0 °C, 1.08 V (``make ac-bound``, 2026-12-23)
    :header-rows: 1
 
    * - RF, GHz
@@ -183,21 +188,23 @@ The division is |Z/(Z + R_LNA)| of one side. ``make calibrate`` prints the table
      - switching, dB
      - ``ac`` - switching, dB
    * - 3.1
-     - 21.652
-     - 21.677
-     - -0.025
+     - 22.172
+     - 22.192
+     - -0.020
    * - 4.5
-     - 17.717
-     - 18.061
-     - -0.344
+     - 18.426
+     - 18.687
+     - -0.261
    * - 5.0
-     - 15.833
-     - 16.246
-     - -0.412
+     - 16.542
+     - 16.935
+     - -0.392
 
-``ac`` is a lower bound within 0.5 dB at all three frequencies. The spread of the three differences, 0.39 dB, leaves little of the window, so a change of the LNA or the mixer needs ``make calibrate`` again before CI holds.
+``ac`` is a lower bound within 0.5 dB at all three frequencies. The spread of the three differences, 0.37 dB, leaves little of the window, so a change of the LNA or the mixer needs ``make calibrate`` again before CI holds.
 
 Predictions against the switching receiver
 ------------------------------------------
 
-At tt the thesis's model predicts the mixer's input impedance 1.3 to 2.3 dB heavier in the division above than the switching mixer. The fitted model is within 0.7 dB, lighter at 3.1 GHz and heavier at 4.5 and 5 GHz. Its conversion gain, eq. 3.19 with Z_IF, is -2.28 dB at 4.5 GHz from the LNA's open-circuit differential voltage, which with the model's own Z_in is +1.70 dB from the loaded LNA output. The ``tran`` bench at tt gives ``cg_db`` - ``lna_gain_db`` = 18.72 - 19.27 = -0.55 dB from the loaded LNA output, so the thesis's conversion gain reads 2.25 dB high there. A test repeats the ``tran`` run with ideal switches of the same on-resistance in place of the NMOS switches, and the mixer's conversion agrees within 0.5 dB (-0.55 against -0.30 dB, ``tests/test_tran.py`` of 2026-12-22). That test uses ideal switches rather than an ideal multiplier, because a multiplier followed by the IF load is a current-mode mixer and reads about 6 dB under a voltage-mode one that holds its IF between samples, which would hide a factor of 2.
+At tt the thesis's model predicts the mixer's input impedance 1.2 to 2.2 dB heavier in the division above than the switching mixer. The fitted model is within 0.7 dB, lighter at 3.1 GHz and heavier at 4.5 and 5 GHz. Its conversion gain, eq. 3.19 with Z_IF, is -2.36 dB at 4.5 GHz from the LNA's open-circuit differential voltage, which with the model's own Z_in is +1.31 dB from the loaded LNA output. The ``tran`` bench at tt gives ``cg_db`` - ``lna_gain_db`` = 19.03 - 19.85 = -0.82 dB from the loaded LNA output (``signoff run signoff/rx_frontend.toml``, 2026-12-23), so the thesis's conversion gain reads 2.13 dB high there.
+
+A test repeats the ``tran`` run with ideal switches in place of the NMOS switches and requires the mixer's conversion to agree within 0.5 dB. On the schematic before the layout estimate it read -0.55 against -0.30 dB, with ideal switches of the 10 um switch's 129.5 Ohm (``tests/test_tran.py``, 2026-12-22). The test now measures the drawn switch's on-resistance first (161.8 Ohm at tt, 27 °C on today's schematic) and gives the ideal switches that value, and it reads -0.82 against -0.49 dB (``python3 -m pytest tests/test_tran.py::test_conversion_against_ideal_switches``, 2026-12-23). That test uses ideal switches rather than an ideal multiplier, because a multiplier followed by the IF load is a current-mode mixer and reads about 6 dB under a voltage-mode one that holds its IF between samples, which would hide a factor of 2.

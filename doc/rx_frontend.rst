@@ -16,7 +16,7 @@ Ports
      - description
    * - ``RFIN``
      - input
-     - single-ended RF input for a 50 Ohm source, DC-coupled to M1's source at about 0.27 V, so the source must be DC-blocked off chip
+     - single-ended RF input for a 50 Ohm source, DC-coupled to M1's source at about 0.28 V, so the source must be DC-blocked off chip
    * - ``LOIP``, ``LOQP``, ``LOIN``, ``LOQN``
      - input
      - 25 % LO phases I+, Q+, I-, Q-, 0 to VDD; held at VSS the switches are off
@@ -95,7 +95,7 @@ The gain is the thesis's A_LNA, V(``LNAP``, ``LNAN``) over V(``RFIN``), and S11 
 Results on the schematic
 ------------------------
 
-These rows come from ``signoff run signoff/rx_frontend.toml`` of 2026-12-22 on the schematic as committed with this document. The ff corner uses the bcs resistor and MIM corner and ss the wcs one. The ``ac``, ``noise``, ``dc`` and ``wake`` rows hold at 0 and 85 °C and at both supplies at every corner; the ``tran`` rows are judged at the five corners as the limits file pairs them (ss at 85 °C and 1.08 V, ff at 0 °C and 1.32 V).
+These rows come from ``signoff run signoff/rx_frontend.toml`` of 2026-12-23 on the schematic as committed with this document, sized so that the rows still hold once the layout's capacitance is added (``doc/layout.rst``). The ff corner uses the bcs resistor and MIM corner and ss the wcs one. The ``ac``, ``noise``, ``dc`` and ``wake`` rows hold at 0 and 85 °C and at both supplies at every corner; the ``tran`` rows are judged at the five corners as the limits file pairs them (ss at 85 °C and 1.08 V, ff at 0 °C and 1.32 V).
 
 .. list-table::
    :header-rows: 1
@@ -106,43 +106,43 @@ These rows come from ``signoff run signoff/rx_frontend.toml`` of 2026-12-22 on t
      - where
    * - ``lna_gain``
      - 13 dB min
-     - 15.83 dB
+     - 16.54 dB
      - ss, 0 °C, 1.08 V
    * - ``s11``
      - -10 dB max
-     - -12.04 dB
+     - -11.81 dB
      - ff, 0 °C, 1.32 V
    * - ``lna_nf``
      - 5.5 dB max
-     - 4.18 dB
+     - 4.21 dB
      - ss, 85 °C, 1.08 V
    * - ``conversion_gain``
      - 10 dB min
-     - 17.13 dB
+     - 17.34 dB
      - ss
    * - ``active_current``
      - 6 mA
-     - 4.93 mA
+     - 4.96 mA
      - ff, 85 °C, 1.2 V
    * - ``powerdown_current``
      - 2 uA
-     - 0.79 uA
+     - 0.80 uA
      - ff, 85 °C, 1.32 V
    * - ``startup``
      - 1000 ns
-     - 679 ns
+     - 677 ns
      - ss, 0 °C, 1.08 V
    * - ``iip3`` (stretch)
      - -10 dBm min
-     - -7.88 dBm
+     - -9.02 dBm
      - ss
    * - ``iip2_mc`` (stretch)
      - 20 dBm min, 40 samples
-     - 32.09 dBm
-     - tt, sample 7
+     - 27.74 dBm
+     - tt, sample 29
    * - ``lo_rf_feedthrough`` (stretch)
      - -50 dB max
-     - -88.12 dB
+     - -91.23 dB
      - ff
 
-``conversion_gain`` reads 18.72, 17.13, 20.07, 17.58 and 17.59 dB at tt, ss, ff, sf and fs, and IIP3 -5.09, -7.88, -3.26, -7.42 and -6.95 dBm. At tt, 27 °C and 1.2 V the block draws 3.63 mA, and ``signoff sim signoff/rx_frontend.toml compress --corner tt --schematic`` gives P-1dB of -17.04 dBm at the input with 18.86 dB of small-signal conversion gain. ``ac``'s gain is held against the switching LNA gain in ``doc/mixer.rst``.
+``conversion_gain`` reads 19.03, 17.34, 20.41, 17.74 and 17.72 dB at tt, ss, ff, sf and fs, and IIP3 -5.95, -9.02, -3.75, -8.62 and -8.24 dBm, in the same run. At tt, 27 °C and 1.2 V the block draws 3.66 mA (``make sweep``, 2026-12-23), and ``signoff sim signoff/rx_frontend.toml compress --corner tt --schematic`` (2026-12-23) gives P-1dB of -17.93 dBm at the input with 19.19 dB of small-signal conversion gain. ``ac``'s gain is held against the switching LNA gain in ``doc/mixer.rst``.

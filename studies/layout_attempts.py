@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "studies"))
 import ac_bound  # noqa: E402
 import calibrate_termination  # noqa: E402
 import layout_estimate  # noqa: E402
+from lna_attempts import FIRST, SWITCHES, each  # noqa: E402
 from lizard import estimate, rows  # noqa: E402
 from lizard.measure import band, bound, fft  # noqa: E402
 from lizard.sizes import SizeError, modify  # noqa: E402
@@ -34,18 +35,7 @@ BINDING = {
 }
 STRETCH = {"iip3": ("tran", "iip3_dbm"), "lo_rf_feedthrough": ("tran", "lo_rf_db")}
 
-SWITCHES = ("XSI1", "XSI2", "XSI3", "XSI4", "XSQ1", "XSQ2", "XSQ3", "XSQ4")
 CRF = ("XCRFP", "XCRFN")
-
-
-def each(instances, values, subckt="passive_mixer"):
-    return {(subckt, instance): values for instance in instances}
-
-
-# the sizing of the first estimate, as changes to the drawn schematic
-FIRST = {**each(SWITCHES, "w=10u ng=5"), **each(CRF, "w=36u l=36u"), ("balun_lna", "XM1"): "ng=16",
-         ("balun_lna", "XM2"): "ng=48", ("balun_lna", "XMD1"): "", ("balun_lna", "XMD2"): "",
-         ("passive_mixer", "XMDI"): "", ("passive_mixer", "XMDQ"): ""}
 EVEN_SWITCHES = each(SWITCHES, "w=10u ng=4")
 CRF_28 = each(CRF, "w=28u l=28u")
 WIDE_FINGERS = {("balun_lna", "XM1"): "ng=8", ("balun_lna", "XM2"): "ng=24"}

@@ -25,7 +25,12 @@ def each(instances, values, subckt="passive_mixer"):
     return {(subckt, instance): values for instance in instances}
 
 
-# Sizes of each attempt, as changes to the drawn schematic
+# The schematic these attempts were made on, the one before the layout estimate, as changes to the drawn one
+FIRST = {**each(SWITCHES, "w=10u ng=5"), **each(("XCRFP", "XCRFN"), "w=36u l=36u"), ("balun_lna", "XM1"): "ng=16",
+         ("balun_lna", "XMD1"): "", ("balun_lna", "XMD2"): "", ("passive_mixer", "XMDI"): "",
+         ("passive_mixer", "XMDQ"): ""}
+
+# Sizes of each attempt, as changes to that schematic
 FIRST_MIXER = {**each(SWITCHES, "w=16u ng=8"), **each(IF_CAPS, "w=10u l=10u"), **each(IF_RESISTORS, "l=20u")}
 PLAIN_CG = {("balun_lna", "XM1"): "line XM1 LNAP VB1 RFIN VSS sg13_lv_nmos w=80u l=0.13u ng=32 m=1",
             ("balun_lna", "XCB"): "", ("balun_lna", "XRB1"): "", ("balun_lna", "XRS"): "l=2.8u",
@@ -42,7 +47,7 @@ R3_22 = {("balun_lna", "XR3"): "l=2.2u"}
 N_1125 = {**PLAIN_CG, **R3_22, ("balun_lna", "XM2"): "w=90u ng=36", ("balun_lna", "XR4"): "l=3.2u"}
 ALLOWANCES = "Callow RFIN GND 50f\nCallowp LNAP GND 50f\nCallown LNAN GND 50f"
 
-# name, sizes, changes to the drawn schematic, extra testbench lines
+# name, sizes, changes to the schematic above, extra testbench lines
 ATTEMPTS = [
     ("1", "first cut of the previous issue: n = 1.5, R3 2 x 2.4 um, R4 3 x 2.4 um, switches 16 um, "
           "C_IF 10 x 10 um, R_IF 0.5 x 20 um", {**FIRST_MIXER, **FIRST_LNA}, ""),
@@ -63,7 +68,7 @@ ATTEMPTS = [
      {("balun_lna", "XR3"): "l=3.6u", ("lna_bias", "XR3C"): "l=19.2u", ("lna_bias", "XRL"): "l=23.5u",
       ("balun_lna", "XCC"): "w=40u l=40u"}, ""),
     ("9", "8 with R3 2 x 4 um, the load copy scaled to it (R3C 0.5 x 16 um, R_L 0.5 x 20.3 um) and the "
-          "coupling MIM 45 x 45 um, the drawn schematic", {}, ""),
+          "coupling MIM 45 x 45 um, the drawn schematic before the layout estimate", {}, ""),
     ("9+", "9 with the allowances of 7+", {}, ALLOWANCES),
     ("9m", "9 with the first-cut mixer of 1", FIRST_MIXER, ""),
 ]
@@ -72,7 +77,7 @@ ATTEMPTS = [
 def attempt(name, changes, extra, base, out, jobs):
     """Worst figure of each row, with its point, for one set of sizes."""
     folder = os.path.join(out, f"attempt_{name}")
-    netlist = modify(base, changes)
+    netlist = modify(base, {**FIRST, **changes})
     values = termination.measure(netlist, os.path.join(folder, "termination"))
     mixer = termination.mixer_from(values)
     load_path = os.path.join(folder, "mixer_load.spice")

@@ -6,13 +6,13 @@ import re
 import pytest
 
 from lizard.measure import fft
+from lizard.sizing import termination
 from lizard.spice import header, prepare, simulate, without_cells
 from tests.conftest import ROOT, load_study
 
 NETLIST = os.path.join(ROOT, "build", "netlists", "rx_frontend.spice")
 TRAN = os.path.join(ROOT, "build", "benches", "tran.spice")
 TYPICAL = ("tt", "typ", 27, 1.2)
-R_ON = 129.5              # the switch's on-resistance at tt that the termination notes give
 
 bound = load_study("ac_bound")
 
@@ -23,13 +23,13 @@ def text(path):
         return handle.read()
 
 
-def ideal_switches(netlist):
+def ideal_switches(netlist, r_on):
     """The netlist with the eight mixer switches replaced by ideal switches of the same on-resistance."""
     block = re.search(r"^\.subckt passive_mixer .*?^\.ends", netlist, re.M | re.S).group(0)
     changed, count = re.subn(r"^X(S[IQ]\d) (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos .*$", r"S\1 \2 \4 \3 VSS ideal",
                              block, flags=re.M)
     assert count == 8, "passive_mixer does not hold eight NMOS switches"
-    changed = changed.replace(".ends", f".model ideal sw vt=0.6 vh=0 ron={R_ON:g} roff=1e12\n.ends")
+    changed = changed.replace(".ends", f".model ideal sw vt=0.6 vh=0 ron={r_on:g} roff=1e12\n.ends")
     return netlist.replace(block, changed)
 
 
@@ -44,7 +44,9 @@ def test_conversion_against_ideal_switches(tmp_path):
     print("the mixer's conversion, cg_db - lna_gain_db, with NMOS switches and with ideal switches at tt")
     netlist = text(NETLIST)
     drawn = tran_figures(tmp_path / "drawn", netlist)
-    ideal = tran_figures(tmp_path / "ideal", ideal_switches(netlist))
+    r_on = termination.measure(netlist, str(tmp_path / "values"))["r_on"]
+    print(f"the drawn switch's on-resistance at tt, 27 C: {r_on:.1f} ohm")
+    ideal = tran_figures(tmp_path / "ideal", ideal_switches(netlist, r_on))
     drawn_mixer = drawn["cg_db"] - drawn["lna_gain_db"]
     ideal_mixer = ideal["cg_db"] - ideal["lna_gain_db"]
     print(f"drawn {drawn['cg_db']:.3f} - {drawn['lna_gain_db']:.3f} = {drawn_mixer:.3f} dB, "

@@ -2,7 +2,7 @@
 
 lizard-balun is a library of analog and RF layout primitives for the IHP SG13G2 process, drawn in Python with `klayout.db` (never with the kit's PCells), and the receiver front end that proves them: an inductorless noise-cancelling balun LNA and a 25% passive mixer for 3.1 to 5 GHz at 1.2 V. Every primitive is written as a GDS cell together with the SPICE subcircuit that LVS compares it with.
 
-The primitives so far are the common-centroid MOS pair, the guard ring, the ratioed current mirror, the rppd resistor array, the mixer switch quad, the common-centroid MIM array and the shielded differential route, with a check that compares the extracted capacitance of net pairs (`python -m lizard.measure.capmatch`). The receiver front end exists as an xschem schematic with its bias, a gm-boosted balun LNA and the passive mixer, and it meets every binding row on the schematic at every corner, with the mixer switching in the transient benches. Its layout is not drawn yet. A layout estimate of the seven RF nodes (`make estimate`, `doc/layout.rst`) puts the gain row 2.62 dB under its limit with today's sizing, so the sizing must change before the cells are drawn. The user guides are `doc/prims.rst`, `doc/rx_frontend.rst`, `doc/bias.rst`, `doc/lna.rst`, `doc/mixer.rst`, `doc/layout.rst` and `doc/flow.rst`, and the review table that tracks the design review's findings is in `doc/design_review.rst`.
+The primitives so far are the common-centroid MOS pair, the guard ring, the ratioed current mirror, the rppd resistor array, the mixer switch quad, the common-centroid MIM array and the shielded differential route, with a check that compares the extracted capacitance of net pairs (`python -m lizard.measure.capmatch`). The receiver front end exists as an xschem schematic with its bias, a gm-boosted balun LNA and the passive mixer, and it meets every binding row on the schematic at every corner, with the mixer switching in the transient benches. Its layout is not drawn yet. The schematic is sized against a layout estimate of the seven RF nodes (`make estimate`, `doc/layout.rst`), so that the rows still hold once the layout's capacitance is added. The user guides are `doc/prims.rst`, `doc/rx_frontend.rst`, `doc/bias.rst`, `doc/lna.rst`, `doc/mixer.rst`, `doc/layout.rst` and `doc/flow.rst`, and the review table that tracks the design review's findings is in `doc/design_review.rst`.
 
 ## Sign-off
 
@@ -40,6 +40,7 @@ The Makefile sets `PDK=ihp-sg13g2` whatever the shell has.
 | `make lna-check` | the LNA equations against the schematic's operating point at three corners |
 | `make caps` | the capacitance budgets at `RFIN` and the LNA outputs, and each RF node's gain rate in dB per fF |
 | `make estimate` | the layout's capacitance at the seven RF nodes from extracted primitives and the floorplan, and the rows with it added (`doc/layout.rst`) |
+| `make layout-attempts` | the recorded sizing attempts with and without the estimate, each with its termination calibrated again, into `doc/layout_attempts.rst` |
 | `make attempts` | the recorded LNA sizing attempts at every corner (`doc/lna.rst`) |
 | `make noise-shares` | each device's share of the output noise at the worst NF point |
 | `make mixer-study` | the drawn mixer switching against its LTI model (`doc/mixer.rst`) |
