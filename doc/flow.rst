@@ -6,7 +6,7 @@ Flow and CI time
 Measured times
 --------------
 
-The times below were measured on a fresh clone with ``taskset -c 0,1``, so on two cores, with an empty HOME, on 2026-12-23, after the layout estimate and the quad's dummy ties were added, from the step times that ``.ci/run`` printed. The block is a schematic so far, so its layout steps and its faults are estimates.
+The times below were measured on a fresh clone with ``taskset -c 0,1``, so on two cores, with an empty HOME, on 2026-12-23, after the sizing against the layout estimate, from the step times that ``.ci/run`` printed. The block is a schematic so far, so its layout steps and its faults are estimates.
 
 .. list-table:: CI steps on two cores
    :header-rows: 1
@@ -16,24 +16,24 @@ The times below were measured on a fresh clone with ``taskset -c 0,1``, so on tw
      - measured or estimated
    * - setup, layouts, netlists (with the termination's fit)
      - 5 min with pytest
-     - about 7 s, the rest of the total
+     - about 11 s, the rest of the total
    * - pytest
      - 5 min with the build
-     - 125 s
-   * - ``prims`` sign-off: DRC, LVS and PEX of 46 cells, the matching benches and the route fault
+     - 172 s
+   * - ``prims`` sign-off: DRC, LVS and PEX of 51 cells, the matching benches and the route fault
      - 5 min
-     - about 26 s
+     - about 33 s
    * - ``rx_frontend`` DRC, LVS, PEX
      - 8 min
      - not run, no layout yet
    * - ``ac``, ``noise``, ``dc``, ``wake`` at 5 corners and 4 points, and ``tran`` at 5 corners and 40 mismatch samples
      - 25 min
-     - 204 s on the schematic (one ``signoff run``)
+     - 302 s on the schematic (one ``signoff run``)
    * - ``rx_frontend`` faults
      - 10 min
      - not run, no fault of the block planted yet
 
-The whole ``.ci/run`` took 6 minutes 2 s on two cores (``time`` around ``.ci/run`` under ``taskset -c 0,1``, 2026-12-23). ``make estimate``, ``make caps`` and the other studies are not part of CI.
+The whole ``.ci/run`` took 8 minutes 38 s on two cores (``time`` around ``.ci/run`` under ``taskset -c 0,1``, 2026-12-23). ``make estimate``, ``make caps`` and the other studies are not part of CI.
 
 One ``tran`` run
 ----------------

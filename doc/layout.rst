@@ -22,7 +22,7 @@ The estimate adds up, for each of the seven nodes, the capacitance that the draw
    * - devices beyond the schematic's
      - the extracted cell's devices against the schematic's devices they stand for (with the schematic's dummies of that cell, where it holds them), both simulated by ngspice with every terminal at the block's operating level at ss, wcs, 0 °C and 1.08 V, the worst gain point. The difference holds the dummy fingers on the node that the schematic lacks, the finger split and the drawn diffusion areas.
    * - routes
-     - the extracted route cells per um, ``diff_route_bare`` (Metal3 pair, 100 um) and ``diff_route_m2`` (the same over a Metal2 shield), times the length that the floorplan gives. Two nets that swing in antiphase count their coupling twice. A single net counts one net of the pair with its partner at AC ground.
+     - the extracted route cells per um, ``diff_route_bare`` (Metal3 pair, 100 um), ``diff_route_m2`` (the same over a Metal2 shield) and ``diff_route_spaced`` (the bare pair spaced 2 um), times the length that the floorplan gives. Two nets that swing in antiphase count their coupling twice. A single net counts one net of the pair with its partner at AC ground.
 
 Couplings between a cell's nets (a drain to its gate, a switch's RF wire to its IF wire) are counted as if the other net were at AC ground. The device parts are taken at one point and added at every point as fixed capacitors. Note that the extracted dummy fingers carry ``as=0``, so the kit's MOS wrapper recomputes their diffusion areas from its defaults (``../shared/sg13g2-notes.md``). The device parts therefore hold what post-layout simulation will show, which is more than is drawn. On ``switch_quad`` each dummy finger simulates as 4.2 fF on its RF net at ss, wcs, 0 °C (the one-finger run of ``tests/test_estimate.py``).
 
