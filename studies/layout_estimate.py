@@ -104,6 +104,18 @@ def layout_parts(netlist, floorplan, point, out, jobs):
     return estimate.check_parts(parts)
 
 
+def write_config(netlist, path):
+    """A copy of the sign-off configuration whose schematic is another netlist, for signoff sim --schematic."""
+    with open(CONFIG) as handle:
+        config = handle.read()
+    relative = os.path.relpath(netlist, ROOT)
+    if config.count(SCHEMATIC) != 1 or relative.startswith(".."):
+        raise estimate.EstimateError(f"cannot point {CONFIG} at {relative}")
+    with open(path, "w") as handle:
+        handle.write(config.replace(SCHEMATIC, relative))
+    return os.path.relpath(path, ROOT)
+
+
 def limits(path=LIMITS):
     with open(path, "rb") as handle:
         specs = tomllib.load(handle)["spec"]
@@ -210,15 +222,11 @@ def main(argv=None):
     with open(os.path.join(args.out, "estimate.spice"), "w") as handle:
         handle.write(estimated_netlist)
 
-    # a copy of the sign-off configuration on the estimated netlist, for signoff sim --schematic
-    with open(CONFIG) as handle:
-        config = handle.read()
-    relative = os.path.relpath(os.path.join(args.out, "estimate.spice"), ROOT)
-    if config.count(SCHEMATIC) != 1 or relative.startswith(".."):
-        print(f"estimate: cannot point {CONFIG} at {relative}", file=sys.stderr)
+    try:
+        write_config(os.path.join(args.out, "estimate.spice"), os.path.join(args.out, "rx_frontend.toml"))
+    except (OSError, estimate.EstimateError) as error:
+        print(f"estimate: {error}", file=sys.stderr)
         return 1
-    with open(os.path.join(args.out, "rx_frontend.toml"), "w") as handle:
-        handle.write(config.replace(SCHEMATIC, relative))
     with open(os.path.join(args.out, "estimate.md"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"estimate: wrote {os.path.join(args.out, 'estimate.md')}")

@@ -248,13 +248,9 @@ def test_rows_against_signoff_sim():
     changed = estimate.with_estimate(netlist(), {"LNAP": 20e-15, "RFP": 15e-15, "G1": 10e-15})
     with open(os.path.join(folder, "rx_frontend.spice"), "w") as handle:
         handle.write(changed)
-    config = open(os.path.join(ROOT, "signoff", "rx_frontend.toml")).read()
-    assert config.count("build/netlists/rx_frontend.spice") == 1
-    relative = os.path.relpath(folder, ROOT)
-    with open(os.path.join(folder, "rx_frontend.toml"), "w") as handle:
-        handle.write(config.replace("build/netlists/rx_frontend.spice", f"{relative}/rx_frontend.spice"))
+    config = study.write_config(os.path.join(folder, "rx_frontend.spice"), os.path.join(folder, "rx_frontend.toml"))
 
-    result = subprocess.run(["signoff", "sim", f"{relative}/rx_frontend.toml", "ac", "--schematic", "--corner", "tt"],
+    result = subprocess.run(["signoff", "sim", config, "ac", "--schematic", "--corner", "tt"],
                             capture_output=True, text=True, cwd=ROOT, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     match = re.search(r"^ac tt temp=0 vdd=1.08: gain_min_db=(\S+), .*s11_max_db=(\S+),", result.stdout, re.M)
