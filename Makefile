@@ -12,7 +12,7 @@ GDS := build/gds
 PRIMS := signoff/prims.toml
 RX := signoff/rx_frontend.toml
 
-.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps estimate layout-attempts attempts noise-shares mixer-study calibrate ac-bound clean
+.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps estimate splice picture layout-attempts attempts noise-shares mixer-study calibrate ac-bound clean
 
 all: setup signoff
 
@@ -20,11 +20,13 @@ all: setup signoff
 setup:
 	.ci/setup
 
-gds:
+gds: netlists
 	$(PYTHON) designs/prims/draw.py $(GDS)
+	$(PYTHON) designs/rx_frontend/layout/balun_lna.py build/netlists/balun_lna.spice $(GDS)/balun_lna.gds
 
 drc lvs pex: gds
 	signoff run $(PRIMS) --only $@
+	signoff run $(RX) --only $@
 
 signoff: gds netlists
 	@status=0; \
@@ -80,10 +82,13 @@ bench:
 	  done; \
 	done
 
-# xschem netlists of the front end and its testbenches
+# xschem netlists of the front end, each of its cells, and the testbenches
 netlists:
 	@mkdir -p $(HOME)/.xschem
 	sh designs/rx_frontend/netlist.sh cell designs/rx_frontend/rx_frontend.sch build/netlists/rx_frontend.spice
+	@for cell in balun_lna passive_mixer lna_bias; do \
+	  sh designs/rx_frontend/netlist.sh cell designs/rx_frontend/$$cell.sch build/netlists/$$cell.spice || exit 1; \
+	done
 	@for bench in dc wake ac noise tran compress; do \
 	  sh designs/rx_frontend/netlist.sh bench benches/$$bench.sch build/benches/$$bench.spice || exit 1; \
 	done
@@ -112,6 +117,18 @@ caps: netlists
 estimate: gds netlists
 	signoff extract $(PRIMS) $$($(PYTHON) studies/layout_estimate.py --cells $(ESTIMATE))
 	$(PYTHON) studies/layout_estimate.py --jobs $(JOBS) $(ESTIMATE)
+
+# the extracted balun_lna with the mixer and bias schematics: node capacitance against the budget, the rows
+# beside the schematic's and the estimate's, and tran timed with and without KLU, into build/splice
+splice: gds netlists
+	signoff extract $(PRIMS) $$($(PYTHON) studies/layout_estimate.py --cells)
+	$(PYTHON) studies/layout_estimate.py --parts-only --jobs $(JOBS) > /dev/null
+	signoff extract $(RX) balun_lna
+	$(PYTHON) studies/splice.py --jobs $(JOBS) --time-tran
+
+# layout picture of the balun LNA for the layout notes
+picture: gds
+	$(PYTHON) studies/layout_picture.py $(GDS)/balun_lna.gds doc/balun_lna.png
 
 # sizing attempts with and without the layout estimate, into build/layout_attempts and doc/layout_attempts.rst
 layout-attempts: gds netlists

@@ -34,7 +34,7 @@ A one-row pattern is common-centroid when the units of A and the units of B have
      - common source, on a track on each side of the drain tracks
    * - ``B``
      - Metal1
-     - body tap (p-tap for NMOS, n-tap in the NWell for PMOS) along both ends and under the gate tracks
+     - body tap (p-tap for NMOS, n-tap in the NWell for PMOS) along both ends and under the gate tracks, and above the tracks for tall PMOS fingers
 
 .. list-table:: Options
    :header-rows: 1
@@ -47,7 +47,7 @@ A one-row pattern is common-centroid when the units of A and the units of B have
      - ``sg13_lv_nmos`` or ``sg13_lv_pmos``
    * - ``--w``
      - 2
-     - at least 0.30 um, so that a finger holds a contact with its Activ enclosure (Cnt.a plus twice Cnt.c)
+     - at least 0.30 um, so that a finger holds a contact with its Activ enclosure (Cnt.a plus twice Cnt.c), and for PMOS short enough that every P+Activ lies within 20 um of a tap (LU.a)
    * - ``--l``
      - 0.13
      - at least 0.13 um (Gat.a1, Gat.a2), in steps of 10 nm
@@ -80,6 +80,54 @@ Each diffusion has a full column of contacts under a Metal1 strip 210 nm wide, w
 The body tap runs down both ends of the row and along the bottom under the gate tracks. The tap along the bottom matters for the drain capacitance match. With taps only at the row ends, Magic's extraction put a chain of well resistance under the row, the units in the middle of the row saw more body resistance than the ones at the ends, and the two drains differed by 0.67 % at tt (a ``signoff sim signoff/prims.toml pair`` run on the first layout, which had a Metal1 bus without a tap).
 
 For a two-row pattern, the second row is the first mirrored about the shared body tap. Metal3 straps at both ends join each net's tracks in the two rows. Every strap runs the full height, and the straps stand in the same order at both ends.
+
+Latch-up taps
+~~~~~~~~~~~~~
+
+A PMOS row must meet the kit's latch-up rule LU.a, which allows no P+Activ in the NWell to lie more than 20 um from an NWell tie. The kit deck grows the ties inside the NWell in 100 nm steps with square corners, so the distance is the larger of the x and y distances, taken inside the NWell. The generator measures it in the same way on the drawn cell (``lizard.device.tie_distance``) before it writes anything.
+
+The end taps reach every finger of a short row, and the tap under the gate tracks reaches the lower part of a long one. Tall fingers in a long row leave their upper ends out of reach. Such a row gets a tap row of 300 nm Activ above the upper S track, joined to the end taps, which then run the full height of the row. A row that meets LU.a without it is drawn exactly as before. The extra tap row runs the full length of the row, so it does not disturb the matching. In a two-row pattern each row gets one on its outer side.
+
+When the row still breaks LU.a with the extra tap row, the command stops with exit status 2 and writes nothing. In a long row this happens for fingers taller than about 35 um, and you should use narrower fingers and a larger ``nf`` instead. For example, the mirror ``--ratio 1:1 --dev sg13_lv_pmos --w 50 --l 10 --nf 4`` gives::
+
+    error: w: 50 um fingers leave P+Activ 26.810 um from the nearest NWell tie even with a tie row
+    above the tracks, and LU.a allows 20 um; use narrower fingers and a larger nf
+
+The table gives the distance for PMOS pairs drawn with ``python -m lizard.prims pair --dev sg13_lv_pmos --l 2 --nf 8 --pattern ABBA --dummies 2`` at several widths, and for that mirror, measured with ``tie_distance`` on 2026-12-23. The boundaries agree with the kit deck, which passes ``--w 18.315`` without the top tap row and ``--w 35.87`` with it, and flags LU.a on ``--w 18.32`` without it and on ``--w 35.875`` with it.
+
+.. list-table:: Farthest P+Activ from an NWell tie
+   :header-rows: 1
+
+   * - cell
+     - without the top tap row, um
+     - with the top tap row, um
+     - result
+   * - pair ``--w 18.315``
+     - 19.980
+     - 11.223
+     - drawn without the top tap row
+   * - pair ``--w 18.32``
+     - 20.055
+     - 11.260
+     - drawn with the top tap row
+   * - pair ``--w 20`` (``pair_pmos_tall``)
+     - 21.665
+     - 12.065
+     - drawn with the top tap row
+   * - pair ``--w 35.87``
+     - 24.160
+     - 20.000
+     - drawn with the top tap row
+   * - pair ``--w 35.875``
+     - 24.160
+     - 20.003
+     - refused
+   * - mirror 1:1 ``--w 50 --l 10 --nf 4``
+     - 41.880
+     - 26.810
+     - refused
+
+The signed-off variant ``pair_pmos_tall`` is the pair at ``--w 20`` and holds the top tap row.
 
 Matching
 ~~~~~~~~
@@ -197,7 +245,7 @@ From Python, ``mirror(ratio, dev, w, l, nf, dummies, diode, name)`` takes the ra
      - common source, on a track on each side of the drain tracks
    * - ``B``
      - Metal1
-     - body tap (p-tap for NMOS, n-tap in the NWell for PMOS) along both ends and under the gate track
+     - body tap (p-tap for NMOS, n-tap in the NWell for PMOS) along both ends and under the gate track, and above the tracks for tall PMOS fingers
 
 .. list-table:: Options
    :header-rows: 1
@@ -213,7 +261,7 @@ From Python, ``mirror(ratio, dev, w, l, nf, dummies, diode, name)`` takes the ra
      - ``sg13_lv_nmos`` or ``sg13_lv_pmos``
    * - ``--w``
      - 8
-     - finger width, at least 0.30 um (Cnt.a plus twice Cnt.c)
+     - finger width, at least 0.30 um (Cnt.a plus twice Cnt.c), and for PMOS short enough that every P+Activ lies within 20 um of a tap (LU.a)
    * - ``--l``
      - 2
      - at least 0.13 um (Gat.a1, Gat.a2), in steps of 10 nm
@@ -251,7 +299,7 @@ When two or more devices have an odd number of units, no palindrome of whole uni
 Drawing
 ~~~~~~~
 
-The row is drawn as in the pair. The source and drain strips rise to the Metal2 tracks above the row, in the order ``S``, ``DR``, ``D1``, ... , ``S`` from the row up. Every drain strip ends over the uppermost drain track and every source strip over the upper source track, so each strip crosses every drain track and takes a via only on its own. The drain tracks therefore have equal length and equal crossings. Under the row, the two fingers of each pair are joined by a poly bar with one contact, and a Metal1 stub runs down from it to the ``G`` track. The body tap runs down both ends of the row and along the bottom under the gate track.
+The row is drawn as in the pair. The source and drain strips rise to the Metal2 tracks above the row, in the order ``S``, ``DR``, ``D1``, ... , ``S`` from the row up. Every drain strip ends over the uppermost drain track and every source strip over the upper source track, so each strip crosses every drain track and takes a via only on its own. The drain tracks therefore have equal length and equal crossings. Under the row, the two fingers of each pair are joined by a poly bar with one contact, and a Metal1 stub runs down from it to the ``G`` track. The body tap runs down both ends of the row and along the bottom under the gate track. A PMOS mirror whose fingers are too tall for LU.a gets the same tap row above its tracks as the pair, and it is refused in the same way when that is not enough (see Latch-up taps under the pair).
 
 With the diode on, a Metal1 link joins each of the reference's drain strips to the gate pad right under it, so the reference is diode-connected at every finger pair and ``DR`` and ``G`` are one net. In a two-row mirror, Metal3 straps at both ends join each net's tracks in the two rows. Every strap runs the full height, and the straps stand in the order ``S``, ``DR``, ``D1``, ... , ``G`` from the outside in at both ends.
 

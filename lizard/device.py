@@ -1,5 +1,6 @@
 # MOS rows, contacts, taps and vias
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -205,8 +206,12 @@ TAP_WIDTH = 440
 # Metal3 strap width
 STRAP = 300
 
+# LU.a reach from an NWell tie, and the step the kit deck grows the ties by
+TIE_REACH = 20_000
+TIE_STEP = 100
 
-def unit_row(cell, dev, w, l, dummies, units, drains, gates, extend=0, diode=None):
+
+def unit_row(cell, dev, w, l, dummies, units, drains, gates, extend=0, diode=None, top_tie=False):
     """Draw one row of two-finger units with its taps and tracks; Activ bottom at y = 0.
 
     units holds (drain net, gate net) for each unit in row order. The Metal2
@@ -215,8 +220,10 @@ def unit_row(cell, dev, w, l, dummies, units, drains, gates, extend=0, diode=Non
     fingers at both ends have their gates on B. Units whose drain net is
     `diode` get their drain strip joined to their gate pad. Tracks run
     `extend` nm past the outermost strips on both sides, room for the straps
-    that join two rows. Returns the row, port label places, the track centres
-    of each net, the tracks' x span and the body bus's y span."""
+    that join two rows. top_tie adds a body tap row above the Metal2 tracks,
+    joined to the end taps, for fingers too tall for LU.a. Returns the row,
+    port label places, the track centres of each net, the tracks' x span and
+    the body bus's y span."""
     polarity = DEVICES[dev]["polarity"]
     tapkind = "ptap" if polarity == "n" else "ntap"
     k = dummies
@@ -296,8 +303,16 @@ def unit_row(cell, dev, w, l, dummies, units, drains, gates, extend=0, diode=Non
     bus_top = stub_bottom - R["M1.e"]
     bus_bottom = bus_top - TRACK
     tap_x = [(0, tap_width), (row.activ.right + R["Act.b"], row.activ.right + R["Act.b"] + tap_width)]
-    taps = [kdb.Box(x0, bus_bottom, x1, w) for x0, x1 in tap_x]
+    tap_top = w
+    if top_tie:
+        tie_bottom = centres[-1] + reach + R["M1.e"]
+        tap_top = tie_bottom + TRACK
+    taps = [kdb.Box(x0, bus_bottom, x1, tap_top) for x0, x1 in tap_x]
     taps.append(kdb.Box(tap_x[0][1], bus_bottom, tap_x[1][0], bus_top))
+
+    # tie row above the tracks, reached up the end taps
+    if top_tie:
+        taps.append(kdb.Box(tap_x[0][1], tie_bottom, tap_x[1][0], tap_top))
     for tap_box in taps:
         tap(cell, tapkind, tap_box.left, tap_box.bottom, tap_box.right, tap_box.top, from_bottom=True)
 
@@ -335,6 +350,53 @@ def unit_row(cell, dev, w, l, dummies, units, drains, gates, extend=0, diode=Non
     for gate in gates:
         tracks[gate] = [gate_track[gate]]
     return row, ports, tracks, (x_left, x_right), (bus_bottom, bus_top)
+
+
+def tie_distance(cell):
+    """Largest distance in nm from P+Activ in NWell to an NWell tie, as LU.a measures it.
+
+    The ties are grown inside NWell in steps of TIE_STEP with square corners,
+    as the kit deck grows them, and the last step is refined to the nm. Returns
+    0 without P+Activ in NWell and math.inf when no tie reaches some of it."""
+    layout = cell.layout()
+
+    def merged(name):
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+    well, activ, psd = merged("NWell"), merged("Activ"), merged("pSD")
+    target = activ & psd & well
+    reached = (activ - psd) & well
+    if target.is_empty():
+        return 0
+    if reached.is_empty():
+        return math.inf
+
+    # grow a step at a time until every P+Activ is reached
+    distance = 0
+    while not (target - reached).is_empty():
+        grown = grow(reached, well, TIE_STEP)
+        if grown.area() == reached.area():
+            return math.inf
+        previous, reached = reached, grown
+        distance += TIE_STEP
+
+    # refine the last step by halving
+    low, high = 0, TIE_STEP
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (target - grow(previous, well, middle)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return distance - TIE_STEP + high
+
+
+def grow(region, well, step):
+    """One LU.a growth step, square at the corners (the deck's acute_limit) and clipped to the well."""
+    return (region.sized(step, 3) & well).merged()
 
 
 def straps(cell, tracks, span, order):

@@ -35,6 +35,10 @@ LEVELS = {
     "IFIN": "v(ifin)",
     "IFQP": "v(ifqp)",
     "IFQN": "v(ifqn)",
+    "VB1": "v(x1.vb1)",
+    "VBCS": "v(x1.vbcs)",
+    "VB2": "v(x1.vb2)",
+    "VDD": "v(vdd)",
 }
 GROUNDED = ("VSS", "LOIP", "LOIN", "LOQP", "LOQN")
 

@@ -54,6 +54,8 @@ VARIANTS = [
     "pair --dev sg13_lv_nmos --w 2.5 --l 0.13 --nf 24 --pattern ABBA --dummies 2 --name pair_lna_m2",
     "pair --dev sg13_lv_nmos --w 5 --l 0.13 --nf 4 --pattern ABBA --dummies 2 --name pair_lna_m1_w5",
     "pair --dev sg13_lv_nmos --w 5 --l 0.13 --nf 12 --pattern ABBA --dummies 2 --name pair_lna_m2_w5",
+    # fingers too tall for the taps at the ends and the bottom, so the row takes a tie row on top (LU.a)
+    "pair --dev sg13_lv_pmos --w 20 --l 2 --nf 8 --pattern ABBA --dummies 2 --name pair_pmos_tall",
     "quad --w 1 --l 0.13 --nf 2 --name quad_w1_nf2",
     "quad --w 2 --l 0.13 --nf 8 --name quad_w2_nf8",
     "quad --w 5 --l 0.2 --nf 2 --dummies 1 --name quad_w5_l200",

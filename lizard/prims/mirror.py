@@ -9,7 +9,7 @@ from lizard import device
 from lizard.device import label
 from lizard.netlist import Mos, Subckt
 from lizard.prims.base import PrimError, check_kit
-from lizard.prims.pair import check_mos
+from lizard.prims.pair import check_mos, tie_rows
 from lizard.tech import KIT
 
 COUNT_WORDS = {2: "two", 3: "three", 4: "four", 5: "five"}
@@ -106,11 +106,7 @@ def check_mirror(ratio, dev, w, l, nf, dummies, diode, kit=KIT):
     return MirrorSpec(dev, w_nm, l_nm, nf, counts, dummies, bool(diode), rows, spread(counts, rows))
 
 
-def mirror(ratio=(1, 4), dev="sg13_lv_pmos", w=8.0, l=2.0, nf=2, dummies=2, diode=True, name="mirror",
-           kit=KIT, layout=None):
-    """Draw a ratioed current mirror and return (cell, subckt)."""
-    spec = check_mirror(ratio, dev, w, l, nf, dummies, diode, kit)
-    layout = layout or device.new_layout()
+def _draw(layout, spec, name, top_tie):
     cell = layout.create_cell(name)
     cell.owner = layout
 
@@ -120,13 +116,14 @@ def mirror(ratio=(1, 4), dev="sg13_lv_pmos", w=8.0, l=2.0, nf=2, dummies=2, diod
     diode_net = "DR" if spec.diode else None
     if spec.rows == 1:
         _, ports, _, _, _ = device.unit_row(cell, spec.dev, spec.w, spec.l, spec.dummies, units,
-                                            drains, ["G"], diode=diode_net)
+                                            drains, ["G"], diode=diode_net, top_tie=top_tie)
     else:
         # second row is the first rotated 180 degrees about the centre of the shared body bus
         strap_order = ["S"] + drains + ["G"]
         row_cell = layout.create_cell(f"{name}_row")
         _, ports, tracks, span, bus = device.unit_row(row_cell, spec.dev, spec.w, spec.l, spec.dummies, units,
-                                                      drains, ["G"], device.strap_room(len(strap_order)), diode_net)
+                                                      drains, ["G"], device.strap_room(len(strap_order)), diode_net,
+                                                      top_tie)
         twice_x, twice_y = span[0] + span[1], bus[0] + bus[1]
         cell.insert(kdb.CellInstArray(row_cell.cell_index(), kdb.Trans()))
         cell.insert(kdb.CellInstArray(row_cell.cell_index(), kdb.Trans(kdb.Trans.R180, twice_x, twice_y)))
@@ -138,7 +135,17 @@ def mirror(ratio=(1, 4), dev="sg13_lv_pmos", w=8.0, l=2.0, nf=2, dummies=2, diod
         if net == "G" and spec.diode:
             continue
         label(cell, metal, net, x, y)
+    return cell
 
+
+def mirror(ratio=(1, 4), dev="sg13_lv_pmos", w=8.0, l=2.0, nf=2, dummies=2, diode=True, name="mirror",
+           kit=KIT, layout=None):
+    """Draw a ratioed current mirror and return (cell, subckt)."""
+    spec = check_mirror(ratio, dev, w, l, nf, dummies, diode, kit)
+    top_tie = tie_rows(spec, lambda trial, top_tie: _draw(trial, spec, name, top_tie))
+    cell = _draw(layout or device.new_layout(), spec, name, top_tie)
+
+    drains = spec.drains
     wiring = "diode-connected reference" if spec.diode else "reference drain apart from G"
     title = (f"{name}: {spec.dev} mirror {spec.ratio}, w={spec.w / 1000:g} l={spec.l / 1000:g} nf={spec.nf} "
              f"per unit, {wiring}, {spec.dummies} dummies each end")

@@ -1,5 +1,6 @@
 # Matched MOS pair
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -79,32 +80,47 @@ def check_pair(dev, w, l, nf, pattern, dummies, kit=KIT):
     return PairSpec(dev, w_nm, l_nm, nf, [row * repeat for row in rows], dummies, kit)
 
 
-def _row(cell, spec, letters, extend=0):
+def tie_rows(spec, draw):
+    """Whether a PMOS primitive needs tie rows above its tracks to meet LU.a.
+
+    draw(layout, top_tie) draws the primitive into a layout and returns its
+    cell. The decision is measured on trial drawings, and a PrimError names
+    LU.a when P+Activ stays out of reach with the tie rows too."""
+    if DEVICES[spec.dev]["polarity"] != "p":
+        return False
+    for top_tie in (False, True):
+        distance = device.tie_distance(draw(device.new_layout(), top_tie))
+        if distance <= device.TIE_REACH:
+            return top_tie
+    reach = device.TIE_REACH / 1000
+    where = "out of reach of every NWell tie" if math.isinf(distance) else \
+        f"{distance / 1000:.3f} um from the nearest NWell tie"
+    raise PrimError(f"w: {spec.w / 1000:g} um fingers leave P+Activ {where} even with a tie row above the "
+                    f"tracks, and LU.a allows {reach:g} um; use narrower fingers and a larger nf")
+
+
+def _row(cell, spec, letters, extend=0, top_tie=False):
     units = [("D" + letter, "G" + letter) for letter in letters]
     return device.unit_row(cell, spec.dev, spec.w, spec.l, spec.dummies, units,
-                           ["DA", "DB"], ["GA", "GB"], extend)
+                           ["DA", "DB"], ["GA", "GB"], extend, top_tie=top_tie)
 
 
 # strap order from the outside in, the same at both ends
 STRAPS = ["S", "DA", "DB", "GA", "GB"]
 
 
-def pair(dev="sg13_lv_nmos", w=2.0, l=0.13, nf=8, pattern="ABBA", dummies=2, name="pair",
-         kit=KIT, layout=None):
-    """Draw a matched pair and return (cell, subckt)."""
-    spec = check_pair(dev, w, l, nf, pattern, dummies, kit)
-    layout = layout or device.new_layout()
+def _draw(layout, spec, name, top_tie):
     cell = layout.create_cell(name)
     cell.owner = layout
     if len(spec.rows) == 1:
-        _, ports, _, _, _ = _row(cell, spec, spec.rows[0])
+        _, ports, _, _, _ = _row(cell, spec, spec.rows[0], top_tie=top_tie)
     else:
         # second row mirrored under the first, sharing its body bus
         extend = device.strap_room(len(STRAPS))
         upper = layout.create_cell(f"{name}_row1")
         lower = layout.create_cell(f"{name}_row2")
-        _, ports, tracks, span, bus = _row(upper, spec, spec.rows[0], extend)
-        _, _, tracks_lower, _, _ = _row(lower, spec, spec.rows[1], extend)
+        _, ports, tracks, span, bus = _row(upper, spec, spec.rows[0], extend, top_tie)
+        _, _, tracks_lower, _, _ = _row(lower, spec, spec.rows[1], extend, top_tie)
         shift = bus[0] + bus[1]
         cell.insert(kdb.CellInstArray(upper.cell_index(), kdb.Trans()))
         cell.insert(kdb.CellInstArray(lower.cell_index(), kdb.Trans(kdb.Trans.M0, 0, shift)))
@@ -113,6 +129,15 @@ def pair(dev="sg13_lv_nmos", w=2.0, l=0.13, nf=8, pattern="ABBA", dummies=2, nam
         device.straps(cell, tracks, span, STRAPS)
     for text, (metal, x, y) in ports.items():
         label(cell, metal, text, x, y)
+    return cell
+
+
+def pair(dev="sg13_lv_nmos", w=2.0, l=0.13, nf=8, pattern="ABBA", dummies=2, name="pair",
+         kit=KIT, layout=None):
+    """Draw a matched pair and return (cell, subckt)."""
+    spec = check_pair(dev, w, l, nf, pattern, dummies, kit)
+    top_tie = tie_rows(spec, lambda trial, top_tie: _draw(trial, spec, name, top_tie))
+    cell = _draw(layout or device.new_layout(), spec, name, top_tie)
 
     circuit = Subckt(name, PORTS, title=f"{name}: {dev} pair, w={w} l={l} nf={nf} pattern {pattern}, {dummies} dummies each end")
     for letter in "AB":
