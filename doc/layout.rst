@@ -320,4 +320,219 @@ The estimate of today's sizing is the budget that the cells drawn next are held 
 
 The costs add up to 2.73 dB, and the simulation with all seven nodes loaded gives 2.65 dB (16.54 to 13.89 dB). ``LNAN`` is the largest, and most of it is M2's drain wiring and diffusions as the pair primitive draws them. A single row of M2, which the LNA layout draws, needs fewer tracks than the pair that prices it, so the budget there is expected to hold.
 
-``RFIN`` costs no gain but carries the S11 budget. The schematic holds 428.3 fF there with M1's boost opened (``make caps``, tt, 27 °C, 2026-12-23), 30 fF more than the first sizing, because M1's wider fingers and its dummy fingers on ``RFIN`` are now in the schematic. With the estimate the node reaches 445.1 fF, 5 fF over the 440 fF of the architecture's S11 budget. The ``s11`` row itself keeps 3.26 dB with the estimate, because the boost cancels most of the susceptance at ``RFIN``, so nothing fails. ``XMD1`` alone puts 27.0 fF on ``RFIN`` at tt, 27 °C with the node at 0.3 V (a one-device ngspice run, 2026-12-23), so M1's dummies tied to VSS across a diffusion break, as the quads' are, would bring the node back under 440 fF. The LNA layout is the place to do it, with ``XMD1`` moved to VSS in the schematic.
+``RFIN`` costs no gain but carries the S11 budget. The schematic holds 428.3 fF there with M1's boost opened (``make caps``, tt, 27 °C, 2026-12-23), 30 fF more than the first sizing, because M1's wider fingers and its dummy fingers on ``RFIN`` are now in the schematic. With the estimate the node reaches 445.1 fF, 5 fF over the 440 fF of the architecture's S11 budget. The ``s11`` row itself keeps 3.26 dB with the estimate, because the boost cancels most of the susceptance at ``RFIN``, so nothing fails. ``XMD1`` alone puts 27.0 fF on ``RFIN`` at tt, 27 °C with the node at 0.3 V (a one-device ngspice run, 2026-12-23), so M1's dummies tied to VSS across a diffusion break, as the quads' are, would bring the node back under 440 fF. That was not done in the LNA layout, for the reason given under Open at the LNA below.
+
+Balun LNA
+---------
+
+``designs/rx_frontend/layout/balun_lna.py`` draws the cell ``balun_lna`` from its own netlist, ``build/netlists/balun_lna.spice``, which ``make netlists`` writes beside ``passive_mixer.spice`` and ``lna_bias.spice``. ``make gds`` runs it after the primitives. The script reads every device of the subcircuit, checks its model and nets against what it draws, and takes every size from the netlist, so a size changed in the schematic moves the layout with it. It stops with exit status 2 and a message that names the device when the netlist holds a device it does not place, misses one it places, or gives a size it cannot draw (an odd finger count, a finger off the 5 nm grid, ``XM4`` that is not a whole number of ``XM3``'s units, dummies that are not the rows' four end fingers, a bent or too small rppd, a MIM outside one device's area). Every shape comes from ``lizard.device``, ``lizard.block`` and the primitives. No kit PCell or kit cell is placed.
+
+.. figure:: balun_lna.png
+
+   ``balun_lna`` as drawn, implants and wells hidden, 108.5 um by 69.4 um (``make picture``, which runs ``studies/layout_picture.py`` with KLayout's Python and the kit's layer colours; the PNG is generated and committed with its generator).
+
+The placement follows the floorplan of ``../shared/architecture.md``, with M1 at the input on the west.
+
+.. list-table:: Placement
+   :header-rows: 1
+
+   * - region
+     - contents
+   * - centre
+     - M1 (west) and M2 (east) as RF rows in one p-tap ring, drains up, source and gate buses down
+   * - above the ring
+     - R3 over M1 and R4 over M2, each a vertical rppd strip, then M3 and M4 as one ``mirror`` row (1:4, 16 fingers of 2.5 um a unit, ``diode=False``) in one n-tap ring
+   * - west
+     - the coupling MIM ``XCC`` (45 um), its top plate led east onto M1's source bus, and R_S above its lead
+   * - south
+     - ``XRB1`` and ``XRG`` (0.5 um by 40 um) as two horizontal lanes under the ring, their gate ends west, then the boost MIM ``XCB`` (20 um)
+   * - east edge
+     - the ports ``LNAP`` (Metal4), ``LNAN`` (Metal3) and ``VB2`` (Metal4), at the mixer's side
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - metal
+     - place
+   * - ``RFIN``
+     - Metal3
+     - on ``XCC``'s top-plate lead, west of the ring
+   * - ``LNAP``, ``LNAN``
+     - Metal4, Metal3
+     - east edge
+   * - ``VB1``, ``VBCS``
+     - Metal4
+     - far ends of ``XRB1`` and ``XRG``
+   * - ``VB2``
+     - Metal4
+     - east edge
+   * - ``VDD``
+     - Metal4
+     - the plate over the load row and its ring
+   * - ``VSS``
+     - Metal4
+     - the plate over M2, tied to the p-tap ring
+
+M1 and M2 are drawn by ``lizard.block.rf_row``, not by the primitive's unit row. Each source strip carries a Metal2 strap with a Via1 at every 0.41 um of its length, down to a Metal3 source bus with four Via2 a strap. Drain strips stay on Metal1 up to a Metal3 drain bus, which keeps each drain's wiring away from its sources. One poly bar joins every active gate under the row, with a contact at every diffusion between them, and Metal2 stubs take it down to a Metal3 gate bus. The reason is the via resistance. The kit's Magic extraction rules give 9 Ohm for each Via1 to Via4 cut (``ihp-sg13g2-extract.tech``, nominal variant), and a row of the primitive's kind has one Via1 a strip on each track and one contact on each gate pair. The first drawing, with the primitive's rows and single-cut stacks, held 12.6 Ohm in one extracted resistor between the ``RFIN`` port and ``XCC``'s top plate, through one Via3 and one TopVia1 (``signoff extract`` of that drawing, 2026-12-23). The MIM leads are drawn with 3 x 3 TopVia1 and 4 x 4 Via4 for the same reason, and M2's gate bus is strapped on Metal4 over its length.
+
+Signed off alone
+~~~~~~~~~~~~~~~~
+
+``signoff/rx_frontend.toml`` lists ``balun_lna`` as a cell with its GDS, its own netlist as the schematic and ``parasitics = "rc"``. ``signoff run signoff/rx_frontend.toml`` of 2026-12-23 passed ``drc:balun_lna``, ``lvs:balun_lna`` (13 devices and 8 ports match) and ``pex:balun_lna``, and ended SIGNOFF OPEN on the rows that wait for the block. The cell's area is 7,532 um².
+
+The splice
+~~~~~~~~~~
+
+``make splice`` extracts ``balun_lna`` with ``signoff extract``, writes the estimate's netlist (``studies/layout_estimate.py --parts-only``) and runs ``studies/splice.py``. The script replaces the LNA's subcircuit in ``build/netlists/rx_frontend.spice`` with the extracted one, so the mixer and the bias stay schematics, and writes ``build/splice/``. It is a study, not a sign-off.
+
+Each node's extracted capacitance is the sum of every wiring capacitor on any piece of the net (to ground and coupling, other nets counted as AC ground, as the estimate counts them). The devices beyond the schematic's are the extracted devices against the schematic's at ss, wcs, 0 °C, 1.08 V with every wire resistor shorted, because a wire's resistance in series with a MIM of some pF would read as a loss of capacitance. ``G1`` and ``G2`` are brought out as ports of a copy of the extracted cell for that run.
+
+.. list-table:: LNA nodes against the layout budget (``make splice``, 2026-12-23)
+   :header-rows: 1
+
+   * - node
+     - wiring fF
+     - devices fF
+     - total fF
+     - budget fF
+   * - ``RFIN``
+     - 26.94
+     - 3.01
+     - 29.95
+     - 16.8
+   * - ``G1``
+     - 16.63
+     - -1.18
+     - 15.44
+     - 10.8
+   * - ``G2``
+     - 69.84
+     - 1.23
+     - 71.07
+     - 35.8
+   * - ``LNAP``
+     - 12.50
+     - 1.37
+     - 13.87
+     - 16.6
+   * - ``LNAN``
+     - 32.55
+     - 7.85
+     - 40.40
+     - 52.4
+
+The budgets of ``LNAP`` and ``LNAN`` hold 4.15 fF each for the route to the Crf MIMs, and the cell's wires to its east edge already run most of that way. Three nodes stand over their budget, each for a reason:
+
+- ``RFIN`` is 13.2 fF over, on the wide source bus and the MIM lead that bring M1's source within 1 Ohm of the port. The node costs no gain, and ``s11`` keeps 4.39 dB in the splice.
+- ``G2`` is 35.3 fF over, on the gate stubs beside M2's source straps and the Metal4 strap over the gate bus. Its rate is 0.0019 dB/fF, so the excess costs about 0.07 dB, and NF moves only from 439 fF at ``G2``.
+- ``G1`` is 4.6 fF over, which costs about 0.09 dB at 0.019 dB/fF. Most of it is the coupling of M1's gate stubs and bus to its source, 4.7 fF.
+
+By the rates, ``LNAP`` and ``LNAN`` under their budgets give back about 0.33 dB, so the five nodes together cost less than the budget allowed.
+
+.. list-table:: Rows on the spliced netlist, worst of the 20 judged points (``make splice``, 2026-12-23)
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic
+     - with the estimate
+     - spliced
+     - spliced, with the mixer's estimate
+   * - ``lna_gain``
+     - 13 dB min
+     - 16.54 dB
+     - 13.89 dB
+     - 14.25 dB
+     - 13.41 dB
+   * - ``s11``
+     - -10 dB max
+     - -11.81 dB
+     - -13.26 dB
+     - -14.39 dB
+     - -14.70 dB
+   * - ``lna_nf``
+     - 5.5 dB max
+     - 4.21 dB
+     - 4.34 dB
+     - 4.74 dB
+     - 4.71 dB
+   * - ``conversion_gain``, at the worst gain point
+     - 10 dB min
+     - 17.28 dB
+     - 14.40 dB
+     - 14.92 dB
+     - 13.96 dB
+
+Every worst point is that of the schematic: ss, wcs, 0 °C, 1.08 V for the gains, ff, bcs, 0 °C, 1.32 V for S11 and ss, wcs, 85 °C, 1.08 V for NF. The last column puts the estimate's ``RFP`` and ``RFN`` parts back into the mixer, so it is what the block can expect from a mixer drawn to its budget: the gain row keeps 0.41 dB, short of the 0.5 dB that the sizing asked for. The estimate priced capacitance only. The wires' resistance, which it did not hold, costs the rest, as the table below shows.
+
+.. list-table:: Wires of the extracted LNA taken apart (``make splice``, 2026-12-23)
+   :header-rows: 1
+
+   * - change to the extracted LNA
+     - gain dB (ss, wcs, 0 °C, 1.08 V)
+     - NF dB (ss, wcs, 85 °C, 1.08 V)
+   * - none
+     - 14.25
+     - 4.74
+   * - every wire resistor shorted
+     - 14.72
+     - 4.49
+   * - every wiring capacitor removed
+     - 15.81
+     - 4.47
+   * - ``RFIN`` wires shorted
+     - 14.34
+     - 4.70
+   * - ``G1`` wires shorted
+     - 14.31
+     - 4.72
+   * - ``G2`` wires shorted
+     - 14.34
+     - 4.60
+   * - ``LNAP`` wires shorted
+     - 14.32
+     - 4.73
+   * - ``LNAN`` wires shorted
+     - 14.30
+     - 4.71
+   * - ``VSS`` wires shorted
+     - 14.38
+     - 4.70
+   * - ``VDD`` wires shorted
+     - 14.26
+     - 4.73
+
+The wires' resistance costs 0.47 dB of gain and 0.25 dB of NF, spread over the nets, and their capacitance 1.56 dB. No one net holds more than 0.13 dB of gain. ``G2``'s resistance costs the most NF, because it is in series with the CS stage's input and is not cancelled. What is left is mostly contacts and vias inside the rows (17 Ohm a diffusion contact, 9 Ohm a via), which the finger width sets.
+
+Drawings tried
+~~~~~~~~~~~~~~
+
+Each drawing was signed off for DRC and LVS with a copy of the configuration and run through ``studies/splice.py`` on 2026-12-23. The figures are those of the spliced netlist, without the mixer's estimate.
+
+.. list-table:: Drawings of the LNA
+   :header-rows: 1
+
+   * - drawing
+     - ``lna_gain``
+     - ``lna_nf``
+   * - M1 and M2 as the primitive's unit rows (``lizard.device.unit_row``), stacks and MIM leads of one or two cuts
+     - 12.82 dB
+     - 5.81 dB
+   * - RF rows with Metal2 on every strip, many-cut stacks, MIM leads of 3 x 3 TopVia1, ``LNAP`` and ``LNAN`` out on TopMetal1
+     - 13.45 dB
+     - 4.87 dB
+   * - the same with the drains on Metal1 only, taller source and gate buses, and M2's gate bus strapped on Metal4
+     - 14.15 dB
+     - 4.72 dB
+   * - today's: ``LNAP`` and ``LNAN`` out on 0.6 um Metal4 and Metal3 in place of TopMetal1 and its stacks
+     - 14.25 dB
+     - 4.74 dB
+
+The first drawing failed both rows, NF by 0.31 dB. With Metal2 on the drain strips too, ``LNAN`` held 53.5 fF of wiring, and with the drains on Metal1 alone and the taller buses 35.5 fF, so the drains stay on Metal1.
+
+Open at the LNA
+~~~~~~~~~~~~~~~
+
+- The gain row keeps 0.41 dB with the mixer's estimate, under the 0.5 dB asked. The mixer's ``RFP`` and ``RFN`` must meet their budgets, and their wires' resistance is not priced yet.
+- ``RFIN`` now holds about 13 fF more than the estimate, so it stands further over the architecture's 440 fF S11 budget than the 445.1 fF above. M1's dummy fingers stay on ``RFIN`` (``XMD1``), as the RF row draws them sharing M1's outer source diffusions. Tying them to VSS across a diffusion break would take 27 fF off the node but was not done, because ``s11`` keeps 4.39 dB in the splice and the gain does not depend on the node.

@@ -184,3 +184,21 @@ def test_schematic_netlist_draws(tmp_path):
     assert os.path.isfile(netlist), "run make netlists"
     result = run_script(netlist, tmp_path / "balun_lna.gds")
     assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("cell, children", [("balun_lna", []), ("passive_mixer", []), ("lna_bias", ["ota"])])
+def test_cell_netlists_hold_one_cell_and_what_it_uses(cell, children):
+    path = os.path.join(ROOT, "build", "netlists", f"{cell}.spice")
+    assert os.path.isfile(path), "run make netlists"
+    with open(path) as handle:
+        names = [line.split()[1] for line in handle if line.lower().startswith(".subckt ")]
+    assert sorted(names) == sorted([cell] + children)
+
+
+def test_picture_of_a_missing_gds_fails(tmp_path):
+    script = os.path.join(ROOT, "studies", "layout_picture.py")
+    result = subprocess.run([sys.executable, script, str(tmp_path / "none.gds"), str(tmp_path / "out.png")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "missing" in result.stderr
+    assert not (tmp_path / "out.png").exists()

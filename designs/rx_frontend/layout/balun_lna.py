@@ -24,6 +24,9 @@ PORTS = ["RFIN", "LNAP", "LNAN", "VB1", "VBCS", "VB2", "VDD", "VSS"]
 # dummy fingers at each end of the M1 and M2 rows
 DUMMIES = 2
 
+# width of the LNA's signal wires whose resistance hardly matters (LNAP, LNAN, G1)
+EXIT = 600
+
 # every device the layout places: model and nets, in the netlist's terminal order
 EXPECTED = {
     "M1": ("sg13_lv_nmos", ["LNAP", "G1", "RFIN", "VSS"]),
@@ -217,7 +220,8 @@ def draw(netlist):
     keep = [(lnap_x - 1500, lnap_x + 1500), (lnan_x - 1500, lnan_x + 1500)]
     track_stacks(top, spread(ring.left + 800, ring.right - 800, 3000, keep), ring.top - 150, "Metal1", "Metal4")
     for y in range(east_strap.bottom + 500, ring.top - 1500, 2500):
-        via_stack(top, kdb.Box(ring.right - 300, y, ring.right, y + 1500), "Metal1", "Metal4")
+        if y + 1500 < m2_drain.bottom - 500 or y > m2_drain.top + 500:
+            via_stack(top, kdb.Box(ring.right - 300, y, ring.right, y + 1500), "Metal1", "Metal4")
     vss_top = ring.top + 1200
 
     # VDD: Metal4 over the load tracks and the load ring's top side
@@ -238,11 +242,11 @@ def draw(netlist):
     wire(top, "Metal3", [(lnap_x, r3_high.center().y), (lnap_x, drain_ref.center().y)], 600)
     wire(top, "Metal3", [(lnan_x, r4_high.center().y), (lnan_x, drain_out.center().y)], 600)
 
-    # LNAP: M1's drain bus up to R3, out east on TopMetal1
-    lnap_y = vss_top + 600 + 1700
-    wire(top, "Metal3", [(lnap_x, m1_drain.center().y), (lnap_x, r3_low.center().y)], 1000)
+    # LNAP: M1's drain bus up to R3, out east on Metal4
+    lnap_y = vss_top + 600 + 500
+    wire(top, "Metal3", [(lnap_x, m1_drain.center().y), (lnap_x, r3_low.center().y)], EXIT)
     via_stack(top, r3_low, "Metal1", "Metal3")
-    via_stack(top, pad_at(lnap_x, lnap_y, block.LEAD_PAD), "Metal3", "TopMetal1")
+    via_stack(top, pad_at(lnap_x, lnap_y, 1000), "Metal3", "Metal4")
 
     # bias resistors in two lanes under the ring, their G ends west
     lanes = {}
@@ -280,7 +284,7 @@ def draw(netlist):
 
     # G1: M1's gate bus, RB1 and the boost MIM's bottom plate
     via_stack(top, rb1_g1, "Metal1", "Metal3")
-    wire(top, "Metal3", [(g1_x, m1_gate.bottom), (g1_x, cb_tab.center().y)], 1000)
+    wire(top, "Metal3", [(g1_x, m1_gate.bottom), (g1_x, cb_tab.center().y)], EXIT)
     via_stack(top, cb_tab, "Metal3", "Metal4")
 
     # G2: the coupling MIM's bottom plate, M2's gate bus strapped on Metal4, and RG
@@ -292,15 +296,11 @@ def draw(netlist):
     via_stack(top, rg_g2, "Metal1", "Metal3")
     wire(top, "Metal3", [(g2_x, m2_gate.center().y), (g2_x, rg_g2.center().y)], 500)
 
-    # LNAN: M2's drain bus, R4 above, the boost MIM's top plate below, out east on TopMetal1
+    # LNAN: M2's drain bus, R4 above, the boost MIM's top plate below, out east on Metal3
     via_stack(top, kdb.Box(lnan_x - 1000, m2_drain.bottom, lnan_x + 1000, m2_drain.top), "Metal3", "Metal4")
     via_stack(top, r4_low, "Metal1", "Metal3")
-    wire(top, "Metal3", [(lnan_x, m2_drain.center().y), (lnan_x, r4_low.center().y)], 1000)
-    wire(top, "Metal4", [(lnan_x, m2_drain.center().y), (lnan_x, cb_lead.center().y)], 1000)
-    lnan_exit = on_grid(east_strap.left - 600 - block.LEAD_PAD // 2)
-    via_stack(top, pad_at(lnan_exit, m2_drain.center().y, block.LEAD_PAD) & kdb.Box(
-        lnan_exit - 2000, m2_drain.bottom, lnan_exit + 2000, m2_drain.top), "Metal3", "Metal4")
-    via_stack(top, pad_at(lnan_exit, m2_drain.center().y + 1200, block.LEAD_PAD), "Metal4", "TopMetal1")
+    wire(top, "Metal3", [(lnan_x, m2_drain.center().y), (lnan_x, r4_low.center().y)], EXIT)
+    wire(top, "Metal4", [(lnan_x, m2_drain.center().y), (lnan_x, cb_lead.center().y)], EXIT)
 
     # RFIN: M1's source bus west to the coupling MIM's top plate, and RS above it
     box(top, "Metal3", cc_lead.left, m1_source.bottom, m1_source.left + 500, m1_source.top)
@@ -318,11 +318,11 @@ def draw(netlist):
     box(top, "Metal4", rs_high.left, ring.top - 300, ring.left + 500, min(rs_high.top, vss_top))
     box(top, "Metal4", rs_high.left, ring.top - 300, rs_high.right, rs_high.top)
 
-    # east edge: LNAP and LNAN on TopMetal1, VB2 on Metal4
+    # east edge: LNAP on Metal4 and LNAN on Metal3, VB2 on Metal4
     east = on_grid(max(loads_ring.right, rb1_vb1.right, rg_vbcs.right) + 3000)
-    wire(top, "TopMetal1", [(lnap_x, lnap_y), (east, lnap_y)], block.R["TM1.a"])
-    lnan_y = m2_drain.center().y + 1200
-    wire(top, "TopMetal1", [(lnan_exit, lnan_y), (east, lnan_y)], block.R["TM1.a"])
+    wire(top, "Metal4", [(lnap_x, lnap_y), (east, lnap_y)], EXIT)
+    lnan_y = m2_drain.center().y
+    wire(top, "Metal3", [(m2_drain.right - 500, lnan_y), (east, lnan_y)], EXIT)
     vb2_x = on_grid(gate.right - 700)
     track_stacks(top, [vb2_x], gate.center().y, "Metal2", "Metal4")
     wire(top, "Metal4", [(vb2_x, gate.center().y), (east, gate.center().y)], 500)
@@ -333,11 +333,10 @@ def draw(netlist):
 
     # ports, labelled in the top cell only
     block.clear_texts(layout)
-    half = block.R["TM1.a"] // 2
     places = {
         "RFIN": ("Metal3", cc_lead.center().x, cc_lead.center().y),
-        "LNAP": ("TopMetal1", east - half, lnap_y),
-        "LNAN": ("TopMetal1", east - half, lnan_y),
+        "LNAP": ("Metal4", east - EXIT // 2, lnap_y),
+        "LNAN": ("Metal3", east - EXIT // 2, lnan_y),
         "VB1": ("Metal4", rb1_vb1.center().x, rb1_vb1.center().y),
         "VBCS": ("Metal4", rg_vbcs.center().x, rg_vbcs.center().y),
         "VB2": ("Metal4", east - 250, gate.center().y),
