@@ -7,6 +7,7 @@ import klayout.db as kdb
 from lizard import device
 from lizard.device import box, layer
 from lizard.prims.cmim import cut_array
+from lizard.prims.quad import via_column
 from lizard.tech import GRID, RULES, TEXT
 
 R = RULES
@@ -76,52 +77,7 @@ def clear_texts(layout):
             child.shapes(index).clear()
 
 
-# MOS rows
-
-@dataclass
-class MosRow:
-    """One device drawn as a row of two-finger units, nets S, D, G and B, placed at (x, y)."""
-
-    cell: kdb.Cell
-    x: int
-    y: int
-    tracks: dict        # Metal2 track centres of S, D and G, row nm
-    span: tuple         # x span of the tracks, row nm
-    bus: tuple          # y span of the tap bus, row nm
-    taps: list          # Metal1 boxes of the end taps, row nm
-
-    def track(self, net, index=0):
-        return self.y + self.tracks[net][index]
-
-    def left(self):
-        return self.x + self.span[0]
-
-    def right(self):
-        return self.x + self.span[1]
-
-    def bbox(self):
-        return self.cell.bbox().moved(self.x, self.y)
-
-
-def mos_row(layout, name, dev, finger, l, nf, dummies):
-    """A device of `nf` fingers of `finger` nm in one row, `dummies` dummy fingers at each end."""
-    if nf < 2 or nf % 2:
-        raise LayoutError(f"{name}: {nf} fingers; a row is drawn in units of two fingers, so nf must be even")
-    cell = layout.create_cell(name)
-    row, _, tracks, span, bus = device.unit_row(cell, dev, finger, l, dummies, [("D", "G")] * (nf // 2),
-                                                ["D"], ["G"])
-    taps = []
-    metal = layer(layout, "Metal1")
-    for shape in cell.shapes(metal).each():
-        found = shape.box
-        if found.bottom == bus[0] and found.top == finger:
-            taps.append(found)
-    if len(taps) != 2:
-        raise LayoutError(f"{name}: {len(taps)} end taps found in the row, two expected")
-    return MosRow(cell, 0, 0, tracks, span, bus, sorted(taps, key=lambda found: found.left))
-
-
-# RF rows: every diffusion strapped on Metal2, buses on Metal3
+# RF rows: sources strapped on Metal2, buses on Metal3
 
 @dataclass
 class RfRow:
@@ -175,7 +131,6 @@ def rf_row(layout, name, dev, finger, l, nf, dummies):
     drains = [index for index in active if (index - k) % 2]
 
     # source strips strapped on Metal2 over their length; drain strips on Metal1 alone, up to the drain bus
-    from lizard.prims.quad import via_column
     vias = (row.strip_bottom + 150, row.strip_top - R["V1.c1"])
     landing = (finger + DRAIN_BUS[0] + 150, finger + DRAIN_BUS[1] - 150)
     for index, x in enumerate(row.diff_x):
