@@ -6,7 +6,7 @@ Flow and CI time
 Measured times
 --------------
 
-The times below were measured on a fresh clone with ``taskset -c 0,1``, so on two cores, with an empty HOME, on 2026-12-23, after the sizing against the layout estimate, from the step times that ``.ci/run`` printed. The block is a schematic so far, so its layout steps and its faults are estimates.
+The times below were measured on a fresh clone of the commit that drew the balun LNA (2026-12-23), with ``taskset -c 0,1``, so on two cores, and an empty HOME, from what ``.ci/run`` printed. The LNA is the only cell of the block drawn so far. Its DRC, LVS and PEX are run, and the block's rows still run on the schematic, so the block's extracted steps and its faults are estimates.
 
 .. list-table:: CI steps on two cores
    :header-rows: 1
@@ -16,24 +16,24 @@ The times below were measured on a fresh clone with ``taskset -c 0,1``, so on tw
      - measured or estimated
    * - setup, layouts, netlists (with the termination's fit)
      - 5 min with pytest
-     - about 11 s, the rest of the total
+     - the rest of the total, about 10 s
    * - pytest
      - 5 min with the build
-     - 172 s
-   * - ``prims`` sign-off: DRC, LVS and PEX of 51 cells, the matching benches and the route fault
+     - 144 s
+   * - ``prims`` sign-off: DRC, LVS and PEX of 52 cells, the matching benches and the route fault
      - 5 min
-     - about 33 s
+     - 26 to 32 s a check, the checks side by side
    * - ``rx_frontend`` DRC, LVS, PEX
      - 8 min
-     - not run, no layout yet
+     - 13, 1 and 6 s for ``balun_lna`` alone
    * - ``ac``, ``noise``, ``dc``, ``wake`` at 5 corners and 4 points, and ``tran`` at 5 corners and 40 mismatch samples
      - 25 min
-     - 302 s on the schematic (one ``signoff run``)
+     - 258 s on the schematic (one ``signoff run``)
    * - ``rx_frontend`` faults
      - 10 min
      - not run, no fault of the block planted yet
 
-The whole ``.ci/run`` took 8 minutes 38 s on two cores (``time`` around ``.ci/run`` under ``taskset -c 0,1``, 2026-12-23). ``make estimate``, ``make caps`` and the other studies are not part of CI.
+The whole ``.ci/run`` took 7 minutes 29 s on two cores (449 s between its start and its end, the same run). ``make splice``, ``make estimate``, ``make caps`` and the other studies are not part of CI. The extracted ``tran`` run below is about 5 times the schematic's, so the 20 minutes budgeted for the ``tran`` rows are not expected to hold once the whole block is extracted, without one of the levers.
 
 One ``tran`` run
 ----------------

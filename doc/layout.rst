@@ -379,7 +379,7 @@ M1 and M2 are drawn by ``lizard.block.rf_row``, not by the primitive's unit row.
 Signed off alone
 ~~~~~~~~~~~~~~~~
 
-``signoff/rx_frontend.toml`` lists ``balun_lna`` as a cell with its GDS, its own netlist as the schematic and ``parasitics = "rc"``. ``signoff run signoff/rx_frontend.toml`` of 2026-12-23 passed ``drc:balun_lna``, ``lvs:balun_lna`` (13 devices and 8 ports match) and ``pex:balun_lna``, and ended SIGNOFF OPEN on the rows that wait for the block. The cell's area is 7,532 um².
+``signoff/rx_frontend.toml`` lists ``balun_lna`` as a cell with its GDS, its own netlist as the schematic and ``parasitics = "rc"``. ``signoff run signoff/rx_frontend.toml`` in ``.ci/run`` on a fresh clone (2026-12-23) passed ``drc:balun_lna``, ``lvs:balun_lna`` (13 devices and 8 ports match) and ``pex:balun_lna`` (250.3 fF and 1,409 resistors of wiring), and ended SIGNOFF OPEN on the rows that wait for the block. The cell's area is 7,532 um².
 
 The splice
 ~~~~~~~~~~
