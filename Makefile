@@ -12,7 +12,7 @@ GDS := build/gds
 PRIMS := signoff/prims.toml
 RX := signoff/rx_frontend.toml
 
-.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps estimate splice picture layout-attempts attempts noise-shares mixer-study calibrate ac-bound clean
+.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps estimate splice picture ring-check match-check layout-checks layout-attempts attempts noise-shares mixer-study calibrate ac-bound clean
 
 all: setup signoff
 
@@ -23,6 +23,7 @@ setup:
 gds: netlists
 	$(PYTHON) designs/prims/draw.py $(GDS)
 	$(PYTHON) designs/rx_frontend/layout/balun_lna.py build/netlists/balun_lna.spice $(GDS)/balun_lna.gds
+	$(PYTHON) designs/rx_frontend/layout/passive_mixer.py build/netlists/passive_mixer.spice $(GDS)/passive_mixer.gds
 
 drc lvs pex: gds
 	signoff run $(PRIMS) --only $@
@@ -45,6 +46,23 @@ characterise: gds
 	signoff sim $(PRIMS) cmim
 	signoff sim $(PRIMS) route
 
+# the project's own layout checks, on what signoff run has just judged: the mixer's guard ring, and the
+# wiring capacitance of each differential pair (LNAP/LNAN printed, not judged)
+MATCH_NETLIST ?= build/signoff/rx_frontend/netlists/passive_mixer.spice
+MATCH_PAIRS := --pair rfp rfn --pair LOIP LOIN --pair LOQP LOQN --pair IFIP IFIN --pair IFQP IFQN --show LNAP LNAN
+
+ring-check:
+	$(PYTHON) -m lizard.measure.ring $(GDS)/passive_mixer.gds --ring mix_ring_ring --cell mix_quads --top passive_mixer
+
+match-check:
+	$(PYTHON) -m lizard.measure.capmatch $(MATCH_NETLIST) $(MATCH_PAIRS)
+
+layout-checks:
+	@status=0; \
+	$(MAKE) --no-print-directory ring-check || status=1; \
+	$(MAKE) --no-print-directory match-check || status=1; \
+	exit $$status
+
 pytest: gds netlists
 	$(PYTHON) -m pytest -q
 
@@ -60,6 +78,7 @@ test: gds netlists
 	$(PYTHON) -m pytest -q || status=1; \
 	signoff run $(PRIMS) || status=1; \
 	signoff run $(RX) || status=1; \
+	$(MAKE) --no-print-directory layout-checks || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

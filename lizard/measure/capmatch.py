@@ -140,10 +140,13 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--pair", nargs=2, action="append", required=True, metavar=("A", "B"))
     parser.add_argument("--limit", type=float, default=5.0, help="largest difference over the mean, %%")
+    parser.add_argument("--show", nargs=2, action="append", default=[], metavar=("A", "B"),
+                        help="a pair printed beside the others and not judged")
     args = parser.parse_args(argv)
     try:
         netlist = Netlist(args.netlist)
         results = [(first, second, *match(netlist, first, second)) for first, second in args.pair]
+        shown = [(first, second, *match(netlist, first, second)) for first, second in args.show]
     except MeasureError as error:
         print(f"ERROR {error}")
         return 2
@@ -153,6 +156,8 @@ def main(argv=None):
         passed = passed and ok
         print(f"{first} {a * 1e15:.4f} fF, {second} {b * 1e15:.4f} fF, "
               f"difference {difference:.3f} % (at most {args.limit:g} %) {'pass' if ok else 'FAIL'}")
+    for first, second, a, b, difference in shown:
+        print(f"{first} {a * 1e15:.4f} fF, {second} {b * 1e15:.4f} fF, difference {difference:.3f} % (not judged)")
     print("PASS" if passed else "FAIL")
     return 0 if passed else 1
 
