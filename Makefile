@@ -12,7 +12,7 @@ GDS := build/gds
 PRIMS := signoff/prims.toml
 RX := signoff/rx_frontend.toml
 
-.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps estimate splice picture ring-check match-check layout-checks layout-attempts attempts noise-shares mixer-study calibrate ac-bound clean
+.PHONY: all setup gds drc lvs pex signoff characterise test pytest pending bench netlists sweep reference-study lna-check caps estimate splice spliced picture ring-check match-check layout-checks layout-attempts attempts noise-shares mixer-study calibrate ac-bound clean
 
 all: setup signoff
 
@@ -145,9 +145,10 @@ splice: gds netlists
 	signoff extract $(RX) balun_lna
 	$(PYTHON) studies/splice.py --jobs $(JOBS) --time-tran
 
-# layout picture of the balun LNA for the layout notes
+# layout pictures of the drawn cells for the layout notes
 picture: gds
 	$(PYTHON) studies/layout_picture.py $(GDS)/balun_lna.gds doc/balun_lna.png
+	$(PYTHON) studies/layout_picture.py $(GDS)/passive_mixer.gds doc/passive_mixer.png
 
 # sizing attempts with and without the layout estimate, into build/layout_attempts and doc/layout_attempts.rst
 layout-attempts: gds netlists
@@ -166,13 +167,20 @@ noise-shares: netlists
 mixer-study: netlists
 	$(PYTHON) studies/mixer_study.py
 
-# fit the termination's coefficients to the switching mixer, into designs/rx_frontend/termination.toml
-calibrate: netlists
-	$(PYTHON) studies/calibrate_termination.py
+# the extracted LNA and mixer joined with the bias schematic, into build/splice/both.spice
+SPLICED := build/splice/both.spice
+spliced: gds netlists
+	signoff extract $(RX) balun_lna passive_mixer
+	$(PYTHON) studies/splice.py --netlists-only
 
-# ac's gain against the receiver with the mixer switching, at the worst gain point
-ac-bound: netlists
-	$(PYTHON) studies/ac_bound.py
+# fit the termination's coefficients to the extracted mixer switching, into designs/rx_frontend/termination.toml
+calibrate: spliced
+	$(PYTHON) studies/calibrate_termination.py --netlist $(SPLICED) --values-netlist build/netlists/rx_frontend.spice \
+	  --what "extracted mixer (spliced with the extracted LNA)" --refine --jobs $(JOBS)
+
+# ac's gain against the receiver with the mixer switching, at the worst gain point, on the splice
+ac-bound: spliced
+	$(PYTHON) studies/ac_bound.py --netlist $(SPLICED) --jobs $(JOBS)
 
 clean:
 	rm -rf build spec

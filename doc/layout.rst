@@ -243,7 +243,7 @@ Today's schematic is attempt L8: M1 is 40 um in 8 fingers of 5 um, M2 120 um in 
      -
      -
 
-The figures with the estimate are those of attempt L8 (``make layout-attempts``), which ``make estimate`` repeats for the AC rows. The currents do not depend on capacitance, so they are the schematic's.
+The AC figures in this table were made with the termination calibrated on the schematic. Since the mixer was drawn, the termination is calibrated on the splice of both drawn cells (``doc/mixer.rst``), and the schematic then reads 16.91 dB, -12.02 dB and 4.22 dB on the three AC rows at the same points (``signoff run signoff/rx_frontend.toml``, later on 2026-12-23). The figures with the estimate are those of attempt L8 (``make layout-attempts``), which ``make estimate`` repeats for the AC rows. The currents do not depend on capacitance, so they are the schematic's.
 
 The stretch rows gate nothing, and they are recorded here because two levers moved them. The 8 um switches and M1's wider fingers cost IIP3 1.14 dB on the schematic (-7.88 dBm with the first sizing, attempt L0) and the worst IIP2 sample 4.35 dB (32.09 dBm in ``signoff run`` of 2026-12-22).
 
@@ -424,91 +424,101 @@ Each node's extracted capacitance is the sum of every wiring capacitor on any pi
 
 The budgets of ``LNAP`` and ``LNAN`` hold 4.15 fF each for the route to the Crf MIMs, and the cell's wires to its east edge already run most of that way. Three nodes stand over their budget, each for a reason:
 
-- ``RFIN`` is 13.2 fF over, on the wide source bus and the MIM lead that bring M1's source within 1 Ohm of the port. The node costs no gain, and ``s11`` keeps 4.39 dB in the splice.
+- ``RFIN`` is 13.2 fF over, on the wide source bus and the MIM lead that keep M1's source and ``XCC`` close to the port (its wires' resistance costs 0.09 dB of gain, table below). The node costs no gain, and ``s11`` keeps 4.62 dB in the splice.
 - ``G2`` is 35.3 fF over, on the gate stubs beside M2's source straps and the Metal4 strap over the gate bus. Its rate is 0.0019 dB/fF, so the excess costs about 0.07 dB, and NF moves only from 439 fF at ``G2``.
 - ``G1`` is 4.6 fF over, which costs about 0.09 dB at 0.019 dB/fF. Most of it is the coupling of M1's gate stubs and bus to its source, 4.7 fF.
 
 By the rates, ``LNAP`` and ``LNAN`` under their budgets give back about 0.33 dB, so the five nodes together cost less than the budget allowed.
 
-.. list-table:: Rows on the spliced netlist, worst of the 20 judged points (``make splice``, 2026-12-23)
+.. list-table:: Rows on the spliced netlists, worst of the 20 judged points (``make splice`` with the termination calibrated on the splice, 2026-12-23)
    :header-rows: 1
 
    * - row
      - limit
      - schematic
      - with the estimate
-     - spliced
-     - spliced, with the mixer's estimate
+     - LNA spliced
+     - LNA spliced, the mixer's estimate
+     - mixer spliced
+     - both spliced
    * - ``lna_gain``
      - 13 dB min
-     - 16.54 dB
-     - 13.89 dB
-     - 14.25 dB
-     - 13.41 dB
+     - 16.91 dB
+     - 14.28 dB
+     - 14.63 dB
+     - 13.79 dB
+     - 15.50 dB
+     - 13.32 dB
    * - ``s11``
      - -10 dB max
-     - -11.81 dB
-     - -13.26 dB
-     - -14.39 dB
-     - -14.70 dB
+     - -12.02 dB
+     - -13.34 dB
+     - -14.62 dB
+     - -14.81 dB
+     - -12.29 dB
+     - -15.00 dB
    * - ``lna_nf``
      - 5.5 dB max
-     - 4.21 dB
-     - 4.34 dB
-     - 4.74 dB
-     - 4.71 dB
+     - 4.22 dB
+     - 4.35 dB
+     - 4.76 dB
+     - 4.73 dB
+     - 4.20 dB
+     - 4.72 dB
    * - ``conversion_gain``, at the worst gain point
      - 10 dB min
      - 17.28 dB
      - 14.40 dB
      - 14.92 dB
      - 13.96 dB
+     - 15.26 dB
+     - 13.10 dB
 
-Every worst point is that of the schematic: ss, wcs, 0 °C, 1.08 V for the gains, ff, bcs, 0 °C, 1.32 V for S11 and ss, wcs, 85 °C, 1.08 V for NF. The last column puts the estimate's ``RFP`` and ``RFN`` parts back into the mixer, so it is what the block can expect from a mixer drawn to its budget: the gain row keeps 0.41 dB, short of the 0.5 dB that the sizing asked for. The estimate priced capacitance only. The wires' resistance, which it did not hold, costs the rest, as the table below shows.
+Every worst point is that of the schematic: ss, wcs, 0 °C, 1.08 V for the gains, ff, bcs, 0 °C, 1.32 V for S11 and ss, wcs, 85 °C, 1.08 V for NF. The termination of ``ac`` and ``noise`` is the one calibrated on the splice of both cells (``doc/mixer.rst``), so every column runs with the same termination. The fourth column puts the estimate's ``RFP`` and ``RFN`` parts back into the mixer, which is what the block could expect from a mixer drawn to its budget: the gain row kept 0.79 dB there. The drawn mixer costs 0.47 dB more (the last column), and the gain row keeps 0.32 dB with both cells extracted, short of the 0.5 dB that the sizing asked for. The estimate priced capacitance only. The wires' resistance, which it did not hold, costs much of the rest, as the table below shows for the LNA.
 
-.. list-table:: Wires of the extracted LNA taken apart (``make splice``, 2026-12-23)
+.. list-table:: Wires of the extracted LNA taken apart, the LNA spliced alone (``make splice``, 2026-12-23)
    :header-rows: 1
 
    * - change to the extracted LNA
      - gain dB (ss, wcs, 0 °C, 1.08 V)
      - NF dB (ss, wcs, 85 °C, 1.08 V)
    * - none
-     - 14.25
-     - 4.74
+     - 14.63
+     - 4.76
    * - every wire resistor shorted
-     - 14.72
-     - 4.49
+     - 15.09
+     - 4.51
    * - every wiring capacitor removed
-     - 15.81
-     - 4.47
+     - 16.19
+     - 4.49
    * - ``RFIN`` wires shorted
-     - 14.34
-     - 4.70
-   * - ``G1`` wires shorted
-     - 14.31
+     - 14.72
      - 4.72
+   * - ``G1`` wires shorted
+     - 14.68
+     - 4.75
    * - ``G2`` wires shorted
-     - 14.34
-     - 4.60
+     - 14.72
+     - 4.62
    * - ``LNAP`` wires shorted
-     - 14.32
-     - 4.73
+     - 14.70
+     - 4.75
    * - ``LNAN`` wires shorted
-     - 14.30
-     - 4.71
-   * - ``VSS`` wires shorted
-     - 14.38
-     - 4.70
-   * - ``VDD`` wires shorted
-     - 14.26
+     - 14.68
      - 4.73
+   * - ``VSS`` wires shorted
+     - 14.75
+     - 4.72
+   * - ``VDD`` wires shorted
+     - 14.63
+     - 4.75
 
-The wires' resistance costs 0.47 dB of gain and 0.25 dB of NF, spread over the nets, and their capacitance 1.56 dB. No one net holds more than 0.13 dB of gain. ``G2``'s resistance costs the most NF, because it is in series with the CS stage's input and is not cancelled. What is left is mostly contacts and vias inside the rows (17 Ohm a diffusion contact, 9 Ohm a via), which the finger width sets.
+The wires' resistance costs 0.46 dB of gain and 0.25 dB of NF, spread over the nets, and their capacitance 1.56 dB. No one net holds more than 0.12 dB of gain. ``G2``'s resistance costs the most NF, because it is in series with the CS stage's input and is not cancelled. What is left is mostly contacts and vias inside the rows (17 Ohm a diffusion contact, 9 Ohm a via), which the finger width sets.
 
 Drawings tried
 ~~~~~~~~~~~~~~
 
-Each drawing was signed off for DRC and LVS with a copy of the configuration and run through ``studies/splice.py`` on 2026-12-23. The figures are those of the spliced netlist, without the mixer's estimate.
+Each drawing was signed off for DRC and LVS with a copy of the configuration and run through ``studies/splice.py`` on 2026-12-23. The figures are those of the LNA spliced alone, with the termination calibrated on the schematic at the time, so they compare with each other and not with the table above.
 
 .. list-table:: Drawings of the LNA
    :header-rows: 1
@@ -534,5 +544,122 @@ The first drawing failed both rows, NF by 0.31 dB. With Metal2 on the drain stri
 Open at the LNA
 ~~~~~~~~~~~~~~~
 
-- The gain row keeps 0.41 dB with the mixer's estimate, under the 0.5 dB asked. The mixer's ``RFP`` and ``RFN`` must meet their budgets, and their wires' resistance is not priced yet.
-- ``RFIN`` now holds about 13 fF more than the estimate, so it stands further over the architecture's 440 fF S11 budget than the 445.1 fF above. M1's dummy fingers stay on ``RFIN`` (``XMD1``), as the RF row draws them sharing M1's outer source diffusions. Tying them to VSS across a diffusion break would take 27 fF off the node but was not done, because ``s11`` keeps 4.39 dB in the splice and the gain does not depend on the node.
+- The gain row keeps 0.32 dB with both cells extracted, under the 0.5 dB asked (see the mixer below).
+- ``RFIN`` now holds about 13 fF more than the estimate, so it stands further over the architecture's 440 fF S11 budget than the 445.1 fF above. M1's dummy fingers stay on ``RFIN`` (``XMD1``), as the RF row draws them sharing M1's outer source diffusions. Tying them to VSS across a diffusion break would take 27 fF off the node but was not done, because ``s11`` keeps 4.62 dB in the splice and the gain does not depend on the node.
+
+Passive mixer
+-------------
+
+``designs/rx_frontend/layout/passive_mixer.py`` draws ``passive_mixer`` from ``build/netlists/passive_mixer.spice`` in the same way, with ``make gds``. It checks every device's model and nets, takes the switch size from the netlist (one size for all eight, an even finger count, the dummies the quad draws), and refuses a netlist it cannot draw with exit status 2 and the device's name. The pairs (the two Crf, the two RB, the four C_IF and the four R_IF) must be of one size each, because the layout draws them mirrored.
+
+.. figure:: passive_mixer.png
+
+   ``passive_mixer`` as drawn, implants and wells hidden, 143.2 um by 64.1 um (``make picture``, generated).
+
+.. list-table:: Placement
+   :header-rows: 1
+
+   * - region
+     - contents
+   * - centre
+     - the I quad (west) and the Q quad (east), each ``switch_quad`` with four fingers of 2 um a switch and its dummies on VSS across a diffusion break (as ``switch_quad_vss_8``), in one p-tap ``guard_ring``
+   * - west
+     - ``XCRFP`` above the x axis and ``XCRFN`` below it, mirrored, their top plates led west to ``LNAP`` and ``LNAN``
+   * - north and south of the ring
+     - the RF links on Metal5, ``RFP`` north and ``RFN`` south, from each Crf's bottom plate to both quads and on to ``XRBP`` and ``XRBN``
+   * - north
+     - the four IF lines on Metal4, then the row of C_IF MIMs above them
+   * - east
+     - the four R_IF strips at the ends of the IF lines, and the ``VB`` bus on Metal3 down the east side
+   * - south
+     - the two LO pairs, one under each quad, entering from the south edge
+
+The Q quad is the I quad mirrored about the x axis, with its RF and IF ports in swapped roles, which the schematic's switches allow (``XSQ1`` to ``XSQ4`` are the same four switches). ``RFP`` then meets the upper row of the I quad and the lower row of the Q quad, and ``RFN`` the other two, so the quad primitive's own difference between its rows, the LO crossover, falls equally on both RF nets. Each RF bus is taken out through the quad's centre column, which holds no IF metal.
+
+Each LO pair is one shielded ``diff_route`` on Metal3, 0.3 um wide at a 2.4 um pitch, over a Metal2 shield with side shields on VSS, 6.9 um long for both pairs, from the south edge to 0.8 um under the ring. The pitch puts each net 1.2 um from the quad's centre, over its LO track, and a Metal4 stub takes it up to the track. Each IF net leaves its quad half at the outer top corner, runs in on Metal4 to 1.2 um from the quad's centre, and turns east at a level of its own. The east net of a pair turns 2.4 um higher and starts 2.4 um nearer the port, so the two nets are drawn equally long.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - metal
+     - place
+   * - ``LNAP``, ``LNAN``
+     - Metal4
+     - the Crf top-plate leads, west edge
+   * - ``LOIP``, ``LOIN``, ``LOQP``, ``LOQN``
+     - Metal3
+     - south edge, the I pair under the I quad, the Q pair under the Q quad
+   * - ``IFIP``, ``IFIN``, ``IFQP``, ``IFQN``
+     - Metal4
+     - the east ends of the IF lines, where the R_IF strips begin
+   * - ``VB``
+     - Metal3
+     - the bus on the east side
+   * - ``VSS``
+     - Metal1
+     - the quads' p-tap ring
+
+``signoff run signoff/rx_frontend.toml`` of 2026-12-23 passed ``drc:passive_mixer``, ``lvs:passive_mixer`` and ``pex:passive_mixer``. The cell's area is 9,183 um².
+
+Layout checks
+~~~~~~~~~~~~~
+
+``make layout-checks`` runs the project's two layout checks on what ``signoff run`` has just judged, and ``make test`` runs it after both ``signoff run`` calls, so a miss fails CI. The ring check (``make ring-check``, ``python -m lizard.measure.ring``) reads ``build/gds/passive_mixer.gds`` and passes only if the ring cell ``mix_ring_ring`` is one closed loop on Activ and on Metal1 whose hole holds every gate of ``mix_quads``. The match check (``make match-check``, ``python -m lizard.measure.capmatch``) reads the netlist that ``signoff``'s PEX wrote, ``build/signoff/rx_frontend/netlists/passive_mixer.spice``, sums every wiring capacitor on each net's pieces, and passes only if each pair agrees within 5 % of its mean. ``LNAP`` and ``LNAN`` are printed and not judged. The checks judge the mixer now, and will judge the top cell once it exists.
+
+.. list-table:: Layout checks on the mixer (``make layout-checks`` after ``signoff run``, 2026-12-23)
+   :header-rows: 1
+
+   * - check
+     - figure
+     - limit
+   * - ring around the quads
+     - one closed loop on Activ and Metal1, 48 gate shapes inside
+     - one loop
+   * - ``RFP`` / ``RFN``
+     - 24.33 / 24.85 fF, 2.12 %
+     - 5 %
+   * - ``LOIP`` / ``LOIN``
+     - 4.182 / 4.182 fF, 0.012 %
+     - 5 %
+   * - ``LOQP`` / ``LOQN``
+     - 4.182 / 4.180 fF, 0.045 %
+     - 5 %
+   * - ``IFIP`` / ``IFIN``
+     - 15.04 / 15.03 fF, 0.095 %
+     - 5 %
+   * - ``IFQP`` / ``IFQN``
+     - 14.33 / 14.49 fF, 1.12 %
+     - 5 %
+   * - ``LNAP`` / ``LNAN``, not judged
+     - 8.082 / 8.086 fF, 0.047 %
+     -
+
+Each check has the fault that it must catch, a ``[[fault]]`` of ``signoff/rx_frontend.toml`` whose patch is applied to a copy of the project, and ``signoff run`` of 2026-12-23 judged both as caught. ``ring_gap`` (``tests/faults/ring_gap.patch``) deletes the west side of the quads' ring in the mixer's layout script, and ``make ring-check`` then finds no hole on either layer. ``lo_shield_cut`` (``tests/faults/lo_shield_cut.patch``) removes the bottom shield under ``LOIP``'s half of the I pair and the side shield along ``LOIP``, and the fault's command extracts the copy before ``make match-check``. ``LOIP`` then falls to 3.701 fF against ``LOIN``'s 4.157 fF, 11.60 % apart, where the clean mixer's pair is 0.012 % apart (``tests/test_mixer_layout.py``, 2026-12-23). ``tests/test_mixer_layout.py`` applies both patches to copies of the script and runs the checks on what they draw.
+
+The mixer in the splice
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make splice`` also splices the extracted mixer, alone and with the extracted LNA, and holds ``RFP`` and ``RFN`` against their budget in the same way (inner nets ``rfp`` and ``rfn`` of the extracted cell).
+
+.. list-table:: Mixer nodes against the layout budget (``make splice``, 2026-12-23)
+   :header-rows: 1
+
+   * - node
+     - wiring fF
+     - devices fF
+     - total fF
+     - budget fF
+   * - ``RFP``
+     - 24.33
+     - -0.50
+     - 23.83
+     - 18.0
+   * - ``RFN``
+     - 24.85
+     - -0.50
+     - 24.35
+     - 18.0
+
+Both nodes stand over their budget, ``RFP`` by 5.8 fF and ``RFN`` by 6.4 fF, which costs about 0.19 and 0.11 dB at their rates. Two parts make the excess. The Crf MIM's top-plate lead and the TopMetal1 over its plate margin couple 2.67 fF to each node from ``LNAP`` and ``LNAN``, a capacitance in parallel with Crf that the estimate left out as part of the MIM. The Metal5 RF links, 1 um wide, run about 24 um from each Crf to both quads and on to the RB strips, where the estimate priced a 20 um route. The rows table above gives the result: the drawn mixer takes the gain row from 16.91 to 15.50 dB alone, and to 13.32 dB with the drawn LNA, where the mixer's estimate gave 13.79 dB. The RF nodes were not mended in this drawing. A narrower link and the RB strips moved to the link's near end are the levers that remain before the block is assembled.
+

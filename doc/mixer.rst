@@ -208,3 +208,45 @@ Predictions against the switching receiver
 At tt the thesis's model predicts the mixer's input impedance 1.2 to 2.2 dB heavier in the division above than the switching mixer. The fitted model is within 0.7 dB, lighter at 3.1 GHz and heavier at 4.5 and 5 GHz. Its conversion gain, eq. 3.19 with Z_IF, is -2.36 dB at 4.5 GHz from the LNA's open-circuit differential voltage, which with the model's own Z_in is +1.31 dB from the loaded LNA output. The ``tran`` bench at tt gives ``cg_db`` - ``lna_gain_db`` = 19.03 - 19.85 = -0.82 dB from the loaded LNA output (``signoff run signoff/rx_frontend.toml``, 2026-12-23), so the thesis's conversion gain reads 2.13 dB high there.
 
 A test repeats the ``tran`` run with ideal switches in place of the NMOS switches and requires the mixer's conversion to agree within 0.5 dB. On the schematic before the layout estimate it read -0.55 against -0.30 dB, with ideal switches of the 10 um switch's 129.5 Ohm (``tests/test_tran.py``, 2026-12-22). The test now measures the drawn switch's on-resistance first (161.8 Ohm at tt, 27 °C on today's schematic) and gives the ideal switches that value, and it reads -0.82 against -0.49 dB (``python3 -m pytest tests/test_tran.py::test_conversion_against_ideal_switches``, 2026-12-23). That test uses ideal switches rather than an ideal multiplier, because a multiplier followed by the IF load is a current-mode mixer and reads about 6 dB under a voltage-mode one that holds its IF between samples, which would hide a factor of 2.
+
+Calibration against the extracted mixer
+---------------------------------------
+
+Once the mixer was drawn, ``make calibrate`` runs on ``build/splice/both.spice``, the extracted LNA and the extracted mixer joined with the bias schematic (``make spliced``). The LTI model's values (R_on, Crf, C_IF, R_IF and R_LNA) are still measured on the schematic's mixer (``--values-netlist``), because the model describes the circuit. The switching impedance, the off-state admittance and the switching gain come from the splice. The impedance fit alone (Z/Z_RF 3.247, α 0.4343, worst log error 0.281) and the scale search left ``ac`` at -0.02, -0.80 and -1.23 dB against the switching gain at 3.1, 4.5 and 5 GHz, a spread of 1.2 dB that no scale closes, and the termination calibrated on the schematic read +0.65, -0.16 and -0.53 dB on the splice (``python3 studies/ac_bound.py --netlist build/splice/both.spice``, each, 2026-12-23). So ``make calibrate`` now passes ``--refine``, which then fits all three coefficients by least squares until ``ac`` reads 0.15 dB under the switching gain at the three frequencies, and writes them only if the bound holds.
+
+.. list-table:: Calibration on the splice (``make calibrate``, 2026-12-23)
+   :header-rows: 1
+
+   * - coefficient
+     - impedance fit and scale
+     - refined, written
+   * - Z/Z_RF
+     - 3.247
+     - 3.3385
+   * - α
+     - 0.4343
+     - 0.8125
+   * - s
+     - 0.6004
+     - 0.5776
+
+The refined α no longer stands for the baseband weight of the thesis's model. It is a fitted coefficient that gives the termination the frequency shape of the extracted mixer as the LNA sees it. The vector fit of the termination is then 1.617 % and 1.18° at worst from its target (``make netlists``, 2026-12-23), inside the 2 % and 2° it must meet.
+
+.. list-table:: The extracted mixer alone, driven through R_LNA at tt (``make calibrate``, 2026-12-23)
+   :header-rows: 1
+
+   * - RF, GHz
+     - switching Z, Ohm
+     - division, dB
+   * - 3.1
+     - 811.5 - j203.2
+     - -2.91
+   * - 4.5
+     - 102.1 - j446.1
+     - -2.75
+   * - 5.0
+     - 87.8 - j337.8
+     - -3.88
+
+
+With the refined termination, ``make ac-bound`` on the splice reads ``ac`` 0.150 dB under the switching gain at 3.1, 4.5 and 5 GHz at ss, wcs, 0 °C, 1.08 V (19.371 against 19.521, 14.833 against 14.983 and 13.320 against 13.470 dB, 2026-12-23), so ``ac`` is a lower bound within 0.5 dB. The termination now stands for the extracted mixer, so the schematic's ``ac`` and ``noise`` rows run with the extracted mixer's loading, which is heavier than the schematic's.

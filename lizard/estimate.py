@@ -38,6 +38,7 @@ LEVELS = {
     "VB1": "v(x1.vb1)",
     "VBCS": "v(x1.vbcs)",
     "VB2": "v(x1.vb2)",
+    "VB": "v(x1.vb)",
     "VDD": "v(vdd)",
 }
 GROUNDED = ("VSS", "LOIP", "LOIN", "LOQP", "LOQN")

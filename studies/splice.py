@@ -1,4 +1,4 @@
-# Extracted LNA spliced with the mixer and bias schematics
+# Extracted cells spliced with the schematics of the others
 
 import argparse
 import os
@@ -21,16 +21,20 @@ from lizard.measure.layout import MeasureError  # noqa: E402
 from lizard.spice import SpiceError, bench_deck, corner, port_bench  # noqa: E402
 
 CELL = "balun_lna"
+MIXER = "passive_mixer"
 NETLIST = os.path.join(ROOT, "build", "netlists", "rx_frontend.spice")
 EXTRACTED = os.path.join(ROOT, "build", "extracted", f"{CELL}.spice")
+MIXER_EXTRACTED = os.path.join(ROOT, "build", "extracted", f"{MIXER}.spice")
 ESTIMATED = os.path.join(ROOT, "build", "estimate", "estimate.spice")
 LOAD = os.path.join(ROOT, "build", "netlists", "mixer_load.spice")
 BUDGET = os.path.join(ROOT, "studies", "layout_budget.toml")
 OUT = os.path.join(ROOT, "build", "splice")
 
-# the LNA's nodes of the budget, as the extracted cell names them
+# each cell's nodes of the budget, as the extracted cell names them, and its inner nets among them
 NODES = {"RFIN": "RFIN", "G1": "g1", "G2": "g2", "LNAP": "LNAP", "LNAN": "LNAN"}
 INNER = ["g1", "g2"]
+MIXER_NODES = {"RFP": "rfp", "RFN": "rfn"}
+MIXER_INNER = ["rfp", "rfn"]
 TIMING_POINT = ("tt", "typ", 27.0, 1.2)
 
 
@@ -138,37 +142,37 @@ def with_inner_ports(text, cell=CELL, inner=INNER):
     return text[:match.start()] + line + text[match.end():]
 
 
-def device_parts(netlist, extracted_text, point, out):
+def device_parts(netlist, extracted_text, point, out, cell=CELL, inner=INNER):
     """Capacitance of the drawn devices on each node beyond the schematic's, at the operating point."""
-    path = os.path.join(out, f"{CELL}_ports.spice")
+    path = os.path.join(out, f"{cell}_ports.spice")
     os.makedirs(out, exist_ok=True)
     with open(path, "w") as handle:
-        handle.write(with_inner_ports(shorted_wires(extracted_text)))
-    order = estimate.port_order(read(path, "extracted cell"), CELL)
-    ports = {port: {"g1": "G1", "g2": "G2"}.get(port, port.upper()) for port in order}
-    names = [line.split()[0] for line in subckt_block(netlist, CELL, "schematic").group(0).splitlines()[1:]
+        handle.write(with_inner_ports(shorted_wires(extracted_text), cell, inner))
+    order = estimate.port_order(read(path, "extracted cell"), cell)
+    ports = {port: port.upper() for port in order}
+    names = [line.split()[0] for line in subckt_block(netlist, cell, "schematic").group(0).splitlines()[1:]
              if line[:1] in "Xx"]
-    lines = estimate.schematic_devices(netlist, CELL, names)
+    lines = estimate.schematic_devices(netlist, cell, names)
     levels = estimate.operating_levels(os.path.join(out, "levels"), netlist, point, port_bench())
-    return estimate.device_parts(os.path.join(out, "devices"), path, CELL, ports, lines, levels, point)
+    return estimate.device_parts(os.path.join(out, "devices", cell), path, cell, ports, lines, levels, point)
 
 
-def read_budget(path=BUDGET):
+def read_budget(path=BUDGET, nodes=NODES):
     try:
         with open(path, "rb") as handle:
             budget = tomllib.load(handle)["budget"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise SpliceError(f"{path}: {error}") from None
-    missing = [node for node in NODES if not isinstance(budget.get(node), (int, float))]
+    missing = [node for node in nodes if not isinstance(budget.get(node), (int, float))]
     if missing:
         raise SpliceError(f"{path}: no budget for {', '.join(missing)}")
-    return {node: float(budget[node]) * 1e-15 for node in NODES}
+    return {node: float(budget[node]) * 1e-15 for node in nodes}
 
 
 def nodes_table(wires, devices, budget):
     lines = ["| node | extracted wiring fF | devices beyond the schematic's fF | total fF | budget fF | over by fF |",
              "|---|---|---|---|---|---|"]
-    for node in NODES:
+    for node in wires:
         total = wires[node] + devices[node]
         over = total - budget[node]
         lines.append(f"| {node} | {wires[node] * 1e15:.2f} | {devices[node] * 1e15:.2f} | {total * 1e15:.2f} | "
@@ -246,9 +250,10 @@ def timing_table(timed, point):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Join the extracted balun_lna with the mixer and bias schematics "
-                                                 "and run the rows.")
+    parser = argparse.ArgumentParser(description="Join the extracted balun_lna and passive_mixer with the other "
+                                                 "cells' schematics and run the rows.")
     parser.add_argument("--extracted", default=EXTRACTED)
+    parser.add_argument("--mixer", default=MIXER_EXTRACTED, help="the extracted passive_mixer")
     parser.add_argument("--netlist", default=NETLIST)
     parser.add_argument("--estimated", default=ESTIMATED, help="the schematic with the layout estimate "
                         "(make estimate writes it)")
@@ -257,6 +262,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=",".join(str(part) for part in layout_estimate.GAIN_POINT),
                         help="operating point of the device parts, process,passives,temperature,supply")
     parser.add_argument("--nodes-only", action="store_true", help="print the node capacitances and skip the rows")
+    parser.add_argument("--netlists-only", action="store_true",
+                        help="write the spliced netlists (splice.spice, both.spice) and stop")
     parser.add_argument("--time-tran", action="store_true",
                         help="also time tran at tt with and without KLU, and with a coarser step and an earlier start")
     args = parser.parse_args(argv)
@@ -270,11 +277,26 @@ def main(argv=None):
         with open(spliced_path, "w") as handle:
             handle.write(spliced)
 
-        print(f"splice: node capacitance of {os.path.relpath(args.extracted, ROOT)}")
+        mixer_text = read(args.mixer, f"run signoff extract signoff/rx_frontend.toml {MIXER}")
+        mixer_spliced = splice(schematic, mixer_text, MIXER)
+        both = splice(spliced, mixer_text, MIXER)
+        with open(os.path.join(args.out, "both.spice"), "w") as handle:
+            handle.write(both)
+        if args.netlists_only:
+            print(f"splice: wrote {spliced_path} and {os.path.join(args.out, 'both.spice')}")
+            return 0
+
+        print(f"splice: node capacitance of {os.path.relpath(args.extracted, ROOT)} and "
+              f"{os.path.relpath(args.mixer, ROOT)}")
+        point = corner(args.corner)
         wires = wiring(args.extracted)
-        devices = device_parts(schematic, extracted_text, corner(args.corner), os.path.join(args.out, "nodes"))
-        lines = [f"Splice of {os.path.relpath(args.extracted, ROOT)}, written by studies/splice.py", ""]
-        lines += nodes_table(wires, devices, read_budget())
+        wires.update(wiring(args.mixer, MIXER_NODES))
+        devices = device_parts(schematic, extracted_text, point, os.path.join(args.out, "nodes"))
+        mixer_parts = device_parts(schematic, mixer_text, point, os.path.join(args.out, "nodes"), MIXER, MIXER_INNER)
+        devices.update({node: mixer_parts[node] for node in MIXER_NODES})
+        lines = [f"Splice of {os.path.relpath(args.extracted, ROOT)} and {os.path.relpath(args.mixer, ROOT)}, "
+                 "written by studies/splice.py", ""]
+        lines += nodes_table(wires, devices, read_budget(nodes=list(NODES) + list(MIXER_NODES)))
         print("\n".join(lines[2:]))
 
         if not args.nodes_only:
@@ -283,7 +305,8 @@ def main(argv=None):
             read(load, "run make netlists")
             results = {}
             variants = (("schematic", schematic), ("with the estimate", estimated), ("spliced", spliced),
-                        ("spliced, the mixer's estimate", splice(estimated, extracted_text)))
+                        ("spliced, the mixer's estimate", splice(estimated, extracted_text)),
+                        ("mixer spliced", mixer_spliced), ("both spliced", both))
             for name, text in variants:
                 print(f"splice: ac and noise at every judged point and tran at the worst gain point, {name}")
                 folder = os.path.join(args.out, re.sub(r"\W+", "_", name))

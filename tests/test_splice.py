@@ -165,3 +165,22 @@ def test_capacitors_removed_and_nothing_else():
     stripped = splice.without_capacitors(text(EXTRACTED))
     assert "Cw" not in stripped
     assert stripped.count("Rw") == 4 and "X1 RFIN g2__a_1 cap_cmim" in stripped
+
+
+def test_budget_of_the_mixer_nodes(tmp_path):
+    nodes = list(splice.NODES) + list(splice.MIXER_NODES)
+    budget = splice.read_budget(nodes=nodes)
+    assert budget["RFP"] == pytest.approx(18.0e-15, rel=1e-9, abs=0)
+    path = tmp_path / "budget.toml"
+    path.write_text("[budget]\n" + "".join(f"{node} = 1\n" for node in splice.NODES))
+    with pytest.raises(splice.SpliceError, match="no budget for RFP, RFN"):
+        splice.read_budget(str(path), nodes)
+
+
+def test_mixer_nodes_by_their_extracted_names(tmp_path):
+    path = tmp_path / "mixer.spice"
+    path.write_text(".subckt passive_mixer LNAP LNAN VSS\nCw0 rfp__a_1 VSS 3f\nCw1 rfn VSS 2f\nCw2 rfp rfn 0.5f\n"
+                    "Rw0 rfp rfp__a_1 2\n.ends passive_mixer\n")
+    found = splice.wiring(str(path), splice.MIXER_NODES)
+    assert found["RFP"] == pytest.approx(3.5e-15, rel=1e-9, abs=0)
+    assert found["RFN"] == pytest.approx(2.5e-15, rel=1e-9, abs=0)

@@ -29,25 +29,27 @@ The Makefile sets `PDK=ihp-sg13g2` whatever the shell has.
 | target | does |
 | --- | --- |
 | `make setup` | installs the apt and Python packages (`.ci/setup`) |
-| `make gds` | draws every signed-off primitive instance and the balun LNA (`designs/rx_frontend/layout/balun_lna.py`, from its netlist) into `build/gds/` |
+| `make gds` | draws every signed-off primitive instance, the balun LNA and the passive mixer (`designs/rx_frontend/layout/`, each from its netlist) into `build/gds/` |
 | `make netlists` | writes the xschem netlists of `rx_frontend`, of each of its cells (`build/netlists/balun_lna.spice`, `passive_mixer.spice`, `lna_bias.spice`) and of its testbenches, and the fitted mixer termination, into `build/` |
 | `make drc`, `make lvs`, `make pex` | `signoff run --only drc` (and `lvs`, `pex`) on `signoff/prims.toml` and `signoff/rx_frontend.toml` |
 | `make signoff` | `signoff run` on `signoff/prims.toml` and `signoff/rx_frontend.toml` |
-| `make test` | pytest, then `signoff run` on both configurations, then prints `signoff/pending` and the known test misses in `tests/known_misses` |
+| `make test` | pytest, then `signoff run` on both configurations and `make layout-checks`, then prints `signoff/pending` and the known test misses in `tests/known_misses` |
+| `make layout-checks` | the mixer's ring check (`make ring-check`) and the capacitance match of its differential pairs (`make match-check`), on what `signoff run` has just judged |
 | `make characterise` | `signoff sim` of the pair, mirror, rppd, quad, cmim and route benches at tt, ss and ff |
 | `make sweep` | the bias sweep over 135 corner, temperature and supply points (`doc/bias.rst`) |
 | `make reference-study` | the same sweep with two ideal references in place of the drawn one |
 | `make lna-check` | the LNA equations against the schematic's operating point at three corners |
 | `make caps` | the capacitance budgets at `RFIN` and the LNA outputs, and each RF node's gain rate in dB per fF |
 | `make estimate` | the layout's capacitance at the seven RF nodes from extracted primitives and the floorplan, and the rows with it added (`doc/layout.rst`) |
-| `make splice` | the extracted balun LNA joined with the mixer and bias schematics: its nodes against the layout budget, the rows beside the schematic's and the estimate's, and `tran` timed (`doc/layout.rst`, `doc/flow.rst`) |
-| `make picture` | the layout picture of the balun LNA in `doc/balun_lna.png` |
+| `make splice` | the extracted LNA and mixer, each alone and both, joined with the other cells' schematics: their nodes against the layout budget, the rows beside the schematic's and the estimate's, and `tran` timed (`doc/layout.rst`, `doc/flow.rst`) |
+| `make picture` | the layout pictures `doc/balun_lna.png` and `doc/passive_mixer.png` |
 | `make layout-attempts` | the recorded sizing attempts with and without the estimate, each with its termination calibrated again, into `doc/layout_attempts.rst` |
 | `make attempts` | the recorded LNA sizing attempts at every corner (`doc/lna.rst`) |
 | `make noise-shares` | each device's share of the output noise at the worst NF point |
 | `make mixer-study` | the drawn mixer switching against its LTI model (`doc/mixer.rst`) |
-| `make calibrate` | fits the mixer termination's coefficients to the switching mixer and writes `designs/rx_frontend/termination.toml` |
-| `make ac-bound` | `ac`'s gain against the receiver with the mixer switching at the worst gain point |
+| `make spliced` | extracts the LNA and the mixer and joins them with the bias schematic into `build/splice/both.spice` |
+| `make calibrate` | fits the mixer termination's coefficients to the extracted mixer switching, on `build/splice/both.spice`, and writes `designs/rx_frontend/termination.toml` |
+| `make ac-bound` | `ac`'s gain against the receiver with the mixer switching at the worst gain point, on `build/splice/both.spice` |
 | `make bench` | times each primitive's command line on one core |
 
 ## Layout
@@ -59,7 +61,7 @@ The Makefile sets `PDK=ihp-sg13g2` whatever the shell has.
 | `lizard/netlist.py` | SPICE subcircuits of drawn cells |
 | `lizard/schematic.py` | the devices of one subcircuit of an xschem netlist, which the cell layouts read |
 | `lizard/block.py` | parts of a cell layout: RF device rows, rppd strips, MIMs with their leads, wires and via stacks |
-| `designs/rx_frontend/layout/` | one layout script per cell of the front end, so far `balun_lna.py` |
+| `designs/rx_frontend/layout/` | one layout script per cell of the front end, so far `balun_lna.py` and `passive_mixer.py` |
 | `lizard/prims/` | `pair`, `guard_ring`, `mirror`, `rppd_array`, `switch_quad`, `cmim_array`, `diff_route` and the command line `python -m lizard.prims` |
 | `lizard/measure/` | the centroid measurement, the guard ring check, the capacitance match check, the wires-only connectivity check, the `wake`, `ac`, `noise`, `tran` and `compress` post-processing, the `ac` bound, loop gain and OTA output range |
 | `lizard/sizing/` | the LNA's small-signal equations and the mixer's LTI model from the thesis, and the fit of the mixer termination |
