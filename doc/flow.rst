@@ -6,7 +6,7 @@ Flow and CI time
 Measured times
 --------------
 
-The times below were measured on a fresh clone of the commit that drew the balun LNA (2026-12-23), with ``taskset -c 0,1``, so on two cores, and an empty HOME, from what ``.ci/run`` printed. The LNA is the only cell of the block drawn so far. Its DRC, LVS and PEX are run, and the block's rows still run on the schematic, so the block's extracted steps and its faults are estimates.
+The times below were measured on a fresh clone of the commit that drew the passive mixer and calibrated the termination on the splice (2026-12-23), with ``taskset -c 0,1``, so on two cores, and an empty HOME, from what ``.ci/run`` printed. The LNA and the mixer are drawn and signed off alone, with the mixer's two faults, and the block's rows still run on the schematic, so the block's extracted steps are estimates.
 
 .. list-table:: CI steps on two cores
    :header-rows: 1
@@ -19,21 +19,24 @@ The times below were measured on a fresh clone of the commit that drew the balun
      - the rest of the total, about 10 s
    * - pytest
      - 5 min with the build
-     - 144 s
+     - 304 s, of which about 2 minutes are the ``ac`` bound on the splice
    * - ``prims`` sign-off: DRC, LVS and PEX of 52 cells, the matching benches and the route fault
      - 5 min
-     - 26 to 32 s a check, the checks side by side
+     - 32 to 35 s a check, the checks side by side
    * - ``rx_frontend`` DRC, LVS, PEX
      - 8 min
-     - 13, 1 and 6 s for ``balun_lna`` alone
+     - 14, 2 and 6 s for ``balun_lna`` and ``passive_mixer``
    * - ``ac``, ``noise``, ``dc``, ``wake`` at 5 corners and 4 points, and ``tran`` at 5 corners and 40 mismatch samples
      - 25 min
-     - 258 s on the schematic (one ``signoff run``)
+     - 262 s on the schematic (one ``signoff run``)
    * - ``rx_frontend`` faults
      - 10 min
-     - not run, no fault of the block planted yet
+     - 9 s for ``ring_gap`` and ``lo_shield_cut``; the M1 and IF faults are not planted yet
+   * - layout checks
+     - 1 min
+     - seconds (``make layout-checks``)
 
-The whole ``.ci/run`` took 7 minutes 29 s on two cores (449 s between its start and its end, the same run). ``make splice``, ``make estimate``, ``make caps`` and the other studies are not part of CI. The extracted ``tran`` run below is about 5 times the schematic's, so the 20 minutes budgeted for the ``tran`` rows are not expected to hold once the whole block is extracted, without one of the levers.
+The whole ``.ci/run`` took 10 minutes 27 s on two cores (627 s between its start and its end, the same run). ``make splice``, ``make calibrate``, ``make estimate``, ``make caps`` and the other studies are not part of CI. The extracted ``tran`` run below is about 5 times the schematic's, so the 20 minutes budgeted for the ``tran`` rows are not expected to hold once the whole block is extracted, without one of the levers.
 
 One ``tran`` run
 ----------------

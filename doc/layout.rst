@@ -572,11 +572,11 @@ Passive mixer
    * - east
      - the four R_IF strips at the ends of the IF lines, and the ``VB`` bus on Metal3 down the east side
    * - south
-     - the two LO pairs, one under each quad, entering from the south edge
+     - the two LO pairs, one under each quad, entering from the south
 
 The Q quad is the I quad mirrored about the x axis, with its RF and IF ports in swapped roles, which the schematic's switches allow (``XSQ1`` to ``XSQ4`` are the same four switches). ``RFP`` then meets the upper row of the I quad and the lower row of the Q quad, and ``RFN`` the other two, so the quad primitive's own difference between its rows, the LO crossover, falls equally on both RF nets. Each RF bus is taken out through the quad's centre column, which holds no IF metal.
 
-Each LO pair is one shielded ``diff_route`` on Metal3, 0.3 um wide at a 2.4 um pitch, over a Metal2 shield with side shields on VSS, 6.9 um long for both pairs, from the south edge to 0.8 um under the ring. The pitch puts each net 1.2 um from the quad's centre, over its LO track, and a Metal4 stub takes it up to the track. Each IF net leaves its quad half at the outer top corner, runs in on Metal4 to 1.2 um from the quad's centre, and turns east at a level of its own. The east net of a pair turns 2.4 um higher and starts 2.4 um nearer the port, so the two nets are drawn equally long.
+Each LO pair is one shielded ``diff_route`` on Metal3, 0.3 um wide at a 2.4 um pitch, over a Metal2 shield with side shields on VSS, 6.9 um long for both pairs, from its ports, which face the south with nothing drawn below them, to 0.8 um under the ring. The pitch puts each net 1.2 um from the quad's centre, over its LO track, and a Metal4 stub takes it up to the track. Each IF net leaves its quad half at the outer top corner, runs in on Metal4 to 1.2 um from the quad's centre, and turns east at a level of its own. The east net of a pair turns 2.4 um higher and starts 2.4 um nearer the port, so the two nets are drawn equally long.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -589,7 +589,7 @@ Each LO pair is one shielded ``diff_route`` on Metal3, 0.3 um wide at a 2.4 um p
      - the Crf top-plate leads, west edge
    * - ``LOIP``, ``LOIN``, ``LOQP``, ``LOQN``
      - Metal3
-     - south edge, the I pair under the I quad, the Q pair under the Q quad
+     - the south ends of the LO pairs, the I pair under the I quad and the Q pair under the Q quad, open to the south edge
    * - ``IFIP``, ``IFIN``, ``IFQP``, ``IFQN``
      - Metal4
      - the east ends of the IF lines, where the R_IF strips begin
@@ -663,3 +663,11 @@ The mixer in the splice
 
 Both nodes stand over their budget, ``RFP`` by 5.8 fF and ``RFN`` by 6.4 fF, which costs about 0.19 and 0.11 dB at their rates. Two parts make the excess. The Crf MIM's top-plate lead and the TopMetal1 over its plate margin couple 2.67 fF to each node from ``LNAP`` and ``LNAN``, a capacitance in parallel with Crf that the estimate left out as part of the MIM. The Metal5 RF links, 1 um wide, run about 24 um from each Crf to both quads and on to the RB strips, where the estimate priced a 20 um route. The rows table above gives the result: the drawn mixer takes the gain row from 16.91 to 15.50 dB alone, and to 13.32 dB with the drawn LNA, where the mixer's estimate gave 13.79 dB. The RF nodes were not mended in this drawing. A narrower link and the RB strips moved to the link's near end are the levers that remain before the block is assembled.
 
+
+Open at the mixer
+~~~~~~~~~~~~~~~~~
+
+- ``RFP`` and ``RFN`` stand 5.8 and 6.4 fF over their budget, as above, and are not mended yet.
+- With both cells extracted the gain row keeps 0.32 dB, under the 0.5 dB that the sizing asked for.
+- The IF ports sit at the east ends of the IF lines, where the R_IF strips begin, 44 um short of the cell's east edge, which the strips and the ``VB`` bus take up.
+- The termination now stands for the extracted mixer, so on the schematic ``ac`` reads 0.71 dB under the switching gain at 3.1 GHz, outside the 0.5 dB window. ``tests/test_tran.py`` keeps that case as a listed miss and holds the bound on the splice.
