@@ -212,7 +212,7 @@ A test repeats the ``tran`` run with ideal switches in place of the NMOS switche
 Calibration against the extracted mixer
 ---------------------------------------
 
-Once the mixer was drawn, ``make calibrate`` runs on ``build/splice/both.spice``, the extracted LNA and the extracted mixer joined with the bias schematic (``make spliced``). The LTI model's values (R_on, Crf, C_IF, R_IF and R_LNA) are still measured on the schematic's mixer (``--values-netlist``), because the model describes the circuit. The switching impedance, the off-state admittance and the switching gain come from the splice. The impedance fit alone (Z/Z_RF 3.247, α 0.4343, worst log error 0.281) and the scale search left ``ac`` at -0.02, -0.80 and -1.23 dB against the switching gain at 3.1, 4.5 and 5 GHz, a spread of 1.2 dB that no scale closes, and the termination calibrated on the schematic read +0.65, -0.16 and -0.53 dB on the splice (``python3 studies/ac_bound.py --netlist build/splice/both.spice``, each, 2026-12-23). So ``make calibrate`` now passes ``--refine``, which then fits all three coefficients by least squares until ``ac`` reads 0.15 dB under the switching gain at the three frequencies, and writes them only if the bound holds.
+Once the mixer was drawn, ``make calibrate`` runs on ``build/splice/both.spice``, the extracted LNA and the extracted mixer joined with the bias schematic (``make spliced``). The LTI model's values (R_on, Crf, C_IF, R_IF and R_LNA) are still measured on the schematic's mixer (``--values-netlist``), because the model describes the circuit. The switching impedance, the off-state admittance and the switching gain come from the splice. The impedance fit alone (Z/Z_RF 3.247, α 0.4343, worst log error 0.281) and the scale search left ``ac`` at -0.02, -0.80 and -1.23 dB against the switching gain at 3.1, 4.5 and 5 GHz, a spread of 1.2 dB that no scale closes, and the termination calibrated on the schematic read +0.65, -0.16 and -0.53 dB on the splice (``python3 studies/ac_bound.py --netlist build/splice/both.spice``, each, 2026-12-23). So ``make calibrate`` now passes ``--refine``, which then fits all three coefficients by least squares until ``ac`` reads 0.15 dB under the switching gain at the three frequencies, and writes them only if ``ac`` still reads at least 0.02 dB under it at every one. ``make ac-bound`` then judges the whole window.
 
 .. list-table:: Calibration on the splice (``make calibrate``, 2026-12-23)
    :header-rows: 1

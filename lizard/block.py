@@ -1,5 +1,8 @@
 # Parts of a cell layout: device rows, rppd strips, MIMs, wires and via stacks
 
+import argparse
+import os
+import sys
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -8,6 +11,7 @@ from lizard import device
 from lizard.device import box, layer
 from lizard.prims.cmim import cut_array
 from lizard.prims.quad import via_column
+from lizard.schematic import NetlistError
 from lizard.tech import GRID, RULES, TEXT
 
 R = RULES
@@ -308,3 +312,26 @@ def mim(layout, name, w, l, top_side, top_along, bottom_side, bottom_along):
 
 def place(parent, child, x, y, rotation=0):
     parent.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(int(rotation), False, x, y)))
+
+
+# command line of a cell's layout script
+
+def cell_main(draw, cell, argv=None):
+    """Read the netlist, draw the cell and write its GDS; a netlist the script cannot draw exits 2."""
+    parser = argparse.ArgumentParser(description=f"Draw {cell} from its xschem netlist.")
+    parser.add_argument("netlist", help=f"xschem netlist holding .subckt {cell} (build/netlists/{cell}.spice)")
+    parser.add_argument("gds", help="GDS to write")
+    args = parser.parse_args(argv)
+    try:
+        layout, top = draw(args.netlist)
+    except (LayoutError, NetlistError) as error:
+        print(f"{cell}.py: {error}", file=sys.stderr)
+        return 2
+    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
+    options = kdb.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    layout.write(args.gds, options)
+    box_um = top.dbbox()
+    print(f"wrote {args.gds}: {box_um.width():.1f} x {box_um.height():.1f} um")
+    return 0
+

@@ -59,13 +59,7 @@ def load_text(mixer, values, calibration):
 
 def worst_difference(netlist, mixer, values, calibration, point, switching_gain, folder):
     """Highest ac - switching over the three spots at one point, for a calibration."""
-    path = os.path.join(folder, "mixer_load.spice")
-    os.makedirs(folder, exist_ok=True)
-    with open(path, "w") as handle:
-        handle.write(load_text(mixer, values, calibration))
-    figures = ac_bound.ac_figures(os.path.join(folder, "ac"), netlist, path, point)
-    ac = {frequency: figures[name] for frequency, name in ac_bound.SPOTS.items()}
-    return max(point.difference for point in bound.compare(ac, switching_gain))
+    return float(np.max(spot_differences(netlist, mixer, values, calibration, point, switching_gain, folder)))
 
 
 # ac held this far under the switching gain at each spot when the three coefficients are refined

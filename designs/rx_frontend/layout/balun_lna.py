@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Balun LNA layout
 
-import argparse
 import os
 import sys
 from dataclasses import dataclass
@@ -15,7 +14,7 @@ from lizard.block import LayoutError, on_grid, pad_at, place, via_stack, wire  #
 from lizard.device import box, label, layer, new_layout  # noqa: E402
 from lizard.prims.guard_ring import guard_ring  # noqa: E402
 from lizard.prims.mirror import mirror  # noqa: E402
-from lizard.schematic import NetlistError, read_subckt  # noqa: E402
+from lizard.schematic import read_subckt  # noqa: E402
 from lizard.tech import GRID, RULES  # noqa: E402
 
 CELL = "balun_lna"
@@ -349,22 +348,7 @@ def draw(netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the balun LNA from its xschem netlist.")
-    parser.add_argument("netlist", help="xschem netlist holding .subckt balun_lna (build/netlists/balun_lna.spice)")
-    parser.add_argument("gds", help="GDS to write")
-    args = parser.parse_args(argv)
-    try:
-        layout, top = draw(args.netlist)
-    except (LayoutError, NetlistError) as error:
-        print(f"balun_lna.py: {error}", file=sys.stderr)
-        return 2
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    options = kdb.SaveLayoutOptions()
-    options.select_cell(top.cell_index())
-    layout.write(args.gds, options)
-    box_um = top.dbbox()
-    print(f"wrote {args.gds}: {box_um.width():.1f} x {box_um.height():.1f} um")
-    return 0
+    return block.cell_main(draw, CELL, argv)
 
 
 if __name__ == "__main__":
