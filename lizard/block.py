@@ -11,7 +11,7 @@ from lizard import device
 from lizard.device import box, layer
 from lizard.prims.cmim import cut_array
 from lizard.prims.quad import via_column
-from lizard.schematic import NetlistError
+from lizard.schematic import NetlistError, read_subckt
 from lizard.tech import GRID, RULES, TEXT
 
 R = RULES
@@ -312,6 +312,32 @@ def mim(layout, name, w, l, top_side, top_along, bottom_side, bottom_along):
 
 def place(parent, child, x, y, rotation=0):
     parent.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(int(rotation), False, x, y)))
+
+
+# the cell's devices, checked against what its layout script places
+
+def read_cell(netlist, cell, ports):
+    """The devices of subcircuit `cell` by name, its ports checked against the drawn ones."""
+    found_ports, devices = read_subckt(netlist, cell)
+    if [port.upper() for port in found_ports] != ports:
+        raise LayoutError(f"{netlist}: {cell} ports {' '.join(found_ports)} are not the drawn {' '.join(ports)}")
+    return {device.name: device for device in devices}
+
+
+def check_devices(netlist, cell, found, expected):
+    """Refuse a device that is not placed, drawn on other nets or with m, and a placed device that is missing."""
+    for device in found.values():
+        if device.name not in expected:
+            raise LayoutError(f"X{device.name}: {device.model} is not a device that {cell}.py places")
+        model, nets = expected[device.name]
+        if device.model != model or [net.upper() for net in device.nets] != nets:
+            raise LayoutError(f"X{device.name}: {device.model} on {' '.join(device.nets)} is not the drawn "
+                              f"{model} on {' '.join(nets)}")
+        if device.count("m", 1) != 1:
+            raise LayoutError(f"X{device.name}: m={device.count('m')}; the layout draws one device per line")
+    missing = sorted(set(expected) - set(found))
+    if missing:
+        raise LayoutError(f"{netlist}: {cell} has no {', '.join('X' + name for name in missing)}")
 
 
 # command line of a cell's layout script

@@ -14,7 +14,6 @@ from lizard.block import LayoutError, on_grid, pad_at, place, via_stack, wire  #
 from lizard.device import box, label, layer, new_layout  # noqa: E402
 from lizard.prims.guard_ring import guard_ring  # noqa: E402
 from lizard.prims.mirror import mirror  # noqa: E402
-from lizard.schematic import read_subckt  # noqa: E402
 from lizard.tech import GRID, RULES  # noqa: E402
 
 CELL = "balun_lna"
@@ -68,23 +67,8 @@ def mos_size(device):
 
 def read_sizes(netlist):
     """Sizes of the cell's devices, checked against what the layout places and draws."""
-    ports, devices = read_subckt(netlist, CELL)
-    if [port.upper() for port in ports] != PORTS:
-        raise LayoutError(f"{netlist}: {CELL} ports {' '.join(ports)} are not the drawn {' '.join(PORTS)}")
-    found = {}
-    for device in devices:
-        if device.name not in EXPECTED:
-            raise LayoutError(f"X{device.name}: {device.model} is not a device that {CELL}.py places")
-        model, nets = EXPECTED[device.name]
-        if device.model != model or [net.upper() for net in device.nets] != nets:
-            raise LayoutError(f"X{device.name}: {device.model} on {' '.join(device.nets)} is not the drawn "
-                              f"{model} on {' '.join(nets)}")
-        if device.count("m", 1) != 1:
-            raise LayoutError(f"X{device.name}: m={device.count('m')}; the layout draws one device per line")
-        found[device.name] = device
-    missing = sorted(set(EXPECTED) - set(found))
-    if missing:
-        raise LayoutError(f"{netlist}: {CELL} has no {', '.join('X' + name for name in missing)}")
+    found = block.read_cell(netlist, CELL, PORTS)
+    block.check_devices(netlist, CELL, found, EXPECTED)
 
     m1, m2 = mos_size(found["M1"]), mos_size(found["M2"])
     for dummy, row in (("MD1", m1), ("MD2", m2)):

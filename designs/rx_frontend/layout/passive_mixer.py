@@ -15,7 +15,6 @@ from lizard.prims.base import PrimError  # noqa: E402
 from lizard.prims.guard_ring import guard_ring  # noqa: E402
 from lizard.prims.quad import switch_quad  # noqa: E402
 from lizard.prims.route import diff_route  # noqa: E402
-from lizard.schematic import read_subckt  # noqa: E402
 from lizard.tech import GRID, RULES  # noqa: E402
 
 CELL = "passive_mixer"
@@ -68,10 +67,7 @@ def nm_of(device, key):
 
 def read_sizes(netlist):
     """Sizes of the cell's devices, checked against what the layout places and draws."""
-    ports, devices = read_subckt(netlist, CELL)
-    if [port.upper() for port in ports] != PORTS:
-        raise LayoutError(f"{netlist}: {CELL} ports {' '.join(ports)} are not the drawn {' '.join(PORTS)}")
-    found = {device.name: device for device in devices}
+    found = block.read_cell(netlist, CELL, PORTS)
     expected = dict(EXPECTED)
 
     # each quad draws four switches; which schematic name is which does not matter
@@ -84,18 +80,7 @@ def read_sizes(netlist):
                               f"{drawn}")
         for name in names:
             expected[name] = ("sg13_lv_nmos", [net.upper() for net in found[name].nets])
-    for device in devices:
-        if device.name not in expected:
-            raise LayoutError(f"X{device.name}: {device.model} is not a device that {CELL}.py places")
-        model, nets = expected[device.name]
-        if device.model != model or [net.upper() for net in device.nets] != nets:
-            raise LayoutError(f"X{device.name}: {device.model} on {' '.join(device.nets)} is not the drawn "
-                              f"{model} on {' '.join(nets)}")
-        if device.count("m", 1) != 1:
-            raise LayoutError(f"X{device.name}: m={device.count('m')}; the layout draws one device per line")
-    missing = sorted(set(expected) - set(found))
-    if missing:
-        raise LayoutError(f"{netlist}: {CELL} has no {', '.join('X' + name for name in missing)}")
+    block.check_devices(netlist, CELL, found, expected)
 
     # switches: one size, an even finger count that the quad draws
     sizes = {(nm_of(found[name], "w"), nm_of(found[name], "l"), found[name].count("ng", 1))
