@@ -1,7 +1,7 @@
 Receiver front end
 ==================
 
-``rx_frontend`` is the 3.1 to 5 GHz receiver front end: a noise-cancelling balun LNA with a gm-boosted common-gate stage, its bias with power down, and a double-balanced 25 % passive mixer with I and Q switch quads. It runs from 1.08 to 1.32 V. The block exists as an xschem schematic so far. The layout, the switching-mixer benches and the faults come later, and ``signoff/pending`` lists each of them.
+``rx_frontend`` is the 3.1 to 5 GHz receiver front end: a noise-cancelling balun LNA with a gm-boosted common-gate stage, its bias with power down, and a double-balanced 25 % passive mixer with I and Q switch quads. It runs from 1.08 to 1.32 V. The balun LNA and the passive mixer are drawn, each clean in DRC and LVS (``doc/layout.rst``), and the bias cell and the top cell are not. The top cell and the faults ``m1_half_width`` and ``if_short`` come later, and ``signoff/pending`` lists each of them.
 
 The bias is described in ``doc/bias.rst``, the LNA, its sizing attempts, its noise and its capacitance budgets in ``doc/lna.rst``, and the mixer with its LTI model and fitted termination in ``doc/mixer.rst``.
 
@@ -146,3 +146,5 @@ These rows come from ``signoff run signoff/rx_frontend.toml`` of 2026-12-23 on t
      - ff
 
 ``conversion_gain`` reads 19.03, 17.34, 20.41, 17.74 and 17.72 dB at tt, ss, ff, sf and fs, and IIP3 -5.95, -9.02, -3.75, -8.62 and -8.24 dBm, in the same run. At tt, 27 °C and 1.2 V the block draws 3.66 mA (``make sweep``, 2026-12-23), and ``signoff sim signoff/rx_frontend.toml compress --corner tt --schematic`` (2026-12-23) gives P-1dB of -17.93 dBm at the input with 19.19 dB of small-signal conversion gain. ``ac``'s gain is held against the switching LNA gain in ``doc/mixer.rst``.
+
+``s11`` comes from ``ac``, where ``mixer_load`` stands in for the mixer and every LO phase is held at VSS. With the schematic's own mixer switching, S11 fails the -10 dB limit at 3.1 GHz at ff, 0 °C and 1.32 V, and no bench judges that case. ``doc/layout.rst`` gives the rows after extraction.

@@ -2,7 +2,7 @@
 
 lizard-balun is a library of analog and RF layout primitives for the IHP SG13G2 process, drawn in Python with `klayout.db` (never with the kit's PCells), and the receiver front end that proves them: an inductorless noise-cancelling balun LNA and a 25% passive mixer for 3.1 to 5 GHz at 1.2 V. Every primitive is written as a GDS cell together with the SPICE subcircuit that LVS compares it with.
 
-The primitives so far are the common-centroid MOS pair, the guard ring, the ratioed current mirror, the rppd resistor array, the mixer switch quad, the common-centroid MIM array and the shielded differential route, with a check that compares the extracted capacitance of net pairs (`python -m lizard.measure.capmatch`). The receiver front end exists as an xschem schematic with its bias, a gm-boosted balun LNA and the passive mixer, and it meets every binding row on the schematic at every corner, with the mixer switching in the transient benches. Its layout is not drawn yet. The schematic is sized against a layout estimate of the seven RF nodes (`make estimate`, `doc/layout.rst`), so that the rows still hold once the layout's capacitance is added. The user guides are `doc/prims.rst`, `doc/rx_frontend.rst`, `doc/bias.rst`, `doc/lna.rst`, `doc/mixer.rst`, `doc/layout.rst` and `doc/flow.rst`, and the review table that tracks the design review's findings is in `doc/design_review.rst`.
+The primitives so far are the common-centroid MOS pair, the guard ring, the ratioed current mirror, the rppd resistor array, the mixer switch quad, the common-centroid MIM array and the shielded differential route, with a check that compares the extracted capacitance of net pairs (`python -m lizard.measure.capmatch`). The receiver front end is an xschem schematic with its bias, a gm-boosted balun LNA and the passive mixer. On the schematic it meets every binding row at every corner in `ac`, `noise`, `dc`, `wake` and `tran`, where `ac` and `noise` use a fitted termination in place of the mixer. With the schematic's own mixer switching, S11 fails at 3.1 GHz at ff, 0 °C and 1.32 V. The balun LNA and the passive mixer are drawn, and the bias cell and the top cell are not. The schematic is sized against a layout estimate of the seven RF nodes (`make estimate`, `doc/layout.rst`), so that the rows still hold once the layout's capacitance is added. The user guides are `doc/prims.rst`, `doc/rx_frontend.rst`, `doc/bias.rst`, `doc/lna.rst`, `doc/mixer.rst`, `doc/layout.rst` and `doc/flow.rst`, and the review table that tracks the design review's findings is in `doc/design_review.rst`.
 
 ## Sign-off
 
