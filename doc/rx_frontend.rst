@@ -147,4 +147,4 @@ These rows come from ``signoff run signoff/rx_frontend.toml`` of 2026-12-23 on t
 
 ``conversion_gain`` reads 19.03, 17.34, 20.41, 17.74 and 17.72 dB at tt, ss, ff, sf and fs, and IIP3 -5.95, -9.02, -3.75, -8.62 and -8.24 dBm, in the same run. At tt, 27 °C and 1.2 V the block draws 3.66 mA (``make sweep``, 2026-12-23), and ``signoff sim signoff/rx_frontend.toml compress --corner tt --schematic`` (2026-12-23) gives P-1dB of -17.93 dBm at the input with 19.19 dB of small-signal conversion gain. ``ac``'s gain is held against the switching LNA gain in ``doc/mixer.rst``.
 
-``s11`` comes from ``ac``, where ``mixer_load`` stands in for the mixer and every LO phase is held at VSS. With the schematic's own mixer switching, S11 fails the -10 dB limit at 3.1 GHz at ff, 0 °C and 1.32 V, and no bench judges that case. ``doc/layout.rst`` gives the rows after extraction.
+``s11`` comes from ``ac``, with ``mixer_load`` in place of the mixer. With the schematic's own mixer switching, S11 fails the -10 dB limit at 3.1 GHz at ff, 0 °C and 1.32 V, and no bench judges that case. ``doc/layout.rst`` gives the rows after extraction.
